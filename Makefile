@@ -1,0 +1,70 @@
+# rerow: draw the re8 source cells, retarget them to re12 and write the views
+PYTHON ?= .venv/bin/python
+CELLS ?= inv_1 tap
+BUILD := build
+
+RE8_GDS := $(CELLS:%=$(BUILD)/re8/gds/re8_%.gds)
+RE12_GDS := $(CELLS:%=$(BUILD)/re12/gds/re12_%.gds)
+RE12_LEF := $(CELLS:%=$(BUILD)/re12/lef/re12_%.lef) $(BUILD)/re12/lef/re12site.lef
+TOPOLOGY := $(CELLS:%=$(BUILD)/re12/topology/re12_%.ok)
+
+.PHONY: all library draw retarget topology lef views extract test signoff check clean
+
+all: library
+
+library: draw retarget topology lef
+
+draw: $(RE8_GDS)
+retarget: $(RE12_GDS)
+topology: $(TOPOLOGY)
+lef: $(RE12_LEF)
+
+$(BUILD)/re8/gds/re8_%.gds: cells/src/%.py rerow/*.py templates/re8.toml
+	$(PYTHON) -m rerow.draw $* -o $@
+
+$(BUILD)/re12/gds/re12_%.gds: $(BUILD)/re8/gds/re8_%.gds rerow/retarget/*.py templates/re8.toml templates/re12.toml
+	$(PYTHON) -m rerow.retarget $< -o $@
+
+$(BUILD)/re12/topology/re12_%.ok: $(BUILD)/re8/gds/re8_%.gds $(BUILD)/re12/gds/re12_%.gds
+	$(PYTHON) -m rerow.retarget.topology $^ -o $@
+
+$(BUILD)/re12/lef/re12_%.lef: $(BUILD)/re12/gds/re12_%.gds rerow/lef.py templates/re12.toml
+	$(PYTHON) -m rerow.lef $< -o $@
+
+$(BUILD)/re12/lef/re12site.lef: rerow/lef.py templates/re12.toml
+	$(PYTHON) -m rerow.lef --site -o $@
+
+# copies of the built views for a commit; signoff's rebuilt check holds them equal
+views: lef
+	cp $(BUILD)/re12/lef/*.lef lef/
+
+extract: library
+	signoff extract signoff/re12.toml
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: library
+	signoff run signoff/re8.toml --only drawn
+	signoff run signoff/re12.toml
+
+# CI stages
+# Every stage runs even after one fails, so the log shows them all. make exits 2 for a failing
+# recipe, so pytest's exit 5 (no tests collected) fails the pytest stage too. A signoff stage
+# keeps its log in build/logs and fails on a non-zero exit or on any last line but an accepted verdict.
+LOGS := $(BUILD)/logs
+
+signoff_stage = signoff run signoff/$(1).toml $(2) > $(LOGS)/signoff-$(1).log 2>&1; status=$$?; \
+	tail -n 40 $(LOGS)/signoff-$(1).log; \
+	case "$$(tail -n 1 $(LOGS)/signoff-$(1).log)" in $(3)) exit $$status ;; *) exit 1 ;; esac
+
+check:
+	@mkdir -p $(LOGS); failed=0; \
+	bash tools/stage library $(MAKE) --no-print-directory library || failed=1; \
+	bash tools/stage pytest $(MAKE) --no-print-directory test || failed=1; \
+	bash tools/stage signoff-re8 bash -c '$(call signoff_stage,re8,--only drawn,"SIGNOFF PASS "*|"SIGNOFF PARTIAL "*|"SIGNOFF OPEN "*)' || failed=1; \
+	bash tools/stage signoff-re12 bash -c '$(call signoff_stage,re12,,"SIGNOFF PASS "*|"SIGNOFF OPEN "*)' || failed=1; \
+	exit $$failed
+
+clean:
+	rm -rf $(BUILD)

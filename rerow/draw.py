@@ -1,0 +1,100 @@
+"""Draw a source cell from its stick description into the re8 template."""
+
+import argparse
+import runpy
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from rerow import pcells
+from rerow.retarget.redraw import draw_template
+from rerow.rules import LAYERS
+from rerow.template import ROOT, named
+
+DBU = 0.001
+
+
+def load_stick(name, folder=None):
+    path = Path(folder or ROOT / "cells" / "src") / f"{name}.py"
+    if not path.is_file():
+        raise SystemExit(f"draw: no stick description {path}")
+    stick = runpy.run_path(str(path))
+    for key in ("name", "sites", "ports", "stacks", "gate_contacts", "straps", "pins"):
+        if key not in stick:
+            raise SystemExit(f"draw: {path} has no '{key}'")
+    return stick
+
+
+def place(layout, top, library, pcell, params, x=0.0, y=0.0):
+    declaration = library.layout().pcell_declaration(pcell)
+    variant = layout.add_pcell_variant(library, declaration.id(), params)
+    top.insert(db.DCellInstArray(variant, db.DTrans(x, y)))
+
+
+def draw(stick, template):
+    library = pcells.library()
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell(f"{template.name}_{stick['name']}")
+    width = stick["sites"] * template.site_width
+
+    for stack in stick["stacks"]:
+        nfet = stack["device"].startswith("nfet")
+        low, high = template.band("nfet" if nfet else "pfet")
+        edge = low if nfet else high
+        reach = [c["y"] for c in stick["gate_contacts"] if c["net"] in stack["gates"]]
+        params = {
+            "device": stack["device"], "gates": len(stack["gates"]), "width": stack["width"],
+            "length": stack.get("length", 0.15), "pitch": template.site_width, "edge": edge,
+            "poly_to": (min(reach) if nfet else max(reach)) if reach else 0.0,
+            "contacts": stack.get("contacts", ""),
+        }
+        place(layout, top, library, "stack", params, x=stack["x"])
+
+    for contact in stick["gate_contacts"]:
+        stack = stick["stacks"][contact["stack"]]
+        gate_x = stack["x"] + (contact["gate"] + 0.5) * template.site_width
+        place(layout, top, library, "gate_contact",
+              {"x": contact["x"], "y": contact["y"], "gate_x": gate_x, "length": stack.get("length", 0.15)})
+
+    for strap in stick["straps"]:
+        rects = [",".join(f"{v:.3f}" for v in rect) for rect in strap["rects"]]
+        place(layout, top, library, "strap", {"layer": strap["layer"], "rects": rects, "vias": []})
+
+    taps = []
+    for tap in stick.get("taps", []):
+        rail_y = 0.0 if tap["well"] == "ptap" else template.height
+        place(layout, top, library, "tap", {"well": tap["well"], "x": tap["x"], "y0": tap["y0"],
+                                            "y1": tap["y1"], "rail_y": rail_y})
+        taps.append((tap["well"], tap["y0"], tap["y1"]))
+
+    top.flatten(-1, True)
+    draw_template(layout, top, template, width, taps)
+
+    label = layout.layer(*LAYERS["li1_label"])
+    for net, (x, y) in stick["pins"].items():
+        top.shapes(label).insert(db.DText(net, db.DTrans(x, y)))
+
+    for index in layout.layer_indexes():
+        region = db.Region(top.shapes(index))
+        if not region.is_empty():
+            top.shapes(index).clear()
+            top.shapes(index).insert(region.merged())
+    return layout, top
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="draw a source cell into the re8 template")
+    parser.add_argument("cell")
+    parser.add_argument("-o", "--output", required=True)
+    parser.add_argument("--template", default="re8")
+    args = parser.parse_args(argv)
+    stick = load_stick(args.cell)
+    layout, _ = draw(stick, named(args.template))
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(args.output)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,61 @@
+# rerow
+
+rerow retargets SKY130 standard cells to taller rows. We draw each cell once with our own PCells in an 8-track source template (re8, 2.72 um high) that abuts sky130_fd_sc_hd, and rerow moves the layout into a 12-track template (re12, 4.08 um high on a 0.46 um site) and writes every view a block needs there. It is written in Python on KLayout's klayout.db, and the cells use only nfet_01v8 and pfet_01v8.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| signoff | sign-off of the re8 and re12 libraries, configured in signoff/NAME.toml |
+| Magic, Netgen | DRC, extraction and LVS, run by signoff |
+| KLayout | klayout.db for drawing and retargeting, the klayout program for streaming block GDS |
+| ngspice | characterisation and our own benches |
+| OpenROAD, Yosys, OpenSTA, Icarus Verilog | routed blocks, block timing and the exhaustive adder test |
+| sky130A in $PDK_ROOT | the process kit (models, rule decks and sky130_fd_sc_hd) |
+
+The last line signoff prints is its verdict, and only SIGNOFF PASS is signed off.
+
+The tools come with the machine image and are not installed by the project. `tools/setup.sh` checks that each one is on PATH and that the kit is in $PDK_ROOT (default /opt/pdk). It installs the Debian packages we use (python3-venv, make, git, patch and ca-certificates) and makes `.venv` with /usr/bin/python3 and the pinned packages of requirements.txt (klayout and pytest). A second run only checks and takes about a second.
+
+## Getting started
+
+On a fresh machine, build the library with
+
+    bash tools/setup.sh && make library
+
+and run the tests with
+
+    bash tools/setup.sh && make check
+
+`make check` runs four stages in order and prints the wall time of each.
+
+| stage | runs | fails when |
+|---|---|---|
+| library | `make library` | any cell fails to draw, retarget, pass the topology check or abstract |
+| pytest | `make test` | a test fails, or no test is collected |
+| signoff-re8 | `signoff run signoff/re8.toml --only drawn` | the exit status is not 0, or the last line is not SIGNOFF PASS, PARTIAL or OPEN |
+| signoff-re12 | `signoff run signoff/re12.toml` | the exit status is not 0, or the last line is not SIGNOFF PASS or OPEN |
+
+Every stage runs even when an earlier one has failed, so one log shows them all. The full signoff logs are written to build/logs/ and their last 40 lines are printed. CI runs the same command through `.ci/run`, which prints signoff/pending at the end and fails if the file is missing.
+
+## Repository layout
+
+| path | holds |
+|---|---|
+| rerow/ | the Python package (rules, templates, PCells, draw, retarget, views) |
+| templates/ | re8.toml and re12.toml |
+| cells/src/ | stick descriptions of the source cells |
+| cells/re8/, cells/re12/ | hand-written schematics, Verilog bodies and characterisation files |
+| lef/ | committed LEF, copied from build/ by `make views` and held equal to the rebuilt files |
+| signoff/ | signoff configurations and pending |
+| tests/ | pytest tests, with tests/cases/ for inputs we write, tests/fixtures/ for files from elsewhere and tests/faults/ for planted-fault patches |
+| doc/ | design notes and the design review |
+| tools/ | set-up and CI helpers |
+
+Everything a build writes goes to build/. GDS, DEF, SPEF, extraction output and logs are never committed.
+
+## Open items
+
+The re8 cells form a library of their own. They are held to the kit's DRC, to LVS against their own schematics and to abutment with the kit's cells by the partial run on signoff/re8.toml, and they carry no Liberty.
+
+signoff/pending lists every cell, block, fault and study that is not built yet and every check that is not met, one row each. No release is cut while it holds a row.
