@@ -1,0 +1,74 @@
+"""Layout retargeter: moves a source-template cell into a taller template."""
+
+import os
+from pathlib import Path
+
+import klayout.db as db
+
+from rerow.retarget.contacts import rearray
+from rerow.retarget.pins import widen
+from rerow.retarget.read import RetargetError, read
+from rerow.retarget.recognise import recognise
+from rerow.retarget.redraw import REDRAWN, draw_template
+from rerow.retarget.replace import replace
+from rerow.retarget.stretch import YMap, stretch
+from rerow.rules import LAYERS
+
+__all__ = ["RetargetError", "retarget", "write"]
+
+
+def retarget(path, source, target):
+    """Run steps 1 to 7 and return the target layout and a short log."""
+    geometry = read(path, source)
+    found = recognise(geometry, source)
+    ymap = YMap(source, target)
+    # the rails belong to the template and are drawn again; other met1 wiring is stretched
+    geometry.regions["met1"] = geometry.region("met1") - _rail_bars(geometry, source)
+    moved = stretch(geometry, ymap)
+    replace(moved, found, ymap, source, target)
+    rearray(moved, found, ymap)
+
+    for layer in REDRAWN:
+        if layer != "met1":
+            moved.regions.pop(layer, None)
+    moved.texts.pop("nwell_label", None)
+    moved.texts.pop("met1_label", None)
+
+    taps = []
+    for well, box in found.taps:
+        low, high = ymap.nm(box.bottom), ymap.nm(box.top)
+        taps.append((well, low / 1000, high / 1000))
+    pins = widen(moved, target)
+    return moved, taps, pins
+
+
+def _rail_bars(geometry, template):
+    half = round(template.rail_met1_width * 1000) // 2
+    bars = db.Region()
+    for y in (0, geometry.height):
+        bars.insert(db.Box(-10**6, y - half, geometry.width + 10**6, y + half))
+    return bars
+
+
+def write(geometry, taps, target, path, name):
+    """Write the target GDS through a temporary file, so a failure leaves nothing half-written."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    for layer, region in geometry.regions.items():
+        cell.shapes(layout.layer(*LAYERS[layer])).insert(region)
+    draw_template(layout, cell, target, geometry.width / 1000, taps)
+    for layer, texts in geometry.texts.items():
+        index = layout.layer(*LAYERS[layer])
+        for text, x, y in texts:
+            cell.shapes(index).insert(db.Text(text, db.Trans(x, y)))
+    for index in layout.layer_indexes():
+        region = db.Region(cell.shapes(index))
+        if not region.is_empty():
+            cell.shapes(index).clear()
+            cell.shapes(index).insert(region.merged())
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.stem + ".partial.gds")
+    layout.write(str(partial))
+    os.replace(partial, path)

@@ -1,0 +1,66 @@
+# written by rerow.lef from the cell's layout; edit the source, not this file
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO re12_inv_1
+  CLASS CORE ;
+  FOREIGN re12_inv_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.380 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE re12site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 1.720 0.605 1.950 ;
+        RECT 0.605 1.720 0.775 1.955 ;
+        RECT 0.145 1.950 0.315 1.955 ;
+    END
+  END A
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 1.380 4.320 ;
+    END
+  END VPWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.755 0.395 1.235 1.500 ;
+        RECT 0.945 1.500 1.235 3.825 ;
+        RECT 0.755 2.195 0.945 3.825 ;
+    END
+  END Y
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 1.380 0.130 ;
+      RECT 0.375 0.130 0.545 1.510 ;
+      RECT 0.375 2.190 0.545 3.995 ;
+      RECT 0.000 3.995 1.380 4.165 ;
+  END
+END re12_inv_1
+END LIBRARY

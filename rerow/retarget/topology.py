@@ -1,0 +1,154 @@
+"""Topology check: the target cell has the source's nets, device order and scaled widths."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from rerow.retarget.replace import width_rule
+from rerow.rules import LAYERS
+from rerow.template import TemplateError, named
+
+
+class TopologyError(RuntimeError):
+    pass
+
+
+def extract(path):
+    """Flat devices and nets of a cell, with labelled nets named."""
+    if not Path(path).is_file():
+        raise TopologyError(f"layout {path} not found")
+    layout = db.Layout()
+    layout.read(str(path))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise TopologyError(f"{path}: expected one top cell, found {len(tops)}")
+    top = tops[0]
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    l2n.threads = 1
+
+    def polygons(name):
+        return l2n.make_polygon_layer(layout.layer(*LAYERS[name]), name)
+
+    def texts(name):
+        return l2n.make_text_layer(layout.layer(*LAYERS[name]), name)
+
+    nwell, diff, tap, poly = polygons("nwell"), polygons("diff"), polygons("tap"), polygons("poly")
+    licon, li1, mcon, met1 = polygons("licon"), polygons("li1"), polygons("mcon"), polygons("met1")
+    li1_label, met1_label = texts("li1_label"), texts("met1_label")
+
+    gate = poly & diff
+    pgate, ngate = gate & nwell, gate - nwell
+    psd, nsd = (diff & nwell) - gate, (diff - nwell) - gate
+    l2n.register(pgate, "pgate")
+    l2n.register(ngate, "ngate")
+    l2n.register(psd, "psd")
+    l2n.register(nsd, "nsd")
+    l2n.extract_devices(db.DeviceExtractorMOS3Transistor("pfet"), {"SD": psd, "G": pgate, "P": poly})
+    l2n.extract_devices(db.DeviceExtractorMOS3Transistor("nfet"), {"SD": nsd, "G": ngate, "P": poly})
+
+    for layer in (psd, nsd, poly, tap, li1, met1):
+        l2n.connect(layer)
+    for layer in (psd, nsd, poly, tap):
+        l2n.connect(layer, licon)
+    l2n.connect(licon)
+    l2n.connect(licon, li1)
+    l2n.connect(li1, mcon)
+    l2n.connect(mcon)
+    l2n.connect(mcon, met1)
+    l2n.connect(li1, li1_label)
+    l2n.connect(met1, met1_label)
+    l2n.extract_netlist()
+
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    if circuit is None:
+        raise TopologyError(f"{path}: nothing was extracted")
+    devices = []
+    for device in circuit.each_device():
+        position = device.trans.disp
+        devices.append({
+            "kind": device.device_class().name,
+            "x": round(position.x * 1000), "y": round(position.y * 1000),
+            "w": round(device.parameter("W"), 4), "l": round(device.parameter("L"), 4),
+            "nets": {t: device.net_for_terminal(t) for t in ("S", "G", "D")},
+        })
+    devices.sort(key=lambda d: (d["kind"], d["y"], d["x"]))
+
+    # name every net by its label, or else by the device terminals it touches, while l2n lives
+    touches = {}
+    for index, device in enumerate(devices):
+        for terminal, net in device["nets"].items():
+            if net is not None:
+                touches.setdefault(net.cluster_id, (net, set()))[1].add((index, "G" if terminal == "G" else "SD"))
+    names = {}
+    for key, (net, terminals) in touches.items():
+        names[key] = net.name or "{" + ",".join(f"{i}.{t}" for i, t in sorted(terminals)) + "}"
+    for device in devices:
+        device["nets"] = {t: (names[net.cluster_id] if net is not None else "none")
+                          for t, net in device["nets"].items()}
+    return devices
+
+
+def describe(device, index):
+    return f"{device['kind']} {index} (gate at x = {device['x'] / 1000:.3f} um)"
+
+
+def compare(source_path, target_path, source, target):
+    """Return a list of differences; the first is the one reported."""
+    before, after = extract(source_path), extract(target_path)
+    if len(before) != len(after):
+        return [f"{len(before)} devices in the source, {len(after)} in the target"]
+    problems = []
+    for index, (old, new) in enumerate(zip(before, after)):
+        what = describe(old, index)
+        if old["kind"] != new["kind"] or old["x"] != new["x"]:
+            problems.append(f"{what}: device order differs, target has {describe(new, index)}")
+            continue
+        for terminal in ("G",):
+            name_a, name_b = old["nets"][terminal], new["nets"][terminal]
+            if name_a != name_b:
+                state = "floating" if name_b.startswith("{") and name_b.count(",") == 0 else f"on {name_b}"
+                problems.append(f"{what}: gate on {name_a} in the source, {state} in the target")
+        sd_a = sorted(old["nets"][t] for t in "SD")
+        sd_b = sorted(new["nets"][t] for t in "SD")
+        if sd_a != sd_b:
+            problems.append(f"{what}: source and drain on {sd_a} in the source, {sd_b} in the target")
+        ratio_band = target.band(old["kind"])
+        low, high = source.band(old["kind"])
+        ratio = (ratio_band[1] - ratio_band[0]) / (high - low)
+        expected = round(width_rule(old["w"], ratio, target.width_step), 4)
+        if abs(new["w"] - expected) > 1e-4:
+            problems.append(f"{what}: width {new['w']} um, the width rule gives {expected} um")
+        if abs(new["l"] - old["l"]) > 1e-4:
+            problems.append(f"{what}: length {new['l']} um, the source has {old['l']} um")
+    return problems
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="rerow.retarget.topology")
+    parser.add_argument("source")
+    parser.add_argument("target")
+    parser.add_argument("-o", "--output", help="stamp written when the check passes")
+    parser.add_argument("--source-template", default="re8")
+    parser.add_argument("--target-template", default="re12")
+    args = parser.parse_args(argv)
+    try:
+        problems = compare(args.source, args.target, named(args.source_template), named(args.target_template))
+    except (TopologyError, TemplateError, RuntimeError) as error:
+        print(f"topology: {error}", file=sys.stderr)
+        return 2
+    name = Path(args.target).stem
+    if problems:
+        for problem in problems:
+            print(f"topology: {name}: {problem}")
+        return 1
+    print(f"topology: {name}: nets, device order and widths agree with the source")
+    if args.output:
+        Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.output).write_text("nets, device order and widths agree with the source\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
