@@ -12,14 +12,14 @@ TOPOLOGY := $(CELLS:%=$(BUILD)/re12/topology/re12_%.ok)
 
 all: library
 
-library: draw retarget topology lef
+library: draw retarget lef
 
 draw: $(RE8_GDS)
 retarget: $(RE12_GDS)
 topology: $(TOPOLOGY)
 lef: $(RE12_LEF)
 
-$(BUILD)/re8/gds/re8_%.gds: cells/src/%.py rerow/*.py templates/re8.toml
+$(BUILD)/re8/gds/re8_%.gds: cells/src/%.py rerow/*.py rerow/retarget/redraw.py templates/re8.toml
 	$(PYTHON) -m rerow.draw $* -o $@
 
 $(BUILD)/re12/gds/re12_%.gds: $(BUILD)/re8/gds/re8_%.gds rerow/retarget/*.py templates/re8.toml templates/re12.toml
@@ -52,19 +52,9 @@ signoff: library
 # Every stage runs even after one fails, so the log shows them all. make exits 2 for a failing
 # recipe, so pytest's exit 5 (no tests collected) fails the pytest stage too. A signoff stage
 # keeps its log in build/logs and fails on a non-zero exit or on any last line but an accepted verdict.
-LOGS := $(BUILD)/logs
-
-signoff_stage = signoff run signoff/$(1).toml $(2) > $(LOGS)/signoff-$(1).log 2>&1; status=$$?; \
-	tail -n 40 $(LOGS)/signoff-$(1).log; \
-	case "$$(tail -n 1 $(LOGS)/signoff-$(1).log)" in $(3)) exit $$status ;; *) exit 1 ;; esac
-
+# every stage runs and prints its wall time; any failed stage fails the check
 check:
-	@mkdir -p $(LOGS); failed=0; \
-	bash tools/stage library $(MAKE) --no-print-directory library || failed=1; \
-	bash tools/stage pytest $(MAKE) --no-print-directory test || failed=1; \
-	bash tools/stage signoff-re8 bash -c '$(call signoff_stage,re8,--only drawn,"SIGNOFF PASS "*|"SIGNOFF PARTIAL "*|"SIGNOFF OPEN "*)' || failed=1; \
-	bash tools/stage signoff-re12 bash -c '$(call signoff_stage,re12,,"SIGNOFF PASS "*|"SIGNOFF OPEN "*)' || failed=1; \
-	exit $$failed
+	bash tools/check
 
 clean:
 	rm -rf $(BUILD)

@@ -108,8 +108,12 @@ def compare(source_path, target_path, source, target):
         for terminal in ("G",):
             name_a, name_b = old["nets"][terminal], new["nets"][terminal]
             if name_a != name_b:
-                state = "floating" if name_b.startswith("{") and name_b.count(",") == 0 else f"on {name_b}"
-                problems.append(f"{what}: gate on {name_a} in the source, {state} in the target")
+                # an unlabelled net that touches only gates is driven by nothing
+                terminals = name_b.strip("{}").split(",") if name_b.startswith("{") else []
+                floating = bool(terminals) and all(t.endswith(".G") for t in terminals)
+                state = (f"floating in the target, where it reaches only {name_b}" if floating
+                         else f"on {name_b} in the target")
+                problems.append(f"{what}: gate on {name_a} in the source, {state}")
         sd_a = sorted(old["nets"][t] for t in "SD")
         sd_b = sorted(new["nets"][t] for t in "SD")
         if sd_a != sd_b:
