@@ -27,13 +27,14 @@ and run the tests with
 
     bash tools/setup.sh && make check
 
-`make check` runs four stages in order and prints the wall time of each.
+`make check` runs five stages in order and prints the wall time of each.
 
 | stage | runs | fails when |
 |---|---|---|
-| library | `make library` | any cell fails to draw, retarget, pass the topology check or abstract |
+| library | `make library` | any cell fails to draw, retarget or abstract |
+| topology | `make topology` | a retargeted cell differs from its source in nets, device order or scaled widths |
 | pytest | `make test` | a test fails, or no test is collected |
-| signoff-re8 | `signoff run signoff/re8.toml --only drawn` | the exit status is not 0, or the last line is not SIGNOFF PASS, PARTIAL or OPEN |
+| signoff-re8 | `signoff run signoff/re8.toml --only drc,lvs,abutment,lef,original` | the exit status is not 0, or the last line is not SIGNOFF PASS, PARTIAL or OPEN |
 | signoff-re12 | `signoff run signoff/re12.toml` | the exit status is not 0, or the last line is not SIGNOFF PASS or OPEN |
 
 Every stage runs even when an earlier one has failed, so one log shows them all. The full signoff logs are written to build/logs/ and their last 40 lines are printed. CI runs the same command through `.ci/run`, which prints signoff/pending at the end and fails if the file is missing.
@@ -45,7 +46,7 @@ Every stage runs even when an earlier one has failed, so one log shows them all.
 | rerow/ | the Python package (rules, templates, PCells, draw, retarget, views) |
 | templates/ | re8.toml and re12.toml |
 | cells/src/ | stick descriptions of the source cells |
-| cells/re8/, cells/re12/ | hand-written schematics, Verilog bodies and characterisation files |
+| cells/re8/, cells/re12/ | hand-written schematics and Verilog bodies |
 | lef/ | committed LEF, copied from build/ by `make views` and held equal to the rebuilt files |
 | signoff/ | signoff configurations and pending |
 | tests/ | pytest tests, with tests/cases/ for inputs we write, tests/fixtures/ for files from elsewhere and tests/faults/ for planted-fault patches |
