@@ -39,6 +39,7 @@ views: lef
 	cp $(BUILD)/re12/lef/*.lef lef/
 
 extract: library
+	@command -v signoff > /dev/null || { echo "extract: signoff is not on PATH" >&2; exit 127; }
 	signoff extract signoff/re12.toml
 
 test:

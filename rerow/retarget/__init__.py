@@ -18,7 +18,7 @@ __all__ = ["RetargetError", "retarget", "write"]
 
 
 def retarget(path, source, target):
-    """Run steps 1 to 7 and return the target layout and a short log."""
+    """Run steps 1 to 7; return the target geometry, its taps, the pin log and any pin problem."""
     geometry = read(path, source)
     found = recognise(geometry, source)
     ymap = YMap(source, target)
@@ -38,8 +38,12 @@ def retarget(path, source, target):
     for well, box in found.taps:
         low, high = ymap.nm(box.bottom), ymap.nm(box.top)
         taps.append((well, low / 1000, high / 1000))
-    pins = widen(moved, target)
-    return moved, taps, pins
+    # a pin that cannot be widened fails the build, but only after the GDS is written
+    try:
+        pins, problem = widen(moved, target), None
+    except RetargetError as error:
+        pins, problem = [], error
+    return moved, taps, pins, problem
 
 
 def _rail_bars(geometry, template):

@@ -17,7 +17,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         source, target = named(args.source_template), named(args.target_template)
-        geometry, taps, pins = retarget(args.source, source, target)
+        geometry, taps, pins, problem = retarget(args.source, source, target)
         stem = Path(args.source).stem
         name = target.name + stem[len(source.name):] if stem.startswith(source.name + "_") else stem
         write(geometry, taps, target, args.output, name)
@@ -26,6 +26,9 @@ def main(argv=None):
         return 1
     for pin, before, after in pins:
         print(f"retarget: {name} pin {pin} reaches {after} access points ({before} before widening)")
+    if problem:
+        print(f"retarget: {name}: {problem}", file=sys.stderr)
+        return 1
     return 0
 
 

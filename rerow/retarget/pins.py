@@ -68,14 +68,18 @@ def _distance(box, other):
 
 
 def _bridge(piece, point):
-    """A rectangle from the pin's metal to the landing square, along its column or else its row."""
+    """The shortest rectangle from the pin's metal to the landing square, along its column or else its row."""
     square = landing(*point)
     column = piece & db.Region(db.Box(square.left, -10**7, square.right, 10**7))
     if not column.is_empty():
-        part = column.bbox()
-        return db.Region(db.Box(square.left, min(part.bottom, square.bottom), square.right, max(part.top, square.top)))
+        part = min((p.bbox() for p in column.each()), key=lambda b: _gap(b.bottom, b.top, square.bottom, square.top))
+        return db.Region(db.Box(square.left, min(part.top, square.bottom), square.right, max(part.bottom, square.top)))
     row = piece & db.Region(db.Box(-10**7, square.bottom, 10**7, square.top))
     if not row.is_empty():
-        part = row.bbox()
-        return db.Region(db.Box(min(part.left, square.left), square.bottom, max(part.right, square.right), square.top))
+        part = min((p.bbox() for p in row.each()), key=lambda b: _gap(b.left, b.right, square.left, square.right))
+        return db.Region(db.Box(min(part.right, square.left), square.bottom, max(part.left, square.right), square.top))
     return None
+
+
+def _gap(low, high, other_low, other_high):
+    return max(other_low - high, low - other_high, 0)
