@@ -1,0 +1,158 @@
+Design review
+=============
+
+The plan was given, with the user's requirements, to reviewers who had no part in it. They
+worked concrete cases through it and reported only faults they could show. This table keeps each
+finding with its fix and the test or run that covers it. Where the part is not built yet, the
+entry names the part that will carry the cover, and signoff/pending holds a row for it.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A tap drawn like the kit's has its p-tap near VGND and its n-tap near VPWR. Implants
+       redrawn from the template bands alone put nsdm on the p-tap and psdm on the n-tap, so the
+       ties are lost and every row cell fails latch-up.
+     - high
+     - Each tap shape gets the implant of its own tie, at least 0.125 um around it, carried to
+       the implant under its rail and cut out of the other logic implant
+       (``implant_intervals`` in ``rerow/retarget/redraw.py``).
+     - pytest tap implant case on the retargeted re8_tap; signoff drc, lvs and abutment on
+       re12_tap.
+   * - 2
+     - With the topology comparison inside the write step, the dropped-poly-contact fault stops
+       the build, so signoff sees either the old clean GDS or a crash, and neither is a catch.
+     - high
+     - The retargeter always writes the GDS. ``make topology`` is its own target and CI stage
+       after the library is built. A fault rebuilds only ``build/re12/gds/re12_inv_1.gds``.
+     - faults nwell_short (drc), poly_contact_dropped (lvs) and
+       poly_contact_dropped_topology (``make topology`` says "floating in the target"); pytest
+       topology case.
+   * - 3
+     - On a 2-core CI machine the first budget of 32 minutes grows to 72 to 106 minutes.
+     - high
+     - Stages are budgeted in core-minutes, at most 45 minutes on 2 cores, and each CI stage
+       prints its wall time. The characteriser grids and batching come with the characteriser.
+     - stage times in every CI log; the characteriser issue times the central cells under
+       ``taskset -c 0,1`` (pending).
+   * - 4
+     - The central block has no fill cell, so gaps of one to three sites leave n-well gaps under
+       nwell.2a and the routed DRC fails.
+     - high
+     - re12_tap is one site wide and carries rails and wells, so the central block fills with
+       it until re12_fill exists.
+     - signoff routed on the central block (pending, block not built yet).
+   * - 5
+     - Writers wrote into the committed paths, so ``rebuilt`` compared each file with itself.
+     - medium
+     - Every writer writes under build/. ``make views`` copies to lef/, and ``[[rebuilt]]``
+       pairs lef/ with build/re12/lef/.
+     - signoff rebuilt, and fault stale_committed_lef (a committed LEF edited by hand must fail
+       rebuilt).
+   * - 6
+     - re12_mcc_1 has one-hot inputs G, P and D, so no legal single-input arc exists and only
+       CI to CO would be characterised.
+     - medium
+     - The characteriser switches legal pairs together, keeps the slowest partner, and the cell
+       states ``legal``.
+     - signoff liberty and arcs on re12_mcc_1 (pending, cell not drawn yet).
+   * - 7
+     - Taps 30 um apart put an nfet 15.1 um from both tap contacts, past Magic's 15 um latch-up
+       reach.
+     - medium
+     - ``tap.max_spacing`` is 28 um in ``templates/re12.toml`` and the loader refuses more.
+     - pytest loader case at 28.01 um; signoff routed on each block (pending).
+   * - 8
+     - The Ci-outer variant of re12_fa_1 could be simulated only as a listed cell with Liberty
+       and a place in the routed block.
+     - medium
+     - The variant gets its own configuration, signoff/variants.toml, held to DRC and LVS.
+     - Ci placement spec row at tt and ss (pending, re12_fa_1 not drawn yet).
+   * - 9
+     - In a 3.33 um row a 0.34 um pitch does not divide the height, and pin columns drift on a
+       0.48 um site, with no step that moves shapes in x.
+     - medium
+     - Track pitch and offset are template values (``tracks.pitch``, ``tracks.offset``). The x
+       map comes with the re333 template.
+     - the re333 issue (pending).
+
+Two points were left to the issues that build the parts. The flip-flop's setup and hold must be
+settled against signoff's rule that a cell is disturbed 30% short of the stated value, which needs
+care near zero. The exhaustive test of rca8 checks the sign bit against the 9-bit signed sum, not
+against the carry out.
+
+Second review of the plan
+-------------------------
+
+Both cases concern re12_mcc_1, which is not drawn yet. Each holds for the plan as written, and
+each stands in signoff/pending until the cell and the rca8 block exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 10
+     - The re12_mcc_1 model CO = G + P CI ignores D. A netlist generator that leaves the kill
+       signal on D as well as G passes all 2^17 vectors and block LVS, while A = B = 0 turns the
+       PMOS and the NMOS on together and A = B = 1 leaves CO floating.
+     - high
+     - The Verilog model drives CO to X unless exactly one of G, P and D is 1, and the
+       exhaustive test fails on any X in a sampled result.
+     - exhaustive rca8 test with that model (pending, library:case:mcc_model_one_hot).
+   * - 11
+     - Summed Liberty arcs of a four-cell Manchester chain give about 5RC where the Elmore delay
+       is 14RC, because each arc is characterised from an ideal ramp into a fixed load. The arcs
+       check uses the same ideal source and passes, and the one ngspice comparison covers the
+       mirror-adder ripple, not this chain.
+     - high
+     - Each extracted four-cell segment is simulated with its driver and restoring inverter,
+       that delay is annotated in OpenSTA in place of the summed arcs, and the datasheet states
+       the restriction.
+     - segment bench on the rca8 chain (pending, library:case:mcc_chain_timing).
+
+Review of the settled templates
+-------------------------------
+
+Settling the templates changed the plan in three places, described in doc/templates.rst: the
+re8 cells carry an hvtp strip and a lower pfet band, the re12 pfet band moved down by 0.20 um,
+and the tap implant rule keeps 0.38 um from a neighbour's implant of the same kind. Two faults
+were found by signoff while the first cells were built, before the change was reviewed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 12
+     - re8 cells with plain pfet_01v8 and no hvtp, abutted with the kit's cells: the kit's hvtp
+       of two rows met corner to corner, and KLayout reported hvtp.1 and hvtp.2 in signoff's
+       abutment run on re8.
+     - high
+     - An hvtp strip from 2.34 um to 0.19 um above the cell in every re8 cell, with the pfet
+       band at 1.49 to 2.16 um so that it stays 0.18 um clear (hvtp.4).
+     - signoff drc and abutment in the partial run on signoff/re8.toml.
+   * - 13
+     - The re8 p-tap implant ended at 1.01 um, 0.345 um from the psdm of the inverter beside it,
+       under psd.1 (0.38 um) corner to corner.
+     - medium
+     - The p-tap ends at 0.85 um, and the implant rule refuses a tap implant within 0.38 um of
+       the logic implant of its own kind.
+     - signoff drc on re8_tap and re12_tap.
