@@ -5,6 +5,7 @@ BUILD := build
 
 RE8_GDS := $(CELLS:%=$(BUILD)/re8/gds/re8_%.gds)
 RE12_GDS := $(CELLS:%=$(BUILD)/re12/gds/re12_%.gds)
+RE8_LEF := $(CELLS:%=$(BUILD)/re8/lef/re8_%.lef)
 RE12_LEF := $(CELLS:%=$(BUILD)/re12/lef/re12_%.lef) $(BUILD)/re12/lef/re12site.lef
 TOPOLOGY := $(CELLS:%=$(BUILD)/re12/topology/re12_%.ok)
 
@@ -17,16 +18,19 @@ library: draw retarget lef
 draw: $(RE8_GDS)
 retarget: $(RE12_GDS)
 topology: $(TOPOLOGY)
-lef: $(RE12_LEF)
+lef: $(RE8_LEF) $(RE12_LEF)
 
 $(BUILD)/re8/gds/re8_%.gds: cells/src/%.py rerow/*.py rerow/retarget/redraw.py templates/re8.toml
 	$(PYTHON) -m rerow.draw $* -o $@
 
-$(BUILD)/re12/gds/re12_%.gds: $(BUILD)/re8/gds/re8_%.gds rerow/retarget/*.py templates/re8.toml templates/re12.toml
+$(BUILD)/re12/gds/re12_%.gds: $(BUILD)/re8/gds/re8_%.gds rerow/*.py rerow/retarget/*.py templates/re8.toml templates/re12.toml
 	$(PYTHON) -m rerow.retarget $< -o $@
 
 $(BUILD)/re12/topology/re12_%.ok: $(BUILD)/re8/gds/re8_%.gds $(BUILD)/re12/gds/re12_%.gds
 	$(PYTHON) -m rerow.retarget.topology $^ -o $@
+
+$(BUILD)/re8/lef/re8_%.lef: $(BUILD)/re8/gds/re8_%.gds rerow/lef.py templates/re8.toml
+	$(PYTHON) -m rerow.lef --template re8 $< -o $@
 
 $(BUILD)/re12/lef/re12_%.lef: $(BUILD)/re12/gds/re12_%.gds rerow/lef.py templates/re12.toml
 	$(PYTHON) -m rerow.lef $< -o $@
@@ -36,7 +40,7 @@ $(BUILD)/re12/lef/re12site.lef: rerow/lef.py templates/re12.toml
 
 # copies of the built views for a commit; signoff's rebuilt check holds them equal
 views: lef
-	cp $(BUILD)/re12/lef/*.lef lef/
+	cp $(RE12_LEF) lef/
 
 extract: library
 	@command -v signoff > /dev/null || { echo "extract: signoff is not on PATH" >&2; exit 127; }
@@ -46,7 +50,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: library
-	signoff run signoff/re8.toml --only drawn
+	signoff run signoff/re8.toml --only drc,lvs,abutment,lef,original
 	signoff run signoff/re12.toml
 
 # CI stages
