@@ -10,7 +10,7 @@ import klayout.db as db
 from rerow import pcells
 from rerow.retarget.redraw import draw_template
 from rerow.rules import LAYERS
-from rerow.template import ROOT, named
+from rerow.template import ROOT, TemplateError, named
 
 DBU = 0.001
 
@@ -91,7 +91,11 @@ def main(argv=None):
     parser.add_argument("--template", default="re8")
     args = parser.parse_args(argv)
     stick = load_stick(args.cell)
-    layout, _ = draw(stick, named(args.template))
+    try:
+        template = named(args.template)
+    except TemplateError as error:
+        raise SystemExit(f"draw: {error}")
+    layout, _ = draw(stick, template)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.output)
 

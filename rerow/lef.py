@@ -8,7 +8,7 @@ import klayout.db as db
 
 from rerow.draw import load_stick
 from rerow.rules import LAYERS
-from rerow.template import named
+from rerow.template import TemplateError, named
 
 POWER = {"VPWR": "POWER", "VPB": "POWER", "VGND": "GROUND", "VNB": "GROUND"}
 METALS = (("li1", "li1_label"), ("met1", "met1_label"))
@@ -149,16 +149,19 @@ def main(argv=None):
     parser.add_argument("--template", default="re12")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
-    template = named(args.template)
     try:
+        template = named(args.template)
         if args.site:
             body = site(template)
         else:
             if not args.gds:
                 raise LefError("no layout given")
-            cell = Path(args.gds).stem.split("_", 1)[1]
+            stem = Path(args.gds).stem
+            if "_" not in stem:
+                raise LefError(f"{args.gds}: expected a name LIBRARY_CELL.gds")
+            cell = stem.split("_", 1)[1]
             body = macro(args.gds, load_stick(cell), template)
-    except LefError as error:
+    except (LefError, TemplateError) as error:
         raise SystemExit(f"lef: {error}")
     text = "\n".join(["# written by rerow.lef from the cell's layout; edit the source, not this file"]
                      + header() + body + ["END LIBRARY", ""])

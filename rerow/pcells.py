@@ -4,7 +4,7 @@ import math
 
 import klayout.db as db
 
-from rerow.rules import LAYERS, rule, snap
+from rerow.rules import GRID, LAYERS, rule, snap
 
 LIBRARY = "rerow"
 
@@ -15,6 +15,8 @@ def box(x0, y0, x1, y1):
 
 def contact_positions(low, high, size, space):
     """Centres of as many cuts as fit in [low, high], spread about the middle."""
+    low = math.ceil(low / GRID - 1e-9) * GRID
+    high = math.floor(high / GRID + 1e-9) * GRID
     span = high - low
     if span < size - 1e-9:
         return []

@@ -122,13 +122,17 @@ def _checked(data, key):
     if isinstance(value, bool) and kind is not bool:
         raise TemplateError(f"key '{key}' must be {kind}, not a boolean")
     if not isinstance(value, kind):
-        raise TemplateError(f"key '{key}' has type {type(value).__name__}, expected {kind}")
+        names = " or ".join(k.__name__ for k in (kind if isinstance(kind, tuple) else (kind,)))
+        raise TemplateError(f"key '{key}' has type {type(value).__name__}, expected {names}")
+    if isinstance(value, float) and math.isnan(value):
+        raise TemplateError(f"key '{key}' is not a number")
     if least is not None and value < least - 1e-9:
         raise TemplateError(f"key '{key}' = {value} is below its limit {least}")
     if greatest is not None and value > greatest + 1e-9:
         raise TemplateError(f"key '{key}' = {value} is above its limit {greatest}")
     if kind is list:
-        if len(value) != 2 or not all(isinstance(v, NUMBER) and not isinstance(v, bool) for v in value):
+        if len(value) != 2 or not all(isinstance(v, NUMBER) and not isinstance(v, bool)
+                                      and not (isinstance(v, float) and math.isnan(v)) for v in value):
             raise TemplateError(f"key '{key}' must be a pair of numbers")
         if value[1] <= value[0]:
             raise TemplateError(f"key '{key}' must rise: {value}")
@@ -147,8 +151,9 @@ def _consistent(t):
          f"{t.track_count} tracks of {t.track_pitch} do not make the height {t.height}")
     need(abs(2 * t.track_offset - t.track_pitch) < eps, "tracks.offset",
          "tracks must sit half a pitch from the edges so flipped rows keep the grid")
-    need(0 < t.nfet_band[0] and t.nfet_band[1] < t.pfet_band[0] and t.pfet_band[1] < t.height,
-         "bands.nfet", "bands must lie inside the cell, nfet below pfet")
+    need(0 < t.nfet_band[0] and t.nfet_band[1] < t.pfet_band[0], "bands.nfet",
+         "the nfet band must lie inside the cell, below the pfet band")
+    need(t.pfet_band[1] < t.height, "bands.pfet", "the pfet band must lie inside the cell")
     need(t.nwell_bottom - t.nfet_band[1] >= rule("difftap.9") - eps, "wells.nwell_bottom",
          "nfet band too close to the n-well (difftap.9)")
     need(t.pfet_band[0] - t.nwell_bottom >= rule("difftap.8") - eps, "wells.nwell_bottom",

@@ -23,7 +23,8 @@ def retarget(path, source, target):
     found = recognise(geometry, source)
     ymap = YMap(source, target)
     # the rails belong to the template and are drawn again; other met1 wiring is stretched
-    geometry.regions["met1"] = geometry.region("met1") - _rail_bars(geometry, source)
+    for layer in ("met1", "met1_pin"):
+        geometry.regions[layer] = geometry.region(layer) - _rail_bars(geometry, source)
     moved = stretch(geometry, ymap)
     replace(moved, found, ymap, source, target)
     rearray(moved, found, ymap)

@@ -7,7 +7,7 @@ import klayout.db as db
 from rerow.rules import GRID, dbu
 
 RIGID = ("licon", "mcon")
-STRETCHED = ("diff", "tap", "poly", "npc", "li1", "met1")
+STRETCHED = ("diff", "tap", "poly", "npc", "li1", "met1", "li1_pin", "met1_pin")
 
 
 class YMap:
