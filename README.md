@@ -60,3 +60,11 @@ Everything a build writes goes to build/. GDS, DEF, SPEF, extraction output and 
 The re8 cells form a library of their own. They are held to the kit's DRC, to LVS against their own schematics and to abutment with the kit's cells by the partial run on signoff/re8.toml, and they carry no Liberty.
 
 signoff/pending lists every cell, block, fault and study that is not built yet and every check that is not met, one row each. No release is cut while it holds a row.
+
+## Listed misses
+
+A test case that fails stays in the suite as a strict xfail and is listed here.
+
+| test | what it shows |
+|---|---|
+| tests/test_stretch.py::test_gate_contact_npc_keeps_its_size | npc around a gate contact is stretched, where the plan kept it rigid; doc/templates.rst gives the reason |
