@@ -130,7 +130,10 @@ Review of the settled templates
 Settling the templates changed the plan in three places, described in doc/templates.rst: the
 re8 cells carry an hvtp strip and a lower pfet band, the re12 pfet band moved down by 0.20 um,
 and the tap implant rule keeps 0.38 um from a neighbour's implant of the same kind. Two faults
-were found by signoff while the first cells were built, before the change was reviewed.
+were found by signoff while the first cells were built (12 and 13). The changed plan was then
+given to a fresh reviewer with the requirements, who worked scratch cells (a two-input NAND, an
+inverter with its own tap, mixed rows with the kit's cells) through the draw and retarget steps
+and the kit's KLayout and Magic decks, and showed three more faults (14 to 16).
 
 .. list-table::
    :header-rows: 1
@@ -156,3 +159,32 @@ were found by signoff while the first cells were built, before the change was re
      - The p-tap ends at 0.85 um, and the implant rule refuses a tap implant within 0.38 um of
        the logic implant of its own kind.
      - signoff drc on re8_tap and re12_tap.
+   * - 14
+     - A two-input NAND drawn in re8 with A's pad between two contacted columns. In re12 the
+       channel (1.50 to 2.20 um) leaves only the track at 1.87 um usable beside those columns,
+       and the neighbouring site column is 0.06 um from Y, so A reaches one access point. re8
+       asked for one point, so the source passed and only the retarget failed.
+     - medium
+     - re8 asks for two access points too (``access.min_points = 2``) and the draw step checks
+       every pin. A source pad that covers two site centres on the channel track reaches two
+       points in re12. re8_inv_1's Y pad was lengthened to reach (1.15, 0.85).
+     - pytest case ``inv_short_pin`` (refused by draw); retarget pin log of every cell.
+   * - 15
+     - An inverter with its own p-tap: the tap implant is drawn across the whole cell width, so
+       psdm covers the nfet and Magic reads it as p diffusion. Nothing refused the cell.
+     - low
+     - Taps live in tap cells only. Both the draw step and the retargeter refuse a cell with
+       taps and transistors.
+     - pytest cases ``inv_tapped`` (draw) and a re8 inverter with a tap added (retargeter).
+   * - 16
+     - A template with ``implant_overhang = 0.15`` loaded and retargeted without complaint, and
+       taps in one column of flipped rows then left nsdm and psdm pieces 0.30 um wide (nsd.1,
+       psd.1). A pin grid offset of 0.10 um also loaded, off the mirrored tracks.
+     - low
+     - The loader asks for an overhang of at least half of nsd.1 and for access rows equal to the
+       tracks.
+     - pytest loader cases at 0.185 um and with the access rows off the tracks.
+
+The reviewer found no fault in the hvtp strip (three mixed rows of re8 cells with the kit's inv_1,
+tap, fill, decap and conb cells were clean in both decks), in the slope of exactly 1 above the
+re12 pfet band, or in the tap implants of re12 taps in flipped rows.

@@ -50,8 +50,8 @@ MACRO re12_inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.755 0.395 1.115 1.500 ;
-        RECT 1.115 0.425 1.235 0.595 ;
+        RECT 0.755 0.395 1.115 1.290 ;
+        RECT 0.755 1.290 1.235 1.500 ;
         RECT 0.945 1.500 1.235 2.195 ;
         RECT 0.755 2.195 1.115 3.825 ;
     END

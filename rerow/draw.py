@@ -33,6 +33,9 @@ def place(layout, top, library, pcell, params, x=0.0, y=0.0):
 
 
 def draw(stick, template):
+    if stick["stacks"] and stick.get("taps"):
+        raise SystemExit(f"draw: {stick['name']} has taps and transistors; a tap's implant spans the "
+                         f"whole cell, so taps live in tap cells only")
     library = pcells.library()
     layout = db.Layout()
     layout.dbu = DBU
@@ -81,7 +84,23 @@ def draw(stick, template):
         if not region.is_empty():
             top.shapes(index).clear()
             top.shapes(index).insert(region.merged())
+    _check_pins(layout, top, template, stick)
     return layout, top
+
+
+def _check_pins(layout, top, template, stick):
+    """Each signal pin of a source cell must already reach the template's access points."""
+    from rerow.retarget.pins import covered, grid_points
+
+    li1 = db.Region(top.shapes(layout.layer(*LAYERS["li1"]))).merged()
+    points = grid_points(template, round(stick["sites"] * template.site_width * 1000))
+    for net, (x, y) in stick["pins"].items():
+        point = db.Box(round(x * 1000) - 1, round(y * 1000) - 1, round(x * 1000) + 1, round(y * 1000) + 1)
+        piece = li1.interacting(db.Region(point))
+        reached = len(covered(piece, points))
+        if reached < template.min_access_points:
+            raise SystemExit(f"draw: pin {net} of {stick['name']} reaches {reached} access points, "
+                             f"{template.min_access_points} needed")
 
 
 def main(argv=None):

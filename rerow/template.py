@@ -171,6 +171,10 @@ def _consistent(t):
         need(2 * (t.height - t.hvtp_bottom) >= rule("hvtp.1") - eps and
              t.height + t.implant_overhang - t.hvtp_bottom >= rule("hvtp.1") - eps,
              "wells.hvtp_bottom", "hvtp strip narrower than hvtp.1")
+    need(t.implant_overhang >= rule("nsd.1") / 2 - eps, "wells.implant_overhang",
+         "implants under a rail must add up to nsd.1 with the flipped row's")
+    need(abs(t.access_y[0] - t.track_offset) < eps and abs(t.access_y[1] - t.track_pitch) < eps,
+         "access.y_offset", "the pin access rows must be the tracks")
     need(t.nfet_band[1] - t.nfet_band[0] >= t.nfet_min - eps, "bands.nfet", "band narrower than nfet_min")
     need(t.pfet_band[1] - t.pfet_band[0] >= t.pfet_min - eps, "bands.pfet", "band narrower than pfet_min")
 

@@ -117,3 +117,15 @@ def test_pfet_band_above_the_cell(template_variant):
 @pytest.mark.parametrize("section, key", [("tap", "max_spacing"), ("width_rule", "step"), ("row", "height")])
 def test_not_a_number_is_refused(template_variant, section, key):
     refused(template_variant("re12", section, key, "nan"), f"{section}.{key}")
+
+
+# rail implants and the pin grid
+
+def test_implant_overhang_just_under_half_of_nsd1(template_variant):
+    refused(template_variant("re12", "wells", "implant_overhang", "0.185"), "wells.implant_overhang")
+    assert load(template_variant("re12", "wells", "implant_overhang", "0.19")).implant_overhang == 0.19
+
+
+@pytest.mark.parametrize("key, value", [("y_offset", "0.10"), ("y_pitch", "0.37")])
+def test_access_rows_off_the_tracks(template_variant, key, value):
+    refused(template_variant("re12", "access", key, value), "access.y_offset")

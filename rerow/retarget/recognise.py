@@ -72,6 +72,9 @@ def recognise(geometry, template):
         key = (kind, box.left, box.right, owner.bbox().bottom)
         columns.setdefault(key, Column(kind, box.left, box.right)).contacts.append(box)
 
+    if islands and not tap.is_empty():
+        raise RetargetError(f"{geometry.name}: taps and transistors in one cell; a tap's implant spans "
+                            f"the whole cell, so taps live in tap cells only")
     taps = []
     for polygon in tap.each():
         well = "ntap" if not (db.Region(polygon) & nwell).is_empty() else "ptap"
