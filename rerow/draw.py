@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from rerow import pcells
+from rerow.layout import merge_layers
 from rerow.retarget.redraw import draw_template
 from rerow.rules import LAYERS
 from rerow.template import ROOT, TemplateError, named
@@ -79,11 +80,7 @@ def draw(stick, template):
     for net, (x, y) in stick["pins"].items():
         top.shapes(label).insert(db.DText(net, db.DTrans(x, y)))
 
-    for index in layout.layer_indexes():
-        region = db.Region(top.shapes(index))
-        if not region.is_empty():
-            top.shapes(index).clear()
-            top.shapes(index).insert(region.merged())
+    merge_layers(layout, top)
     _check_pins(layout, top, template, stick)
     return layout, top
 

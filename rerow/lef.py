@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from rerow.draw import load_stick
+from rerow.layout import open_cell
 from rerow.rules import LAYERS
 from rerow.template import TemplateError, named
 
@@ -32,17 +33,6 @@ def rectangles(region):
     return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
 
-def read_cell(gds):
-    if not Path(gds).is_file():
-        raise LefError(f"layout {gds} not found")
-    layout = db.Layout()
-    layout.read(str(gds))
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise LefError(f"{gds} must hold one top cell, not {len(tops)}")
-    return layout, tops[0]
-
-
 def pin_shapes(layout, cell):
     """Per net and metal, the drawn pieces that carry a label; the rest is obstruction."""
     pins, obstructions = {}, {}
@@ -63,7 +53,7 @@ def pin_shapes(layout, cell):
 
 
 def macro(gds, stick, template):
-    layout, cell = read_cell(gds)
+    layout, cell = open_cell(gds, LefError)
     boundary = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["boundary"])))
     if boundary.is_empty():
         raise LefError(f"{gds} has no boundary on 236/0")

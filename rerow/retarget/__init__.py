@@ -5,6 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from rerow.layout import merge_layers
 from rerow.retarget.contacts import rearray
 from rerow.retarget.pins import widen
 from rerow.retarget.read import RetargetError, read
@@ -67,11 +68,7 @@ def write(geometry, taps, target, path, name):
         index = layout.layer(*LAYERS[layer])
         for text, x, y in texts:
             cell.shapes(index).insert(db.Text(text, db.Trans(x, y)))
-    for index in layout.layer_indexes():
-        region = db.Region(cell.shapes(index))
-        if not region.is_empty():
-            cell.shapes(index).clear()
-            cell.shapes(index).insert(region.merged())
+    merge_layers(layout, cell)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.stem + ".partial.gds")

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from rerow.layout import open_cell
 from rerow.rules import LAYERS, dbu
 
 
@@ -30,19 +31,7 @@ LABEL_LAYERS = ("li1_label", "met1_label", "nwell_label")
 
 def read(path, template):
     path = Path(path)
-    if not path.is_file():
-        raise RetargetError(f"source layout {path} not found")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RetargetError(f"{path}: cannot be read: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise RetargetError(f"{path}: expected one top cell, found {len(tops)}")
-    top = tops[0]
-    if abs(layout.dbu - 0.001) > 1e-12:
-        raise RetargetError(f"{path}: database unit {layout.dbu} um, expected 0.001")
+    layout, top = open_cell(path, RetargetError)
 
     geometry = Geometry(name=top.name, width=0, height=0)
     known = {}

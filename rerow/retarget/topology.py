@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from rerow.layout import open_cell
 from rerow.retarget.replace import width_rule
 from rerow.rules import LAYERS
 from rerow.template import TemplateError, named
@@ -17,14 +18,7 @@ class TopologyError(RuntimeError):
 
 def extract(path):
     """Flat devices and nets of a cell, with labelled nets named."""
-    if not Path(path).is_file():
-        raise TopologyError(f"layout {path} not found")
-    layout = db.Layout()
-    layout.read(str(path))
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise TopologyError(f"{path}: expected one top cell, found {len(tops)}")
-    top = tops[0]
+    layout, top = open_cell(path, TopologyError)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     l2n.threads = 1
 
