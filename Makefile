@@ -9,7 +9,7 @@ RE8_LEF := $(CELLS:%=$(BUILD)/re8/lef/re8_%.lef)
 RE12_LEF := $(CELLS:%=$(BUILD)/re12/lef/re12_%.lef) $(BUILD)/re12/lef/re12site.lef
 TOPOLOGY := $(CELLS:%=$(BUILD)/re12/topology/re12_%.ok)
 
-.PHONY: all library draw retarget topology lef views extract test signoff check clean
+.PHONY: all library draw retarget topology lef views extract test check clean
 
 all: library
 
@@ -49,14 +49,6 @@ extract: library
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: library
-	signoff run signoff/re8.toml --only drc,lvs,abutment,lef,original
-	signoff run signoff/re12.toml
-
-# CI stages
-# Every stage runs even after one fails, so the log shows them all. make exits 2 for a failing
-# recipe, so pytest's exit 5 (no tests collected) fails the pytest stage too. A signoff stage
-# keeps its log in build/logs and fails on a non-zero exit or on any last line but an accepted verdict.
 # every stage runs and prints its wall time; any failed stage fails the check
 check:
 	bash tools/check

@@ -168,14 +168,16 @@ and the kit's KLayout and Magic decks, and showed three more faults (14 to 16).
      - re8 asks for two access points too (``access.min_points = 2``) and the draw step checks
        every pin. A source pad that covers two site centres on the channel track reaches two
        points in re12. re8_inv_1's Y pad was lengthened to reach (1.15, 0.85).
-     - pytest case ``inv_short_pin`` (refused by draw); retarget pin log of every cell.
+     - pytest case in tests/test_draw.py (inv_1 with A's pad cut back, refused by draw);
+       retarget pin log of every cell.
    * - 15
      - An inverter with its own p-tap: the tap implant is drawn across the whole cell width, so
        psdm covers the nfet and Magic reads it as p diffusion. Nothing refused the cell.
      - low
      - Taps live in tap cells only. Both the draw step and the retargeter refuse a cell with
        taps and transistors.
-     - pytest cases ``inv_tapped`` (draw) and a re8 inverter with a tap added (retargeter).
+     - pytest cases in tests/test_draw.py (inv_1 with a p-tap, refused by draw and by the
+       retargeter).
    * - 16
      - A template with ``implant_overhang = 0.15`` loaded and retargeted without complaint, and
        taps in one column of flipped rows then left nsdm and psdm pieces 0.30 um wide (nsd.1,

@@ -9,6 +9,7 @@ import klayout.db as db
 
 from rerow import pcells
 from rerow.layout import merge_layers
+from rerow.retarget.pins import covered, grid_points
 from rerow.retarget.redraw import draw_template
 from rerow.rules import LAYERS
 from rerow.template import ROOT, TemplateError, named
@@ -87,8 +88,6 @@ def draw(stick, template):
 
 def _check_pins(layout, top, template, stick):
     """Each signal pin of a source cell must already reach the template's access points."""
-    from rerow.retarget.pins import covered, grid_points
-
     li1 = db.Region(top.shapes(layout.layer(*LAYERS["li1"]))).merged()
     points = grid_points(template, round(stick["sites"] * template.site_width * 1000))
     for net, (x, y) in stick["pins"].items():

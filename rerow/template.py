@@ -119,10 +119,10 @@ def _present(data, key):
 def _checked(data, key):
     kind, least, greatest = SCHEMA[key]
     value = _lookup(data, key)
+    names = " or ".join(k.__name__ for k in (kind if isinstance(kind, tuple) else (kind,)))
     if isinstance(value, bool) and kind is not bool:
-        raise TemplateError(f"key '{key}' must be {kind}, not a boolean")
+        raise TemplateError(f"key '{key}' must be {names}, not a boolean")
     if not isinstance(value, kind):
-        names = " or ".join(k.__name__ for k in (kind if isinstance(kind, tuple) else (kind,)))
         raise TemplateError(f"key '{key}' has type {type(value).__name__}, expected {names}")
     if isinstance(value, float) and math.isnan(value):
         raise TemplateError(f"key '{key}' is not a number")

@@ -4,6 +4,7 @@ import klayout.db as db
 
 from rerow.pcells import contact_positions
 from rerow.retarget.read import RetargetError
+from rerow.retarget.stretch import shift_of
 from rerow.rules import dbu, rule
 
 FAR = 10**7
@@ -52,12 +53,10 @@ def rearray(geometry, recognised, ymap):
     size = rule("licon.1")
     cuts = db.Region()
     for box in recognised.gate_contacts:
-        centre = (box.bottom + box.top) // 2
-        cuts.insert(box.moved(0, ymap.nm(centre) - centre))
+        cuts.insert(box.moved(0, shift_of(box, ymap)))
 
     for column in recognised.columns:
-        moved = [box.moved(0, ymap.nm((box.bottom + box.top) // 2) - (box.bottom + box.top) // 2)
-                 for box in column.contacts]
+        moved = [box.moved(0, shift_of(box, ymap)) for box in column.contacts]
         low, high = column_range(column, geometry, moved)
         centres = contact_positions(low / 1000, high / 1000, size, rule("licon.2"))
         if not centres:

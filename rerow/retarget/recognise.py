@@ -1,4 +1,4 @@
-"""Step 2: find stacks, contacts, taps and pins in flat source geometry."""
+"""Step 2: find diffusion islands, contact columns, gate contacts and taps in flat source geometry."""
 
 from dataclasses import dataclass, field
 
@@ -12,7 +12,6 @@ from rerow.rules import dbu
 class Island:
     device: str            # nfet or pfet
     polygon: db.Polygon
-    gates: list            # gate boxes, left to right
 
 
 @dataclass
@@ -49,8 +48,7 @@ def recognise(geometry, template):
         box = polygon.bbox()
         if box.bottom < dbu(band[0]) or box.top > dbu(band[1]):
             raise RetargetError(f"{geometry.name}: {device} diffusion {box} leaves its band {band}")
-        gates = sorted((g.bbox() for g in (island & poly).each()), key=lambda b: b.left)
-        islands.append(Island(device, polygon, gates))
+        islands.append(Island(device, polygon))
     islands.sort(key=lambda i: (i.device, i.polygon.bbox().left))
 
     columns = {}

@@ -4,6 +4,7 @@ import math
 
 import klayout.db as db
 
+from rerow.retarget.read import Geometry
 from rerow.rules import GRID, dbu
 
 RIGID = ("licon", "mcon")
@@ -67,20 +68,21 @@ def stretch_region(region, ymap):
     return result.merged()
 
 
+def shift_of(box, ymap):
+    """How far a rigid shape moves: the map of its centre."""
+    centre = (box.bottom + box.top) // 2
+    return ymap.nm(centre) - centre
+
+
 def move_rigid(region, ymap):
     """Cuts keep their size and move with the map of their centre."""
     result = db.Region()
     for polygon in region.each():
-        box = polygon.bbox()
-        centre = (box.bottom + box.top) // 2
-        shift = ymap.nm(centre) - centre
-        result.insert(polygon.moved(0, shift))
+        result.insert(polygon.moved(0, shift_of(polygon.bbox(), ymap)))
     return result
 
 
 def stretch(geometry, ymap):
-    from rerow.retarget.read import Geometry
-
     target = Geometry(name=geometry.name, width=geometry.width, height=ymap.nm(geometry.height))
     for layer, region in geometry.regions.items():
         if layer in RIGID:

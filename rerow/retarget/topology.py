@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from rerow.layout import open_cell
-from rerow.retarget.replace import width_rule
+from rerow.retarget.replace import band_ratio, width_rule
 from rerow.rules import LAYERS
 from rerow.template import TemplateError, named
 
@@ -99,22 +99,19 @@ def compare(source_path, target_path, source, target):
         if old["kind"] != new["kind"] or old["x"] != new["x"]:
             problems.append(f"{what}: device order differs, target has {describe(new, index)}")
             continue
-        for terminal in ("G",):
-            name_a, name_b = old["nets"][terminal], new["nets"][terminal]
-            if name_a != name_b:
-                # an unlabelled net that touches only gates is driven by nothing
-                terminals = name_b.strip("{}").split(",") if name_b.startswith("{") else []
-                floating = bool(terminals) and all(t.endswith(".G") for t in terminals)
-                state = (f"floating in the target, where it reaches only {name_b}" if floating
-                         else f"on {name_b} in the target")
-                problems.append(f"{what}: gate on {name_a} in the source, {state}")
+        name_a, name_b = old["nets"]["G"], new["nets"]["G"]
+        if name_a != name_b:
+            # an unlabelled net that touches only gates is driven by nothing
+            terminals = name_b.strip("{}").split(",") if name_b.startswith("{") else []
+            floating = bool(terminals) and all(t.endswith(".G") for t in terminals)
+            state = (f"floating in the target, where it reaches only {name_b}" if floating
+                     else f"on {name_b} in the target")
+            problems.append(f"{what}: gate on {name_a} in the source, {state}")
         sd_a = sorted(old["nets"][t] for t in "SD")
         sd_b = sorted(new["nets"][t] for t in "SD")
         if sd_a != sd_b:
             problems.append(f"{what}: source and drain on {sd_a} in the source, {sd_b} in the target")
-        ratio_band = target.band(old["kind"])
-        low, high = source.band(old["kind"])
-        ratio = (ratio_band[1] - ratio_band[0]) / (high - low)
+        ratio = band_ratio(source, target, old["kind"])
         expected = round(width_rule(old["w"], ratio, target.width_step), 4)
         if abs(new["w"] - expected) > 1e-4:
             problems.append(f"{what}: width {new['w']} um, the width rule gives {expected} um")
