@@ -14,9 +14,7 @@ MACRO re12_inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.720 0.605 1.950 ;
-        RECT 0.605 1.720 0.775 1.955 ;
-        RECT 0.145 1.950 0.315 1.955 ;
+        RECT 0.145 1.730 0.775 1.965 ;
     END
   END A
   PIN VGND

@@ -15,6 +15,8 @@ from rerow.rules import LAYERS
 from rerow.template import ROOT, TemplateError, named
 
 DBU = 0.001
+GATE_LENGTH = 0.15
+STRAP_LAYERS = ("poly", "li1", "met1")
 
 
 def load_stick(name, folder=None):
@@ -51,7 +53,7 @@ def draw(stick, template):
         reach = [c["y"] for c in stick["gate_contacts"] if c["net"] in stack["gates"]]
         params = {
             "device": stack["device"], "gates": len(stack["gates"]), "width": stack["width"],
-            "length": stack.get("length", 0.15), "pitch": template.site_width, "edge": edge,
+            "length": stack.get("length", GATE_LENGTH), "pitch": template.site_width, "edge": edge,
             "poly_to": (min(reach) if nfet else max(reach)) if reach else 0.0,
             "contacts": stack.get("contacts", ""),
         }
@@ -61,11 +63,15 @@ def draw(stick, template):
         stack = stick["stacks"][contact["stack"]]
         gate_x = stack["x"] + (contact["gate"] + 0.5) * template.site_width
         place(layout, top, library, "gate_contact",
-              {"x": contact["x"], "y": contact["y"], "gate_x": gate_x, "length": stack.get("length", 0.15)})
+              {"x": contact["x"], "y": contact["y"], "gate_x": gate_x, "length": stack.get("length", GATE_LENGTH)})
 
     for strap in stick["straps"]:
+        if strap["layer"] not in STRAP_LAYERS:
+            raise SystemExit(f"draw: strap of {strap['net']} is on {strap['layer']}, "
+                             f"not one of {', '.join(STRAP_LAYERS)}")
         rects = [",".join(f"{v:.3f}" for v in rect) for rect in strap["rects"]]
-        place(layout, top, library, "strap", {"layer": strap["layer"], "rects": rects, "vias": []})
+        vias = [",".join(f"{v:.3f}" for v in point) for point in strap.get("vias", [])]
+        place(layout, top, library, "strap", {"layer": strap["layer"], "rects": rects, "vias": vias})
 
     taps = []
     for tap in stick.get("taps", []):

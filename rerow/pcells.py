@@ -100,11 +100,11 @@ class DiffusionBreak(db.PCellDeclarationHelper):
 
 
 class Strap(db.PCellDeclarationHelper):
-    """A wire on li1 or met1 made of rectangles, with mcon at the listed points."""
+    """A wire on poly, li1 or met1 made of rectangles, with mcon at the listed points."""
 
     def __init__(self):
         super().__init__()
-        self.param("layer", self.TypeString, "li1 or met1", default="li1")
+        self.param("layer", self.TypeString, "poly, li1 or met1", default="li1")
         self.param("rects", self.TypeList, "x0,y0,x1,y1 per rectangle", default=[])
         self.param("vias", self.TypeList, "x,y of each mcon", default=[])
 

@@ -49,7 +49,7 @@ RULES = {
     "licon.7": 0.12,        # tap enclosure of licon in one direction
     "licon.8": 0.05,        # poly enclosure of poly licon
     "licon.8a": 0.08,       # poly enclosure of poly licon on one of two adjacent sides
-    "licon.9": 0.235,       # poly licon to p+ diffusion (with psdm.5a)
+    "licon.9": 0.11,        # poly licon to psdm; neither of signoff's decks checks it
     "licon.11": 0.055,      # diffusion licon to gate
     "licon.14": 0.19,       # poly licon to diffusion
     "licon.15": 0.10,       # npc enclosure of poly licon

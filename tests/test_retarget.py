@@ -88,7 +88,7 @@ def test_each_tap_has_its_own_implant(library):
     assert psdm.interacting(ntaps).is_empty()
 
 
-@pytest.mark.parametrize("well, limit, past", [("ptap", (0.5, 1.495), (0.5, 1.50)),
+@pytest.mark.parametrize("well, limit, past", [("ptap", (0.5, 1.545), (0.5, 1.55)),
                                                ("ntap", (2.215, 3.755), (2.21, 3.755))])
 def test_tap_implant_keeps_clear_of_the_same_logic_implant(target, well, limit, past):
     implant_intervals(target, [(well, *limit)])

@@ -20,7 +20,7 @@ def ymap(source, target):
 
 def test_slopes_are_at_least_one(ymap):
     slopes = ymap.slopes()
-    assert len(slopes) == 5
+    assert len(slopes) == 6
     assert min(slopes) >= 1 - 1e-9
     assert slopes[-1] == pytest.approx(1.0)
 
@@ -32,7 +32,7 @@ def test_map_is_monotone_and_never_shrinks_on_samples(ymap):
 
 
 @pytest.mark.parametrize("before, after", [
-    (0.0, 0.0), (0.235, 0.36), (0.885, 1.50), (1.49, 2.20), (2.16, 3.52), (2.72, 4.08),
+    (0.0, 0.0), (0.235, 0.36), (0.885, 1.50), (1.19, 1.87), (1.49, 2.20), (2.16, 3.52), (2.72, 4.08),
 ])
 def test_breakpoints_map_to_target_breakpoints(ymap, before, after):
     assert ymap(before) == pytest.approx(after, abs=1e-12)
@@ -58,6 +58,18 @@ def test_distance_on_the_grid_never_shrinks(ymap):
 def test_band_of_equal_height_gives_slope_one(source, target):
     equal = dataclasses.replace(target, nfet_band=(0.36, 1.01))
     assert YMap(source, equal).slopes()[1] == pytest.approx(1.0)
+
+
+def test_channel_pad_covers_its_landing_in_the_target(ymap):
+    # the re8 pad of inv_1's A, 1.075 to 1.275 um, once came out 5 nm short of the 1.87 um landing
+    low, high = ymap.nm(1075), ymap.nm(1275)
+    assert low <= 1870 - 85 and high >= 1870 + 85, (low, high)
+
+
+def test_channel_without_a_target_track_is_refused(source, target):
+    narrow = dataclasses.replace(target, nfet_band=(0.36, 1.88), pfet_band=(2.20, 3.52))
+    with pytest.raises(ValueError, match="no re12 track in the gate contact channel"):
+        YMap(source, narrow)
 
 
 @pytest.mark.parametrize("band, field", [((0.36, 1.005), "nfet_band"), ((2.20, 3.525), "pfet_band")])

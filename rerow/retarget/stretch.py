@@ -11,6 +11,25 @@ RIGID = ("licon", "mcon")
 STRETCHED = ("diff", "tap", "poly", "npc", "li1", "met1", "li1_pin", "met1_pin")
 
 
+def channel_tracks(source, target):
+    """Pin each source track of the gate contact channel to the nearest target track.
+
+    Gate pads in the channel then cover their landing squares in the target by construction,
+    because the map has a slope of at least 1 on both sides of the fixed point.
+    """
+    low, high = source.nfet_band[1], source.pfet_band[0]
+    new_low, new_high = target.nfet_band[1], target.pfet_band[0]
+    pairs = []
+    for track in source.tracks():
+        if low < track < high:
+            linear = new_low + (track - low) * (new_high - new_low) / (high - low)
+            inside = [t for t in target.tracks() if new_low < t < new_high]
+            if not inside:
+                raise ValueError(f"no {target.name} track in the gate contact channel for {track} um")
+            pairs.append((track, min(inside, key=lambda t: (abs(t - linear), t))))
+    return pairs
+
+
 class YMap:
     """Piecewise-linear map through the band edges of both templates.
 
@@ -23,6 +42,7 @@ class YMap:
             (0.0, 0.0),
             (source.nfet_band[0], target.nfet_band[0]),
             (source.nfet_band[1], target.nfet_band[1]),
+            *channel_tracks(source, target),
             (source.pfet_band[0], target.pfet_band[0]),
             (source.pfet_band[1], target.pfet_band[1]),
             (source.height, target.height),
