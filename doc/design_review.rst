@@ -190,3 +190,41 @@ and the kit's KLayout and Magic decks, and showed three more faults (14 to 16).
 The reviewer found no fault in the hvtp strip (three mixed rows of re8 cells with the kit's inv_1,
 tap, fill, decap and conb cells were clean in both decks), in the slope of exactly 1 above the
 re12 pfet band, or in the tap implants of re12 taps in flipped rows.
+
+Review of the revised plan
+--------------------------
+
+The plan was revised for dense source cells, rail stubs, pins on the grid, the ORFS platform and
+the characterisation grids. A reviewer who had no part in it got the requirements and the whole
+plan, worked re12_inv_1 through it in a scratch copy, and read the kit's decks and the ORFS and
+OpenROAD sources. The two findings below belong to the cells. The others (ORFS buffer removal, tie
+cells in synthesis, the characterisation budget) come with the block and the characteriser.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 17
+     - Two staggered rows of gate contacts do not fit the re8 channel (0.885 to 1.49 um). licon.14
+       and licon.9 leave one 0.17 um cut between 1.075 and 1.245 um, and 0.27 um poly pads side by
+       side at the 0.46 um gate pitch are 0.19 um apart, short of poly.2 (0.21 um).
+     - high
+     - Gate contacts sit in one row at y = 1.16 um. A pad may sit up to 0.04 um off its gate, so
+       runs of contacted gates use a pad pitch of 0.48 um, and a gate may be contacted beyond the
+       end of its island. Each cell's width bar is set from a trial layout (doc/widths.rst).
+     - signoff drc on every re8 and re12 cell; the widths table in doc/widths.rst.
+   * - 18
+     - Every re12 gate contact was 0.095 um from psdm, where licon.9 asks 0.11 um of poly licon to
+       psdm. Neither signoff's KLayout deck nor Magic checks licon.9, so the cells were clean in
+       CI while each broke the rule. rules.py held 0.235 um under that name.
+     - medium
+     - re12's psdm lower edge moved to 2.05 um, and the y map pins the channel track (re8 1.19 um
+       to re12 1.87 um), which puts the cut's top edge at 1.92 um. rules.py holds licon.9 as
+       0.11 um to psdm, and ``rerow.licon9`` checks every built cell.
+     - the ``rules`` stage of ``make check`` on every re8 and re12 cell, and its pytest cases at
+       0.105 um and 0.11 um.

@@ -23,7 +23,7 @@ tracks              8 at 0.34, first    12 at 0.34, first   12 at 0.34, first
                     at 0.17             at 0.17             at 0.17
 n-well lower edge   1.305               1.96                1.96
 nsdm upper edge     1.015               1.71                1.71
-psdm lower edge     1.355               2.13                2.00
+psdm lower edge     1.355               2.13                2.05
 nfet band           0.235 to 0.885      0.36 to 1.50        0.36 to 1.50
 pfet band           1.49 to 2.16        2.40 to 3.72        2.20 to 3.52
 hvtp                2.34 to 2.91        none                none
@@ -34,7 +34,10 @@ The re12 pfet band moved down by 0.20. The retargeter's y map must have a slope 
 every segment, so no gap can shrink. Above the pfet band re8 keeps 0.56 um for the hvtp strip,
 which means re12 must keep at least 0.56 um there too. With the band at 2.20 to 3.52 the top
 segment has a slope of exactly 1, the band is still 1.32 um wide, and the gate contact channel is
-0.70 um (re8 has 0.605). The psdm edge followed the band down to 2.00, 0.20 below it.
+0.70 um (re8 has 0.605). The psdm edge first followed the band down to 2.00. That left every
+re12 gate contact 0.095 um from psdm, short of licon.9 (0.11 um of poly licon to psdm), which
+neither of signoff's decks checks. psdm now starts at 2.05, 0.13 um above the cuts and 0.15 um
+below the pfet band, and our own check ``rerow.licon9`` holds every cell to the rule.
 
 The re8 pfet band and the hvtp strip were not in the plan. Every cell of sky130_fd_sc_hd carries
 hvtp from 1.25 um up to its top edge, because its pfets are pfet_01v8_hvt. Our pfets are
@@ -56,7 +59,8 @@ condition                                   rule        needs     re12 has
 n-well lower edge above the nfet band       difftap.9   0.34      0.46
 pfet band above the n-well lower edge       difftap.8   0.18      0.24
 nsdm upper edge above the nfet band         nsd.5a      0.125     0.21
-pfet band above the psdm lower edge         psd.5a      0.125     0.20
+pfet band above the psdm lower edge         psd.5a      0.125     0.15
+poly licon below the psdm lower edge        licon.9     0.11      0.13
 n-well height in the cell                   nwell.1     0.84      2.31
 tracks times pitch equals the height        (grid)      exact     exact
 tap contacts apart in a row                 (latch-up)  28 max    28
@@ -73,9 +77,13 @@ because a neighbour's implant runs up to the shared cell edge. In re8 this limit
 Stretch map
 -----------
 
-The y map has its breakpoints at the cell edges and at the band edges. For re8 to re12 the
-segment slopes are 1.53 (below the nfet band), 1.75 (nfet band), 1.16 (channel), 1.97 (pfet
-band) and 1.00 (above it). Only the cuts (licon and mcon) are rigid. They keep their 0.17 um size and move with the map of
+The y map has its breakpoints at the cell edges, at the band edges and at each track inside the
+gate contact channel. A channel track of the source maps onto the target track nearest its linear
+image (re8 1.19 to re12 1.87), so a gate pad that covers its landing square in re8 covers it in
+re12 too. Without that point the pad of re12_inv_1's A came out 5 nm short of the 1.87 um
+landing, and the pin step added a sliver of 0.17 by 0.005 um. For re8 to re12 the segment slopes
+are 1.53 (below the nfet band), 1.75 (nfet band), 1.21 and 1.10 (channel), 1.97 (pfet band) and
+1.00 (above it). Only the cuts (licon and mcon) are rigid. They keep their 0.17 um size and move with the map of
 their centre. Every other shape is stretched vertex by vertex, which departs from the plan, where
 poly contact heads, their npc, li1 pads and horizontal wires were rigid too. A rigid shape that is
 not a cut moves with its own centre, so when an enclosing shape has another centre (an npc merged
