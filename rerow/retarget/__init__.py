@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from rerow.layout import merge_layers
+from rerow.retarget.compact import compact
 from rerow.retarget.contacts import rearray
 from rerow.retarget.pins import widen
 from rerow.retarget.read import RetargetError, read
@@ -19,7 +20,10 @@ __all__ = ["RetargetError", "retarget", "write"]
 
 
 def retarget(path, source, target):
-    """Run steps 1 to 7; return the target geometry, its taps, the pin log and any pin problem."""
+    """Run steps 1 to 8 up to the write; return the target geometry, its taps, the pin log and any problem.
+
+    The compactor's record is kept as geometry.compaction, or None where it could not run.
+    """
     geometry = read(path, source)
     found = recognise(geometry, source)
     ymap = YMap(source, target)
@@ -45,6 +49,10 @@ def retarget(path, source, target):
         pins, problem = widen(moved, target), None
     except RetargetError as error:
         pins, problem = [], error
+    try:
+        moved.compaction = compact(moved, target)
+    except RetargetError as error:
+        moved.compaction, problem = None, problem or error
     return moved, taps, pins, problem
 
 

@@ -26,6 +26,8 @@ def main(argv=None):
         return 1
     for pin, before, after in pins:
         print(f"retarget: {name} pin {pin} reaches {after} access points ({before} before widening)")
+    if geometry.compaction:
+        print(f"retarget: {name} {geometry.compaction.summary()}")
     if problem:
         print(f"retarget: {name}: {problem}", file=sys.stderr)
         return 1
