@@ -21,6 +21,7 @@ class Geometry:
     height: int
     regions: dict = field(default_factory=dict)
     texts: dict = field(default_factory=dict)
+    compaction: object = None
 
     def region(self, layer):
         return self.regions.get(layer, db.Region())
