@@ -9,7 +9,7 @@ RE8_LEF := $(CELLS:%=$(BUILD)/re8/lef/re8_%.lef)
 RE12_LEF := $(CELLS:%=$(BUILD)/re12/lef/re12_%.lef) $(BUILD)/re12/lef/re12site.lef
 TOPOLOGY := $(CELLS:%=$(BUILD)/re12/topology/re12_%.ok)
 
-.PHONY: all library draw retarget topology lef views extract test check clean
+.PHONY: all library draw retarget topology lef views extract liberty-crosscheck test check clean
 
 all: library
 
@@ -45,6 +45,14 @@ views: lef
 extract: library
 	@command -v signoff > /dev/null || { echo "extract: signoff is not on PATH" >&2; exit 127; }
 	signoff extract signoff/re12.toml
+
+# kit cells as signoff extracts them; the kit does not change, so they are never remade
+$(BUILD)/extracted/sky130_fd_sc_hd__%.spice:
+	@command -v signoff > /dev/null || { echo "extract: signoff is not on PATH" >&2; exit 127; }
+	signoff extract signoff/re12.toml sky130_fd_sc_hd__$*
+
+liberty-crosscheck: $(BUILD)/extracted/sky130_fd_sc_hd__inv_1.spice
+	$(PYTHON) -m benches.liberty_crosscheck $<
 
 test:
 	$(PYTHON) -m pytest -q tests

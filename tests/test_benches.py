@@ -1,0 +1,350 @@
+# Measurements of the kit comparison and Ci placement benches, and the Liberty cross-check
+
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from benches import ci_placement, kit_compare, liberty_crosscheck
+from benches.kit_compare import Arc, lef_area
+from benches.liberty_crosscheck import FACTOR, judge, read_dcalc
+from benches.measure import (
+    MeasureError, arc_delays, crossings, first_crossing, imbalance, mean, ratio, read_wrdata,
+)
+from benches.spice import BenchError, instance, simulate, subcircuits
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "benches"
+VDD = 1.8
+PS = 1e-12
+NS = 1e-9
+
+
+# synthetic waveforms
+def sample(points, times):
+    """A piecewise-linear waveform through (time, value) points, sampled at times."""
+    values = []
+    for moment in times:
+        if moment <= points[0][0]:
+            values.append(points[0][1])
+            continue
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= moment <= t1:
+                values.append(v0 + (v1 - v0) * (moment - t0) / (t1 - t0))
+                break
+        else:
+            values.append(points[-1][1])
+    return values
+
+
+TIMES = [index * 7 * PS for index in range(int(5 * NS / (7 * PS)) + 1)]
+INPUT = [(1.0 * NS, 0), (1.1 * NS, VDD), (3.0 * NS, VDD), (3.1 * NS, 0)]
+
+
+def edge(center, rising, width=100 * PS, low=0.0, high=VDD):
+    start, end = (low, high) if rising else (high, low)
+    return [(center - width / 2, start), (center + width / 2, end)]
+
+
+def inverter(fall_delay, rise_delay, low=0.0, high=VDD):
+    """Output of an inverter whose 50% points lag the input's by the given delays."""
+    points = [(0, high)] + edge(1.05 * NS + fall_delay, False, low=low, high=high)
+    points += edge(3.05 * NS + rise_delay, True, low=low, high=high) + [(5 * NS, high)]
+    return sample(points, TIMES)
+
+
+def buffer(rise_delay, fall_delay):
+    points = [(0, 0)] + edge(1.05 * NS + rise_delay, True) + edge(3.05 * NS + fall_delay, False) + [(5 * NS, 0)]
+    return sample(points, TIMES)
+
+
+VIN = sample(INPUT, TIMES)
+
+
+# crossings
+def test_crossing_is_interpolated():
+    times = [0, 1, 2]
+    assert crossings(times, [0, 0.4, 1.2], 0.9, "rise") == pytest.approx([1.625])
+    assert crossings(times, [1.2, 0.4, 0], 0.9, "fall") == pytest.approx([0.375])
+    assert crossings(times, [0, 0.4, 1.2], 0.9, "fall") == []
+
+
+def test_crossing_that_never_happens_fails():
+    times = [0, 1, 2, 3]
+    with pytest.raises(MeasureError, match="no rise"):
+        first_crossing(times, [0, 0.5, 0.85, 0.89], 0.9, "rise", 0, 3)
+
+
+def test_crossing_past_the_data_is_not_extrapolated():
+    # the last two points head for 0.9 at t = 4, which lies beyond the data
+    times = [0, 1, 2, 3]
+    with pytest.raises(MeasureError):
+        first_crossing(times, [0, 0.3, 0.6, 0.75], 0.9, "rise", 0, 10)
+
+
+def test_crossing_outside_its_window_fails():
+    times = [0, 1, 2]
+    with pytest.raises(MeasureError):
+        first_crossing(times, [0, 0.4, 1.2], 0.9, "rise", 0, 1.5)
+
+
+# arcs
+def test_inverter_rise_and_fall_kept_apart():
+    delays = arc_delays(TIMES, VIN, inverter(20 * PS, 30 * PS), VDD, inverting=True)
+    assert delays["fall"] == pytest.approx(20 * PS, abs=0.01 * PS)
+    assert delays["rise"] == pytest.approx(30 * PS, abs=0.01 * PS)
+
+
+def test_edges_in_the_other_order():
+    delays = arc_delays(TIMES, VIN, inverter(30 * PS, 20 * PS), VDD, inverting=True)
+    assert delays["fall"] == pytest.approx(30 * PS, abs=0.01 * PS)
+    assert delays["rise"] == pytest.approx(20 * PS, abs=0.01 * PS)
+
+
+def test_buffer_edges():
+    delays = arc_delays(TIMES, VIN, buffer(45 * PS, 25 * PS), VDD, inverting=False)
+    assert delays["rise"] == pytest.approx(45 * PS, abs=0.01 * PS)
+    assert delays["fall"] == pytest.approx(25 * PS, abs=0.01 * PS)
+
+
+def test_wrong_sense_fails():
+    with pytest.raises(MeasureError):
+        arc_delays(TIMES, VIN, inverter(20 * PS, 30 * PS), VDD, inverting=False)
+    with pytest.raises(MeasureError):
+        arc_delays(TIMES, VIN, buffer(20 * PS, 30 * PS), VDD, inverting=True)
+
+
+def test_output_that_stays_put_fails():
+    with pytest.raises(MeasureError, match="no fall"):
+        arc_delays(TIMES, VIN, [VDD] * len(TIMES), VDD, inverting=True)
+
+
+def test_settling_just_past_the_limit():
+    reached = inverter(20 * PS, 30 * PS, low=0.1 * VDD - 0.001, high=0.9 * VDD + 0.001)
+    assert arc_delays(TIMES, VIN, reached, VDD, inverting=True)["fall"] > 0
+    short = inverter(20 * PS, 30 * PS, low=0.1 * VDD + 0.001, high=VDD)
+    with pytest.raises(MeasureError, match="within 10%"):
+        arc_delays(TIMES, VIN, short, VDD, inverting=True)
+    short = inverter(20 * PS, 30 * PS, low=0, high=0.9 * VDD - 0.001)
+    with pytest.raises(MeasureError, match="within 10%"):
+        arc_delays(TIMES, VIN, short, VDD, inverting=True)
+
+
+def test_input_must_rise_then_fall():
+    twice = sample(INPUT + [(3.5 * NS, 0), (3.6 * NS, VDD)], TIMES)
+    with pytest.raises(MeasureError, match="rise once"):
+        arc_delays(TIMES, twice, inverter(20 * PS, 30 * PS), VDD, inverting=True)
+    falling_first = [VDD - value for value in VIN]
+    with pytest.raises(MeasureError, match="rise once"):
+        arc_delays(TIMES, falling_first, inverter(20 * PS, 30 * PS), VDD, inverting=True)
+
+
+# figures
+def test_imbalance_and_mean_in_both_orders():
+    assert imbalance(30, 20) == pytest.approx(0.4)
+    assert imbalance(20, 30) == pytest.approx(0.4)
+    assert mean(30, 20) == mean(20, 30) == 25
+
+
+def test_ratio_keeps_its_order():
+    assert ratio(30, 20) == pytest.approx(1.5)
+    assert ratio(20, 30) == pytest.approx(2 / 3)
+
+
+@pytest.mark.parametrize("bad", [0, -1e-12, float("nan"), float("inf"), None])
+def test_a_delay_that_is_not_positive_fails(bad):
+    with pytest.raises(MeasureError):
+        ratio(bad, 1)
+    with pytest.raises(MeasureError):
+        imbalance(1, bad)
+
+
+def test_pair_figures_take_ours_over_the_kits():
+    ours, kit = Arc("ours", "A", "Y", True), Arc("kit", "A", "Y", True)
+    delays = {
+        "ours": {"stated": {"rise": 30 * PS, "fall": 20 * PS}, "fo4": {"rise": 12 * PS, "fall": 8 * PS}},
+        "kit": {"stated": {"rise": 60 * PS, "fall": 10 * PS}, "fo4": {"rise": 6 * PS, "fall": 16 * PS}},
+    }
+    printed = kit_compare.figures(ours, kit, delays)
+    assert printed["ours_rise_ps"] == pytest.approx(30)
+    assert printed["kit_fall_ps"] == pytest.approx(10)
+    assert printed["ratio_rise"] == pytest.approx(0.5)
+    assert printed["ratio_fall"] == pytest.approx(2)
+    assert printed["ratio_fo4_rise"] == pytest.approx(2)
+    assert printed["ratio_fo4_fall"] == pytest.approx(0.5)
+    assert printed["ours_imbalance"] == pytest.approx(0.4)
+
+
+def test_ci_placement_ratio_in_both_orders():
+    slower_outer = {"re12_fa_1": {"rise": 20 * PS, "fall": 40 * PS}, "re12_fa_1_ciouter": {"rise": 30 * PS, "fall": 42 * PS}}
+    assert ci_placement.figures(slower_outer)["outer_over_inner"] == pytest.approx(1.2)
+    slower_inner = {"re12_fa_1": {"rise": 30 * PS, "fall": 42 * PS}, "re12_fa_1_ciouter": {"rise": 20 * PS, "fall": 40 * PS}}
+    assert ci_placement.figures(slower_inner)["outer_over_inner"] == pytest.approx(1 / 1.2)
+
+
+# ngspice output
+def test_wrdata_columns():
+    data = read_wrdata(CASES / "ramp.waves", ["v(in)", "v(out)"])
+    assert data["time"] == pytest.approx([0, 1e-10, 2e-10, 3e-10])
+    assert data["v(out)"] == pytest.approx([1.8, 1.8, 0.9, 0])
+
+
+@pytest.mark.parametrize(
+    "name, says",
+    [
+        ("garbled.waves", "not a number"),
+        ("short_row.waves", "2 fields"),
+        ("no_header.waves", "header"),
+        ("backwards.waves", "does not increase"),
+        ("empty.waves", "empty"),
+        ("header_only.waves", "fewer than two"),
+        ("missing.waves", "No such file"),
+    ],
+)
+def test_bad_wrdata_fails(name, says):
+    with pytest.raises(MeasureError, match=says):
+        read_wrdata(CASES / name, ["v(in)", "v(out)"])
+
+
+def test_wrdata_without_a_probe_fails():
+    with pytest.raises(MeasureError, match="no column v\\(y\\)"):
+        read_wrdata(CASES / "ramp.waves", ["v(in)", "v(y)"])
+
+
+RC = "vsupply vdd 0 1.8\nvstimulus in 0 pwl(0 0 1n 0 1.1n 1.8)\nr1 in out 1k\nc1 out 0 10f"
+
+
+def test_simulate_reads_its_own_run(tmp_path):
+    data = simulate(tmp_path, "rc", "rc test", RC, 2e-9, 10e-12, ["in", "out"])
+    assert data["time"][-1] == pytest.approx(2e-9)
+    assert data["v(out)"][-1] == pytest.approx(1.8, abs=1e-3)
+    assert (tmp_path / ".spiceinit").read_text().count("num_threads=1") == 1
+
+
+def test_simulate_fails_on_an_ngspice_error(tmp_path):
+    with pytest.raises(BenchError):
+        simulate(tmp_path, "bad", "bad test", RC + "\nxbroken in out nokit_cell", 2e-9, 10e-12, ["in", "out"])
+
+
+def test_simulate_fails_on_a_probe_that_is_not_there(tmp_path):
+    with pytest.raises(BenchError):
+        simulate(tmp_path, "rc", "rc test", RC, 2e-9, 10e-12, ["in", "nowhere"])
+
+
+# netlists and instances
+def test_ports_follow_each_cells_own_order(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(
+        ".subckt nokit_fa_1 A B CIN VGND VNB VPB VPWR COUT SUM\n.ends\n"
+        ".subckt ours_fa_1 A B CI COUT SUM\n+ VGND VNB VPB VPWR\n.ends\n"
+    )
+    ports = subcircuits(netlist)
+    assert ports["ours_fa_1"] == ["A", "B", "CI", "COUT", "SUM", "VGND", "VNB", "VPB", "VPWR"]
+    line = instance("k", "nokit_fa_1", ports["nokit_fa_1"], {"A": "vdd", "B": "0", "CIN": "in", "COUT": "out", "SUM": "s"})
+    assert line == "xk vdd 0 in 0 0 vdd vdd out s nokit_fa_1"
+    line = instance("o", "ours_fa_1", ports["ours_fa_1"], {"A": "vdd", "B": "0", "CI": "in", "COUT": "out", "SUM": "s"})
+    assert line == "xo vdd 0 in out s 0 0 vdd vdd ours_fa_1"
+
+
+def test_unconnected_or_unknown_port_fails():
+    with pytest.raises(BenchError, match="SUM"):
+        instance("k", "nokit_fa_1", ["A", "CI", "COUT", "SUM", "VPWR"], {"A": "a", "CI": "c", "COUT": "o"})
+    with pytest.raises(BenchError, match="no port CIN"):
+        instance("k", "nokit_fa_1", ["A", "Y"], {"A": "a", "Y": "y", "CIN": "c"})
+
+
+def test_lef_area():
+    assert lef_area(CASES / "cells.lef", "nokit_inv_1") == pytest.approx(1.38 * 2.72)
+    assert lef_area(CASES / "cells.lef", "nokit_tap_1") == pytest.approx(0.46 * 2.72)
+    with pytest.raises(BenchError, match="not read"):
+        lef_area(CASES / "cells.lef", "nokit_buf_1")
+    with pytest.raises(BenchError, match="no SIZE"):
+        lef_area(CASES / "cells.lef", "nokit_fill_1")
+    with pytest.raises(BenchError, match="no SIZE"):
+        lef_area(CASES / "cells.lef", "nokit_nand2_1")
+    with pytest.raises(BenchError):
+        lef_area(CASES / "missing.lef", "nokit_inv_1")
+
+
+# commands
+def test_ci_placement_fails_without_the_variant(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert ci_placement.main([str(tmp_path / "re12_fa_1_ciouter.spice")]) == 1
+    assert "re12_fa_1_ciouter.spice does not exist" in capsys.readouterr().err
+
+
+def test_ci_placement_fails_when_the_variant_file_lacks_it(tmp_path, capsys, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt re12_fa_1 A B CI COUT SUM VGND VNB VPB VPWR\n.ends\n")
+    variant = tmp_path / "variant.spice"
+    variant.write_text(".subckt re12_fa_1 A B CI COUT SUM VGND VNB VPB VPWR\n.ends\n")
+    for name, value in (("CORNER", "tt"), ("VDD", "1.8"), ("HEADER", header), ("NETLIST", netlist), ("DIR", tmp_path)):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    assert ci_placement.main([str(variant)]) == 1
+    assert "no netlist defines re12_fa_1_ciouter" in capsys.readouterr().err
+
+
+def test_kit_bench_fails_outside_signoff(monkeypatch, capsys):
+    for name in ("CORNER", "VDD", "HEADER", "NETLIST", "DIR"):
+        monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
+    assert kit_compare.main(["inv_1"]) == 1
+    assert "is not set" in capsys.readouterr().err
+    assert kit_compare.main(["nokit_cell"]) == 2
+
+
+# Liberty cross-check
+def test_dcalc_report():
+    delays = read_dcalc((CASES / "inv_1_dcalc.txt").read_text())
+    assert delays["rise"] == pytest.approx(339.702 * PS)
+    assert delays["fall"] == pytest.approx(214.457 * PS)
+
+
+@pytest.mark.parametrize("name, says", [("inv_1_dcalc_no_fall.txt", "no fall"), ("inv_1_dcalc_garbled.txt", "not a number")])
+def test_bad_dcalc_report_fails(name, says):
+    with pytest.raises(BenchError, match=says):
+        read_dcalc((CASES / name).read_text())
+
+
+LIBERTY = {"rise": 340 * PS, "fall": 214 * PS}
+
+
+def test_crosscheck_band_just_past_each_end():
+    for edge in ("rise", "fall"):
+        for inside, outside in ((FACTOR * 0.999, FACTOR * 1.001), (1 / FACTOR * 1.001, 1 / FACTOR * 0.999)):
+            near = dict(LIBERTY)
+            near[edge] = LIBERTY[edge] * inside
+            assert judge(near, LIBERTY)[1]
+            near[edge] = LIBERTY[edge] * outside
+            assert not judge(near, LIBERTY)[1]
+
+
+def test_crosscheck_catches_a_factor_of_two_and_a_swap():
+    measured = {"rise": 433 * PS, "fall": 207 * PS}
+    assert judge(measured, LIBERTY)[1]
+    for edge in ("rise", "fall"):
+        for factor in (2, 0.5):
+            scaled = dict(measured)
+            scaled[edge] *= factor
+            assert not judge(scaled, LIBERTY)[1]
+    assert not judge({"rise": measured["fall"], "fall": measured["rise"]}, LIBERTY)[1]
+
+
+def test_crosscheck_needs_both_edges():
+    with pytest.raises(BenchError, match="no fall"):
+        judge({"rise": 1 * PS}, LIBERTY)
+
+
+def test_crosscheck_without_the_netlist_fails(tmp_path, capsys):
+    assert liberty_crosscheck.main([str(tmp_path / "none.spice"), "--folder", str(tmp_path)]) == 1
+    assert "does not exist" in capsys.readouterr().err
+
+
+def test_liberty_crosscheck_runs():
+    result = subprocess.run(
+        ["make", "--no-print-directory", "liberty-crosscheck"], cwd=ROOT, capture_output=True, text=True, timeout=600
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "liberty cross-check: PASS" in result.stdout
