@@ -196,8 +196,11 @@ def test_wrdata_columns():
         ("short_row.waves", "2 fields"),
         ("no_header.waves", "header"),
         ("backwards.waves", "does not increase"),
+        ("repeated.waves", "does not increase"),
+        ("nan.waves", "not finite"),
         ("empty.waves", "empty"),
         ("header_only.waves", "fewer than two"),
+        ("one_row.waves", "fewer than two"),
         ("missing.waves", "No such file"),
     ],
 )
@@ -231,6 +234,48 @@ def test_simulate_fails_on_a_probe_that_is_not_there(tmp_path):
         simulate(tmp_path, "rc", "rc test", RC, 2e-9, 10e-12, ["in", "nowhere"])
 
 
+def fake_ngspice(folder, monkeypatch, status, log, waves=None):
+    """An ngspice on PATH that writes the given log and waveforms and exits with status."""
+    bin = folder / "bin"
+    bin.mkdir()
+    copy = f"cp {waves} rc.waves\n" if waves else ""
+    script = bin / "ngspice"
+    script.write_text(f"#!/bin/sh\nprintf '%s\\n' '{log}' > \"$4\"\n{copy}exit {status}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin}:/usr/bin:/bin")
+
+
+def test_simulate_fails_on_an_exit_status(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 1, "done", CASES / "ramp.waves")
+    with pytest.raises(BenchError, match="exited 1"):
+        simulate(tmp_path / "run", "rc", "rc test", RC, 3e-10, 1e-10, ["in", "out"])
+
+
+def test_simulate_fails_on_an_error_in_the_log(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 0, "Error: no such vector", CASES / "ramp.waves")
+    with pytest.raises(BenchError, match="no such vector"):
+        simulate(tmp_path / "run", "rc", "rc test", RC, 3e-10, 1e-10, ["in", "out"])
+
+
+def test_simulate_fails_without_waveforms(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 0, "done")
+    with pytest.raises(BenchError, match="No such file"):
+        simulate(tmp_path / "run", "rc", "rc test", RC, 3e-10, 1e-10, ["in", "out"])
+
+
+def test_simulate_fails_on_a_short_transient(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 0, "done", CASES / "ramp.waves")
+    assert simulate(tmp_path / "run", "rc", "rc test", RC, 3e-10, 1e-10, ["in", "out"])["v(out)"][-1] == 0
+    with pytest.raises(BenchError, match="stopped at"):
+        simulate(tmp_path / "run", "rc", "rc test", RC, 4e-10, 1e-10, ["in", "out"])
+
+
+def test_simulate_fails_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(BenchError, match="not on PATH"):
+        simulate(tmp_path / "run", "rc", "rc test", RC, 3e-10, 1e-10, ["in", "out"])
+
+
 # netlists and instances
 def test_ports_follow_each_cells_own_order(tmp_path):
     netlist = tmp_path / "cells.spice"
@@ -258,6 +303,8 @@ def test_lef_area():
     assert lef_area(CASES / "cells.lef", "nokit_tap_1") == pytest.approx(0.46 * 2.72)
     with pytest.raises(BenchError, match="not read"):
         lef_area(CASES / "cells.lef", "nokit_buf_1")
+    with pytest.raises(BenchError, match="not read"):
+        lef_area(CASES / "cells.lef", "nokit_buf_2")
     with pytest.raises(BenchError, match="no SIZE"):
         lef_area(CASES / "cells.lef", "nokit_fill_1")
     with pytest.raises(BenchError, match="no SIZE"):

@@ -9,6 +9,10 @@ MACRO nokit_buf_1
   CLASS CORE ;
   SIZE 1.840 BY ;
 END nokit_buf_1
+MACRO nokit_buf_2
+  CLASS CORE ;
+  SIZE 1.840 TO 2.720 ;
+END nokit_buf_2
 MACRO nokit_fill_1
   CLASS CORE ;
 END nokit_fill_1

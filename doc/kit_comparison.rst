@@ -1,0 +1,139 @@
+Comparison with the kit's cells
+===============================
+
+We set each central cell beside its twin in sky130_fd_sc_hd and simulate both in the same ngspice
+run, each from the netlist that ``signoff extract`` writes for it. The kit's cells are extracted
+by the same command, so both sides carry Magic's capacitance and neither carries the kit's
+characterisation netlist. The rows are stretch rows of ``signoff/re12.toml``. They are printed in
+every sign-off run and gate nothing, except the three rows of re12_clkbuf_8 described below.
+
+How it is measured
+------------------
+
+Each pair is its own command bench (``kit_inv_1``, ``kit_clkbuf_8``, ``kit_fa_1``), run by
+``python3 -m benches.kit_compare PAIR`` at tt (1.80 V, 25 C) and ss (1.60 V, 100 C). signoff hands
+the bench its model header and the extracted netlists of both cells, because both are listed in
+the bench's ``cell`` key. One transient per corner carries every point of both cells.
+
+The input is a straight ramp whose 20 to 80% time is 0.1 ns. It rises once and falls once, 5 ns
+apart, so every output settles within 10% of its rail before the next edge. Delay is taken from
+50% of the input to 50% of the output, and rise and fall name the output's edge, as in Liberty.
+There are two load points.
+
+==================  ==========================================================================
+point               load on the output
+==================  ==========================================================================
+stated              a 50 fF capacitor
+fanout of four      four copies of the same cell, driven on the measured input, with their
+                    other inputs at the same state as the cell under test
+==================  ==========================================================================
+
+For the adders the arc is CI to COUT (CIN to COUT on the kit's fa_1) with A high and B low, so
+COUT follows the carry in. The waveform is sampled at least every 10 ps and the crossings are
+interpolated linearly between samples. A crossing that does not happen, an output that does not
+settle, an ngspice error or a short transient makes the bench exit non-zero, so its rows fail.
+
+Areas come from the LEF SIZE of each cell (our committed LEF, the kit's library LEF). Our rows
+are 1.5 times as tall as the kit's, so an area ratio of 1.5 means the same width in sites.
+
+Results
+-------
+
+The inv_1 rows come from ``signoff run signoff/re12.toml --only spec -v`` (signoff 1.6c) with
+re12_inv_1 and re12_tap as the library's only cells. The kit's clkbuf_8 and fa_1 figures come from
+the same bench code run on the kit cell alone, outside signoff, with the model headers that signoff
+wrote in that run and the netlists of ``signoff extract signoff/re12.toml CELL``. The benches of
+re12_clkbuf_8 and re12_fa_1 have not run yet, because those cells are not in the library, and their
+rows are marked as not yet run.
+
+Delays at the stated point (0.1 ns input, 50 fF), in ps:
+
+=============  ===========  ====  ======  =======  =======  ===========
+cell           arc          edge  corner  ours     kit's    ratio
+=============  ===========  ====  ======  =======  =======  ===========
+inv_1          A to Y       rise  tt      261.5    432.9    0.604
+inv_1          A to Y       fall  tt      131.4    207.5    0.633
+inv_1          A to Y       rise  ss      326.4    585.9    0.557
+inv_1          A to Y       fall  ss      182.4    300.9    0.606
+clkbuf_8       A to X       rise  tt      not run  172.3    not run
+clkbuf_8       A to X       fall  tt      not run  196.1    not run
+clkbuf_8       A to X       rise  ss      not run  256.4    not run
+clkbuf_8       A to X       fall  ss      not run  278.1    not run
+fa_1           CI to COUT   rise  tt      not run  536.5    not run
+fa_1           CI to COUT   fall  tt      not run  627.3    not run
+fa_1           CI to COUT   rise  ss      not run  787.4    not run
+fa_1           CI to COUT   fall  ss      not run  1024.2   not run
+=============  ===========  ====  ======  =======  =======  ===========
+
+Delays at fanout of four (0.1 ns input), in ps:
+
+=============  ===========  ====  ======  =======  =======  ===========
+cell           arc          edge  corner  ours     kit's    ratio
+=============  ===========  ====  ======  =======  =======  ===========
+inv_1          A to Y       rise  tt      108.7    130.4    0.833
+inv_1          A to Y       fall  tt      64.9     70.3     0.924
+inv_1          A to Y       rise  ss      126.7    162.2    0.781
+inv_1          A to Y       fall  ss      85.3     93.0     0.917
+clkbuf_8       A to X       rise  tt      not run  136.9    not run
+clkbuf_8       A to X       fall  tt      not run  162.7    not run
+clkbuf_8       A to X       rise  ss      not run  204.3    not run
+clkbuf_8       A to X       fall  ss      not run  225.6    not run
+fa_1           CI to COUT   rise  tt      not run  302.1    not run
+fa_1           CI to COUT   fall  tt      not run  479.8    not run
+fa_1           CI to COUT   rise  ss      not run  456.8    not run
+fa_1           CI to COUT   fall  ss      not run  793.4    not run
+=============  ===========  ====  ======  =======  =======  ===========
+
+Areas, in um2:
+
+=============  =======  =======  =======
+cell           ours     kit's    ratio
+=============  =======  =======  =======
+inv_1          5.6304   3.7536   1.50
+clkbuf_8       not run  13.7632  not run
+fa_1           not run  20.0192  not run
+=============  =======  =======  =======
+
+Our inverter is faster than the kit's at the stated point because its devices are wider (an nfet
+of 1.14 um and a pfet of 1.32 um, against 0.65 um and an hvt pfet of 1.00 um). At fanout of four
+the load grows with the input capacitance, and the gap narrows to 8 to 22%.
+
+re12_clkbuf_8
+-------------
+
+Three rows of the ``kit_clkbuf_8`` bench are binding. At the stated point, at tt and ss, the A to
+X delay of re12_clkbuf_8 must be no larger than the kit's on each edge (``ratio_rise`` and
+``ratio_fall`` at most 1), and |rise - fall| over their mean must be at most 10%. Note that the
+kit's own clkbuf_8 misses that balance at tt, where its rise and fall are 13% apart.
+
+Cross-check with the kit's Liberty
+----------------------------------
+
+The bench's measurement of sky130_fd_sc_hd__inv_1 at the stated point and tt is compared with the
+kit's Liberty for tt_025C_1v80, which OpenSTA reads and evaluates at the same 0.1 ns input and
+50 fF load. ``make liberty-crosscheck`` runs it, and the pytest suite calls that target. Each edge
+must lie within a factor of 1.4 of the Liberty value.
+
+====  =======  ========  =====
+edge  ngspice  Liberty   ratio
+====  =======  ========  =====
+rise  432.9    339.7     1.274
+fall  207.5    214.5     0.967
+====  =======  ========  =====
+
+The rise is 27% slower in ngspice than in the kit's Liberty, while the fall agrees within 4%. We
+have not traced the cause. The band of 1.4 still catches a factor of 2 on either edge, and because
+the inverter's rise and fall differ by a factor of 1.6 in the Liberty, a swapped pair lands at
+0.61 and 2.02 and fails on both edges. The script also fails if the swapped pair would pass.
+
+Ci placement
+------------
+
+The ``ci_placement`` bench measures CI to COUT of re12_fa_1 against the variant re12_fa_1_ciouter,
+which has the CI device on the rail side of both networks. Each is measured as the third of four
+adders of its own kind that ripple CI to COUT, with A high and B low on every adder and the SUM
+outputs open. The same ramp drives both chains in one transient per corner. The binding row asks
+that the mean of rise and fall of the variant exceed that of re12_fa_1 (``outer_over_inner`` at
+least 1) at tt and ss. The variant's netlist is read from ``build/extracted/re12_fa_1_ciouter.spice``,
+which ``signoff extract signoff/variants.toml`` writes, and the bench fails when it is missing.
+This bench has not run yet, because neither adder is drawn.
