@@ -16,11 +16,12 @@ PERIOD = 5e-9
 STEP = 10e-12
 # A high and B low, so every COUT follows its CI
 SIDE = {"A": "vdd", "B": "0"}
+SPARE = ("SUM",)
 
 
 def chain(cell, ports, prefix):
     """STAGES adders rippling CI to COUT from node in; the node before and after the measured stage."""
-    for pin in ("CI", "COUT", *SIDE):
+    for pin in ("CI", "COUT", *SIDE, *SPARE):
         if pin not in ports:
             raise BenchError(f"{cell} has no pin {pin}")
     lines = []
@@ -28,9 +29,7 @@ def chain(cell, ports, prefix):
     for stage in range(1, STAGES + 1):
         out = f"{prefix}_c{stage}"
         nodes = {"CI": carry, "COUT": out, **SIDE}
-        for port in ports:
-            if port not in nodes and port not in ("VPWR", "VPB", "VGND", "VNB"):
-                nodes[port] = f"{prefix}_{port.lower()}{stage}"
+        nodes.update((port, f"{prefix}_{port.lower()}{stage}") for port in SPARE)
         lines.append(instance(f"{prefix}{stage}", cell, ports, nodes))
         carry = out
     return lines, f"{prefix}_c{MEASURED - 1}", f"{prefix}_c{MEASURED}"

@@ -26,6 +26,7 @@ class Arc:
     output: str
     inverting: bool
     side: dict = field(default_factory=dict)
+    spare: tuple = ()
 
 
 # A and B are held unequal (A high, B low), so COUT follows the carry in.
@@ -39,21 +40,19 @@ PAIRS = {
         Arc("sky130_fd_sc_hd__clkbuf_8", "A", "X", False),
     ),
     "fa_1": (
-        Arc("re12_fa_1", "CI", "COUT", False, {"A": "vdd", "B": "0"}),
-        Arc("sky130_fd_sc_hd__fa_1", "CIN", "COUT", False, {"A": "vdd", "B": "0"}),
+        Arc("re12_fa_1", "CI", "COUT", False, {"A": "vdd", "B": "0"}, ("SUM",)),
+        Arc("sky130_fd_sc_hd__fa_1", "CIN", "COUT", False, {"A": "vdd", "B": "0"}, ("SUM",)),
     ),
 }
 
 
 # deck
 def arc_circuit(arc, ports, prefix, point):
-    """The cell under test at one point, with its own load, driven from node in."""
+    """The cell under test at one point, with its own load, driven from node in; spare outputs stay open."""
     output = f"{prefix}_{point}"
     nodes = {arc.input: "in", arc.output: output, **arc.side}
-    for port in ports:
-        if port not in nodes and port not in ("VPWR", "VPB", "VGND", "VNB"):
-            nodes[port] = f"{output}_{port.lower()}"
-    lines = [instance(f"{prefix}_{point}", arc.cell, ports, nodes)]
+    nodes.update((port, f"{output}_{port.lower()}") for port in arc.spare)
+    lines = [instance(output, arc.cell, ports, nodes)]
 
     if point == "stated":
         lines.append(f"c{prefix}_{point} {output} 0 {LOAD:.6g}")
@@ -61,9 +60,7 @@ def arc_circuit(arc, ports, prefix, point):
         for copy in range(1, FANOUT + 1):
             load = f"{prefix}_{point}_load{copy}"
             load_nodes = {arc.input: output, **arc.side}
-            for port in ports:
-                if port not in load_nodes and port not in ("VPWR", "VPB", "VGND", "VNB"):
-                    load_nodes[port] = f"{load}_{port.lower()}"
+            load_nodes.update((port, f"{load}_{port.lower()}") for port in (arc.output, *arc.spare))
             lines.append(instance(load, arc.cell, ports, load_nodes))
     return lines, output
 
@@ -76,7 +73,7 @@ def measure(arcs, header, netlists, vdd, folder, name, title):
     probes = ["in"]
     for index, arc in enumerate(arcs):
         source, ports = netlist_of(arc.cell, netlists)
-        for pin in (arc.input, arc.output, *arc.side):
+        for pin in (arc.input, arc.output, *arc.side, *arc.spare):
             if pin not in ports:
                 raise BenchError(f"{arc.cell} has no pin {pin} in {source}")
         if source not in includes:

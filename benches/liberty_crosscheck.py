@@ -17,9 +17,9 @@ VDD = 1.8
 TEMP = 25
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
-# The kit's Liberty and ngspice on the extracted cell with today's models are 27% apart on the
-# rise at this point, so the band is a factor of 1.4 either way: a factor of 2 or a swapped edge
-# falls outside it.
+# ngspice on the extracted cell, with the kit's combined models, is 27% slower than the kit's
+# Liberty on the rise at this point, so the band is a factor of 1.4 either way. A factor of 2 or
+# a swapped edge still falls outside it.
 FACTOR = 1.4
 
 
@@ -53,7 +53,8 @@ def model_section(library, section):
     for line in lines[start + 1:end]:
         fields = line.split()
         if fields[:1] == [".include"] and len(fields) == 2:
-            line = f".include {Path(library).parent / fields[1].strip(chr(34))}"
+            included = fields[1].strip('"')
+            line = f".include {Path(library).parent / included}"
         text += line + "\n"
     return text
 

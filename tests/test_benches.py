@@ -298,6 +298,28 @@ def test_unconnected_or_unknown_port_fails():
         instance("k", "nokit_fa_1", ["A", "Y"], {"A": "a", "Y": "y", "CIN": "c"})
 
 
+ADDER = Arc("nokit_fa_1", "CI", "COUT", False, {"A": "vdd", "B": "0"}, ("SUM",))
+ADDER_PORTS = ["A", "B", "CI", "COUT", "SUM", "VGND", "VNB", "VPB", "VPWR"]
+
+
+def test_fanout_of_four_loads_the_measured_input():
+    lines, output = kit_compare.arc_circuit(ADDER, ADDER_PORTS, "dut0", "fo4")
+    assert output == "dut0_fo4"
+    assert lines[0] == "xdut0_fo4 vdd 0 in dut0_fo4 dut0_fo4_sum 0 0 vdd vdd nokit_fa_1"
+    loads = lines[1:]
+    assert len(loads) == 4
+    assert all(line.split()[1:4] == ["vdd", "0", "dut0_fo4"] for line in loads)
+    lines, _ = kit_compare.arc_circuit(ADDER, ADDER_PORTS, "dut0", "stated")
+    assert lines[1] == "cdut0_stated dut0_stated 0 5e-14"
+
+
+def test_a_port_the_bench_does_not_know_fails():
+    with pytest.raises(BenchError, match="port D"):
+        kit_compare.arc_circuit(ADDER, ADDER_PORTS + ["D"], "dut0", "stated")
+    with pytest.raises(BenchError, match="port D"):
+        ci_placement.chain("nokit_fa_1", ADDER_PORTS + ["D"], "inner")
+
+
 def test_lef_area():
     assert lef_area(CASES / "cells.lef", "nokit_inv_1") == pytest.approx(1.38 * 2.72)
     assert lef_area(CASES / "cells.lef", "nokit_tap_1") == pytest.approx(0.46 * 2.72)
