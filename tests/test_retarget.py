@@ -1,5 +1,9 @@
-# Retargeted re12 cells: widths against the schematics, tap implants, pins, topology check and LEF
+# Retargeted re12 cells: widths against the schematics, tap implants, pins, topology check, LEF and rail stubs
 
+import os
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -7,9 +11,11 @@ import pytest
 
 from rerow.draw import load_stick
 from rerow.lef import LefError, macro
-from rerow.retarget import retarget
-from rerow.retarget.redraw import implant_intervals
+from rerow.retarget import retarget, write
+from rerow.retarget.read import read
+from rerow.retarget.redraw import cut_rails, implant_intervals, join_stubs, rail_stubs, short_stub
 from rerow.retarget.replace import band_ratio, width_rule
+from rerow.retarget.stretch import YMap, stretch
 from rerow.retarget.topology import TopologyError, compare, extract
 from rerow.rules import LAYERS
 from rerow.template import ROOT
@@ -235,3 +241,71 @@ def test_lef_refuses_missing_layout_and_two_top_cells(library, target, tmp_path,
 def test_lef_refuses_a_source_row(library, target):
     with pytest.raises(LefError, match="does not fit"):
         macro(library["re8_inv_1"], load_stick("inv_1"), target)
+
+
+# rail stubs: wiring that leaves a rail in the source meets the redrawn rail in the target
+
+STUBS = {
+    ("met1", "VGND"): (0.145, 0.0, 0.315, 0.6),
+    ("met1", "VPWR"): (0.145, 2.1, 0.315, 2.72),
+    ("li1", "VGND"): (0.145, 0.0, 0.315, 0.5),
+    ("li1", "VPWR"): (0.145, 2.0, 0.315, 2.72),
+}
+
+
+def with_stub(layer, net):
+    def change(layout, top, layer_index):
+        top.shapes(layer_index(layer)).insert(db.DBox(*STUBS[layer, net]))
+    return change
+
+
+@pytest.mark.parametrize("layer, net", sorted(STUBS))
+def test_stub_meets_the_redrawn_rail(library, source, target, edit_layout, tmp_path, layer, net):
+    stubbed = edit_layout(library["re8_inv_1"], with_stub(layer, net), name="re8_stub.gds")
+    geometry, taps, _, problem = retarget(stubbed, source, target)
+    assert problem is None
+    written = tmp_path / "re12_stub.gds"
+    write(geometry, taps, target, written, "re12_stub")
+
+    x0, y0, x1, y1 = STUBS[layer, net]
+    ymap = YMap(source, target)
+    middle = ymap.nm(round((y0 + y1) * 500))
+    centre = 0 if net == "VGND" else 4080
+    metal = layer_region(written, layer).merged()
+    rail = metal.interacting(db.Region(db.Box(0, centre - 1, 1380, centre + 1)))
+    assert not rail.interacting(db.Region(db.Box(229, middle - 1, 231, middle + 1))).is_empty()
+
+
+def test_stub_left_short_is_named(library, source, target, edit_layout):
+    stubbed = edit_layout(library["re8_inv_1"], with_stub("met1", "VGND"), name="re8_stub.gds")
+    geometry = read(stubbed, source)
+    ymap = YMap(source, target)
+    stubs = rail_stubs(geometry, source)
+    cut_rails(geometry, source)
+    moved = stretch(geometry, ymap)
+    assert short_stub(moved, stubs, ymap, target) == (
+        "met1 stub of VGND at x = 0.145 to 0.315 um, y = 0.370 um, does not reach the redrawn rail, "
+        "whose edge is at y = 0.240 um")
+    join_stubs(moved, stubs, ymap, target)
+    assert short_stub(moved, stubs, ymap, target) is None
+
+
+def test_stub_left_short_fails_after_the_write(library, edit_layout, tmp_path):
+    # the retargeter runs from a copy of the package with a deliberate test bug in its join step
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rerow", copy / "rerow", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "templates", copy / "templates")
+    patch = ROOT / "tests" / "cases" / "patches" / "rail_stub_unjoined.patch"
+    applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=copy,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    stubbed = edit_layout(library["re8_inv_1"], with_stub("met1", "VGND"), name="re8_stub.gds")
+    output = tmp_path / "out" / "re12_stub.gds"
+    result = subprocess.run([sys.executable, "-m", "rerow.retarget", str(stubbed), "-o", str(output)],
+                            cwd=copy, env=dict(os.environ, PYTHONDONTWRITEBYTECODE="1"),
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert "met1 stub of VGND at x = 0.145 to 0.315 um" in result.stderr, result.stderr
+    assert "Traceback" not in result.stderr
+    assert output.is_file()

@@ -10,7 +10,7 @@ from rerow.retarget.contacts import rearray
 from rerow.retarget.pins import widen
 from rerow.retarget.read import RetargetError, read
 from rerow.retarget.recognise import recognise
-from rerow.retarget.redraw import REDRAWN, draw_template
+from rerow.retarget.redraw import REDRAWN, cut_rails, draw_template, join_stubs, rail_stubs, short_stub
 from rerow.retarget.replace import replace
 from rerow.retarget.stretch import YMap, stretch
 from rerow.rules import LAYERS
@@ -24,9 +24,10 @@ def retarget(path, source, target):
     found = recognise(geometry, source)
     ymap = YMap(source, target)
     # the rails belong to the template and are drawn again; other met1 wiring is stretched
-    for layer in ("met1", "met1_pin"):
-        geometry.regions[layer] = geometry.region(layer) - _rail_bars(geometry, source)
+    stubs = rail_stubs(geometry, source)
+    cut_rails(geometry, source)
     moved = stretch(geometry, ymap)
+    join_stubs(moved, stubs, ymap, target)
     replace(moved, found, ymap, source, target)
     rearray(moved, found, ymap)
 
@@ -40,20 +41,16 @@ def retarget(path, source, target):
     for well, box in found.taps:
         low, high = ymap.nm(box.bottom), ymap.nm(box.top)
         taps.append((well, low / 1000, high / 1000))
-    # a pin that cannot be widened fails the build, but only after the GDS is written
+    # a stub short of its rail or a pin that cannot be widened fails the build, but only
+    # after the GDS is written
+    short = short_stub(moved, stubs, ymap, target)
     try:
         pins, problem = widen(moved, target), None
     except RetargetError as error:
         pins, problem = [], error
+    if short:
+        problem = RetargetError(short if problem is None else f"{short}; {problem}")
     return moved, taps, pins, problem
-
-
-def _rail_bars(geometry, template):
-    half = round(template.rail_met1_width * 1000) // 2
-    bars = db.Region()
-    for y in (0, geometry.height):
-        bars.insert(db.Box(-10**6, y - half, geometry.width + 10**6, y + half))
-    return bars
 
 
 def write(geometry, taps, target, path, name):
