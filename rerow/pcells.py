@@ -203,13 +203,16 @@ def draw_tap(layout, cell, well, x, y0, y1, rail_y):
     cell.shapes(tap).insert(box(x - half, y0, x + half, y1))
     enclosure = rule("licon.7")
     centres = contact_positions(y0 + enclosure, y1 - enclosure, 2 * half, rule("licon.2"))
+    if not centres:
+        raise ValueError(f"{well} from {y0} to {y1} um holds no licon")
     for y in centres:
         cell.shapes(licon).insert(box(x - half, y - half, x + half, y + half))
+
+    # the strap runs from the rail over every cut, whichever end of the tap the rail is at
     reach = rule("li.5")
-    if rail_y < y0:
-        cell.shapes(li1).insert(box(x - half, rail_y, x + half, centres[-1] + half + reach))
-    else:
-        cell.shapes(li1).insert(box(x - half, centres[0] - half - reach, x + half, rail_y))
+    low = min(rail_y, centres[0] - half - reach)
+    high = max(rail_y, centres[-1] + half + reach)
+    cell.shapes(li1).insert(box(x - half, low, x + half, high))
 
 
 def library():

@@ -6,8 +6,10 @@ import klayout.db as db
 import pytest
 
 from rerow.draw import draw, load_stick
+from rerow.pcells import draw_tap
 from rerow.retarget import retarget
 from rerow.retarget.read import RetargetError
+from rerow.rules import LAYERS
 
 
 def inverter(**changes):
@@ -38,3 +40,38 @@ def test_taps_beside_transistors_are_refused_by_the_retargeter(library, edit_lay
     changed = edit_layout(library["re8_inv_1"], add_tap)
     with pytest.raises(RetargetError, match="taps and transistors"):
         retarget(changed, source, target)
+
+
+# tap strap
+
+def tap_shapes(well, y0, y1, rail_y):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("tap")
+    draw_tap(layout, cell, well, 0.23, y0, y1, rail_y)
+    shapes = lambda name: db.Region(cell.shapes(layout.layer(*LAYERS[name]))).merged()
+    return shapes("li1"), shapes("licon")
+
+
+@pytest.mark.parametrize("well, y0, y1, rail_y", [
+    ("ptap", 0.315, 0.85, 0.0),
+    ("ptap", 0.0, 0.535, 0.0),
+    ("ptap", -0.1, 0.535, 0.0),
+    ("ntap", 1.525, 2.395, 2.72),
+    ("ntap", 2.185, 2.72, 2.72),
+    ("ntap", 2.185, 2.82, 2.72),
+])
+def test_tap_strap_covers_every_licon_and_meets_the_rail(well, y0, y1, rail_y):
+    li1, licon = tap_shapes(well, y0, y1, rail_y)
+    assert licon.count() >= 1 and li1.count() == 1
+    assert (licon - li1).is_empty()
+    rail = round(rail_y * 1000)
+    assert li1.bbox().bottom <= rail <= li1.bbox().top
+    # li.5: the strap ends 0.08 um past the last cut on its far side
+    reach = 80
+    assert li1.bbox().bottom <= licon.bbox().bottom - reach and li1.bbox().top >= licon.bbox().top + reach
+
+
+def test_tap_too_short_for_a_licon_is_refused():
+    with pytest.raises(ValueError, match="ptap from 0.315 to 0.72 um holds no licon"):
+        tap_shapes("ptap", 0.315, 0.72, 0.0)
