@@ -5,11 +5,11 @@ import copy
 import klayout.db as db
 import pytest
 
-from rerow.draw import draw, load_stick
-from rerow.pcells import draw_tap
+from rerow.draw import GATE_LENGTH, draw, load_stick
+from rerow.pcells import GateContact, Stack, draw_tap
 from rerow.retarget import retarget
 from rerow.retarget.read import RetargetError
-from rerow.rules import LAYERS
+from rerow.rules import LAYERS, rule
 
 
 def inverter(**changes):
@@ -75,3 +75,36 @@ def test_tap_strap_covers_every_licon_and_meets_the_rail(well, y0, y1, rail_y):
 def test_tap_too_short_for_a_licon_is_refused():
     with pytest.raises(ValueError, match="ptap from 0.315 to 0.72 um holds no licon"):
         tap_shapes("ptap", 0.315, 0.72, 0.0)
+
+
+# gate contact length
+
+def test_default_gate_length_is_the_pcells_and_the_kits_least():
+    defaults = [{p.name: p.default for p in declaration.get_parameters()}["length"]
+                for declaration in (Stack(), GateContact())]
+    assert defaults == [GATE_LENGTH, GATE_LENGTH]
+    assert GATE_LENGTH == rule("poly.1a")
+
+
+@pytest.mark.parametrize("length", [None, 0.18, 0.25])
+def test_gate_contact_head_spans_its_gate(source, length):
+    stick = inverter(name="inv_long")
+    if length is not None:
+        for stack in stick["stacks"]:
+            stack["length"] = length
+    layout, top = draw(stick, source)
+    shapes = lambda name: db.Region(top.shapes(layout.layer(*LAYERS[name]))).merged()
+    poly, diff = shapes("poly"), shapes("diff")
+
+    (width,) = {gate.bbox().width() for gate in (poly & diff).each()}
+    assert width == round((length or 0.15) * 1000)
+
+    # the head's rows hold the head and the gate stripes under it, so the head's x extent shows
+    contact = stick["gate_contacts"][0]
+    stack = stick["stacks"][contact["stack"]]
+    x, y = round(contact["x"] * 1000), round(contact["y"] * 1000)
+    gate_x = round((stack["x"] + (contact["gate"] + 0.5) * source.site_width) * 1000)
+    rows = 85 + 80
+    head = (poly & db.Region(db.Box(-10**6, y - rows + 1, 10**6, y + rows - 1))).bbox()
+    assert head.left == min(x - 85 - 50, gate_x - width // 2)
+    assert head.right == max(x + 85 + 50, gate_x + width // 2)
