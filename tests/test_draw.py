@@ -33,6 +33,18 @@ def test_pin_short_of_two_access_points_is_refused_by_draw(source):
         draw(stick, source)
 
 
+@pytest.mark.parametrize("neighbour", [(0.145, 1.445, 0.315, 1.615), (0.145, 0.765, 0.315, 0.935)],
+                         ids=["above", "below"])
+def test_short_pin_is_refused_beside_a_neighbours_pad(source, neighbour):
+    # the neighbour's pad covers the access point next to A's only one, at (0.23, 1.53) or (0.23, 0.85)
+    stick = inverter(name="inv_short_pin")
+    pad = next(strap for strap in stick["straps"] if strap["net"] == "A")
+    pad["rects"] = [(0.145, 1.075, 0.625, 1.275)]
+    stick["straps"].append({"net": "B", "layer": "li1", "rects": [neighbour]})
+    with pytest.raises(SystemExit, match="pin A of inv_short_pin reaches 1 access points, 2 needed"):
+        draw(stick, source)
+
+
 def test_taps_beside_transistors_are_refused_by_the_retargeter(library, edit_layout, source, target):
     def add_tap(layout, top, layer):
         top.shapes(layer("tap")).insert(db.DBox(0.145, 0.315, 0.315, 0.85))
