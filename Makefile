@@ -9,7 +9,7 @@ RE8_LEF := $(CELLS:%=$(BUILD)/re8/lef/re8_%.lef)
 RE12_LEF := $(CELLS:%=$(BUILD)/re12/lef/re12_%.lef) $(BUILD)/re12/lef/re12site.lef
 TOPOLOGY := $(CELLS:%=$(BUILD)/re12/topology/re12_%.ok)
 
-.PHONY: all library draw retarget topology lef views extract test check clean
+.PHONY: all library draw retarget topology rules lef views extract test check clean
 
 all: library
 
@@ -28,6 +28,10 @@ $(BUILD)/re12/gds/re12_%.gds: $(BUILD)/re8/gds/re8_%.gds rerow/*.py rerow/retarg
 
 $(BUILD)/re12/topology/re12_%.ok: $(BUILD)/re8/gds/re8_%.gds $(BUILD)/re12/gds/re12_%.gds
 	$(PYTHON) -m rerow.retarget.topology $^ -o $@
+
+# licon.9 (poly licon to psdm) on every cell; neither signoff deck checks it
+rules: $(RE8_GDS) $(RE12_GDS)
+	$(PYTHON) -m rerow.licon9 $^
 
 $(BUILD)/re8/lef/re8_%.lef: $(BUILD)/re8/gds/re8_%.gds rerow/lef.py templates/re8.toml
 	$(PYTHON) -m rerow.lef --template re8 $< -o $@
