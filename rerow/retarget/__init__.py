@@ -19,11 +19,12 @@ __all__ = ["RetargetError", "retarget", "write"]
 
 
 def retarget(path, source, target):
-    """Run steps 1 to 7; return the target geometry, its taps, the pin log and any pin problem."""
+    """Run steps 1 to 7; return the target geometry, its taps, the pin log and any problem."""
     geometry = read(path, source)
     found = recognise(geometry, source)
     ymap = YMap(source, target)
-    # the rails belong to the template and are drawn again; other met1 wiring is stretched
+    # the rails belong to the template and are drawn again; wiring cut off a rail is joined
+    # to the new one after the stretch
     stubs = rail_stubs(geometry, source)
     cut_rails(geometry, source)
     moved = stretch(geometry, ymap)
