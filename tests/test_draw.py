@@ -5,9 +5,11 @@ import copy
 import klayout.db as db
 import pytest
 
-from rerow.draw import draw, load_stick
+from rerow.draw import GATE_LENGTH, draw, load_stick
+from rerow.pcells import GateContact, Stack, draw_tap
 from rerow.retarget import retarget
 from rerow.retarget.read import RetargetError
+from rerow.rules import LAYERS, rule
 
 
 def inverter(**changes):
@@ -31,6 +33,18 @@ def test_pin_short_of_two_access_points_is_refused_by_draw(source):
         draw(stick, source)
 
 
+@pytest.mark.parametrize("neighbour", [(0.145, 1.445, 0.315, 1.615), (0.145, 0.765, 0.315, 0.935)],
+                         ids=["above", "below"])
+def test_short_pin_is_refused_beside_a_neighbours_pad(source, neighbour):
+    # the neighbour's pad covers the access point next to A's only one, at (0.23, 1.53) or (0.23, 0.85)
+    stick = inverter(name="inv_short_pin")
+    pad = next(strap for strap in stick["straps"] if strap["net"] == "A")
+    pad["rects"] = [(0.145, 1.075, 0.625, 1.275)]
+    stick["straps"].append({"net": "B", "layer": "li1", "rects": [neighbour]})
+    with pytest.raises(SystemExit, match="pin A of inv_short_pin reaches 1 access points, 2 needed"):
+        draw(stick, source)
+
+
 def test_taps_beside_transistors_are_refused_by_the_retargeter(library, edit_layout, source, target):
     def add_tap(layout, top, layer):
         top.shapes(layer("tap")).insert(db.DBox(0.145, 0.315, 0.315, 0.85))
@@ -38,3 +52,71 @@ def test_taps_beside_transistors_are_refused_by_the_retargeter(library, edit_lay
     changed = edit_layout(library["re8_inv_1"], add_tap)
     with pytest.raises(RetargetError, match="taps and transistors"):
         retarget(changed, source, target)
+
+
+# tap strap
+
+def tap_shapes(well, y0, y1, rail_y):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("tap")
+    draw_tap(layout, cell, well, 0.23, y0, y1, rail_y)
+    shapes = lambda name: db.Region(cell.shapes(layout.layer(*LAYERS[name]))).merged()
+    return shapes("li1"), shapes("licon")
+
+
+@pytest.mark.parametrize("well, y0, y1, rail_y", [
+    ("ptap", 0.315, 0.85, 0.0),
+    ("ptap", 0.0, 0.535, 0.0),
+    ("ptap", -0.1, 0.535, 0.0),
+    ("ntap", 1.525, 2.395, 2.72),
+    ("ntap", 2.185, 2.72, 2.72),
+    ("ntap", 2.185, 2.82, 2.72),
+])
+def test_tap_strap_covers_every_licon_and_meets_the_rail(well, y0, y1, rail_y):
+    li1, licon = tap_shapes(well, y0, y1, rail_y)
+    assert licon.count() >= 1 and li1.count() == 1
+    assert (licon - li1).is_empty()
+    rail = round(rail_y * 1000)
+    assert li1.bbox().bottom <= rail <= li1.bbox().top
+    # li.5: the strap ends 0.08 um past the last cut on its far side
+    reach = 80
+    assert li1.bbox().bottom <= licon.bbox().bottom - reach and li1.bbox().top >= licon.bbox().top + reach
+
+
+def test_tap_too_short_for_a_licon_is_refused():
+    with pytest.raises(ValueError, match="ptap from 0.315 to 0.72 um holds no licon"):
+        tap_shapes("ptap", 0.315, 0.72, 0.0)
+
+
+# gate contact length
+
+def test_default_gate_length_is_the_pcells_and_the_kits_least():
+    defaults = [{p.name: p.default for p in declaration.get_parameters()}["length"]
+                for declaration in (Stack(), GateContact())]
+    assert defaults == [GATE_LENGTH, GATE_LENGTH]
+    assert GATE_LENGTH == rule("poly.1a")
+
+
+@pytest.mark.parametrize("length", [None, 0.18, 0.25])
+def test_gate_contact_head_spans_its_gate(source, length):
+    stick = inverter(name="inv_long")
+    if length is not None:
+        for stack in stick["stacks"]:
+            stack["length"] = length
+    layout, top = draw(stick, source)
+    shapes = lambda name: db.Region(top.shapes(layout.layer(*LAYERS[name]))).merged()
+    poly, diff = shapes("poly"), shapes("diff")
+
+    (width,) = {gate.bbox().width() for gate in (poly & diff).each()}
+    assert width == round((length or 0.15) * 1000)
+
+    # the head's rows hold the head and the gate stripes under it, so the head's x extent shows
+    contact = stick["gate_contacts"][0]
+    stack = stick["stacks"][contact["stack"]]
+    x, y = round(contact["x"] * 1000), round(contact["y"] * 1000)
+    gate_x = round((stack["x"] + (contact["gate"] + 0.5) * source.site_width) * 1000)
+    rows = 85 + 80
+    head = (poly & db.Region(db.Box(-10**6, y - rows + 1, 10**6, y + rows - 1))).bbox()
+    assert head.left == min(x - 85 - 50, gate_x - width // 2)
+    assert head.right == max(x + 85 + 50, gate_x + width // 2)
