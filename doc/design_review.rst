@@ -226,5 +226,5 @@ cells in synthesis, the characterisation budget) come with the block and the cha
      - re12's psdm lower edge moved to 2.05 um, and the y map pins the channel track (re8 1.19 um
        to re12 1.87 um), which puts the cut's top edge at 1.92 um. rules.py holds licon.9 as
        0.11 um to psdm, and ``rerow.licon9`` checks every built cell.
-     - the ``rules`` stage of ``make check`` on every re8 and re12 cell, and its pytest cases at
-       0.105 um and 0.11 um.
+     - ``make rules`` on every re8 and re12 cell (its own stage of ``make check``), and
+       tests/test_licon9.py with cases at 0.105 um and 0.11 um.
