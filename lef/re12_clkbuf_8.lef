@@ -1,0 +1,87 @@
+# written by rerow.lef from the cell's layout; edit the source, not this file
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO re12_clkbuf_8
+  CLASS CORE ;
+  FOREIGN re12_clkbuf_8 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.060 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE re12site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 1.730 0.855 1.965 ;
+    END
+  END A
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.060 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 5.060 4.320 ;
+    END
+  END VPWR
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.055 0.395 3.385 1.020 ;
+        RECT 3.975 0.395 4.305 1.020 ;
+        RECT 3.135 1.020 3.305 1.730 ;
+        RECT 4.055 1.020 4.225 3.520 ;
+        RECT 3.135 1.730 4.055 1.965 ;
+        RECT 3.135 1.965 3.305 3.520 ;
+    END
+  END X
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 5.060 0.130 ;
+      RECT 0.835 0.130 1.005 0.965 ;
+      RECT 1.755 0.130 1.925 0.965 ;
+      RECT 2.675 0.130 2.845 0.965 ;
+      RECT 3.595 0.130 3.765 0.965 ;
+      RECT 4.515 0.130 4.685 0.965 ;
+      RECT 0.295 0.395 0.625 1.020 ;
+      RECT 1.215 0.395 1.545 1.020 ;
+      RECT 2.135 0.395 2.465 1.020 ;
+      RECT 1.295 1.020 1.465 3.520 ;
+      RECT 1.465 1.730 2.575 1.930 ;
+      RECT 0.375 2.200 0.545 3.520 ;
+      RECT 0.835 2.200 1.005 3.995 ;
+      RECT 1.755 2.200 1.925 3.995 ;
+      RECT 2.215 2.200 2.385 3.520 ;
+      RECT 2.675 2.200 2.845 3.995 ;
+      RECT 3.595 2.200 3.765 3.995 ;
+      RECT 4.515 2.200 4.685 3.995 ;
+      RECT 0.000 3.995 5.060 4.165 ;
+    LAYER met1 ;
+      RECT 0.345 0.615 0.575 3.145 ;
+      RECT 2.185 0.615 2.415 3.145 ;
+      RECT 0.575 1.695 1.525 1.965 ;
+      RECT 2.415 1.710 3.595 1.980 ;
+  END
+END re12_clkbuf_8
+END LIBRARY
