@@ -170,6 +170,43 @@ def test_cell_side_keeps_half_the_spacing(target, layer, name, margin, after):
         assert geometry.width - spans(geometry, layer)[0][1] == dbu(rule(name)) // 2
 
 
+@pytest.mark.parametrize("layer, name", LIMITS)
+def test_shape_is_never_moved_flush_with_the_side(target, layer, name):
+    # the left corridor is exactly one site; taking it would put the box on the side
+    geometry = cell(3 * SITE, {layer: [(SITE, 1000, SITE + 300, 1600)]})
+    record = compact(geometry, target)
+    assert record.after == 2 * SITE
+    assert spans(geometry, layer)[0][0] == SITE
+    assert [(low, reason) for low, _, reason in record.held] == [(0, f"{name} at the cell side would fail")]
+
+
+def rail_stub(side, margin):
+    """A li1 stub from a rail that lands margin nm from one side once a site is taken, and a pad on the other side."""
+    width = 3 * SITE
+    if side == "left":
+        stub, pad = (SITE + margin, 0, SITE + margin + 170, 600), (935, 1000, 1235, 1600)
+    else:
+        right = width - SITE - margin
+        stub, pad = (right - 170, HEIGHT - 600, right, HEIGHT), (145, 1000, 445, 1600)
+    return cell(width, {"li1": [stub, pad]})
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("margin, taken", [(85, True), (80, False)])
+def test_stub_joined_to_a_rail_keeps_half_the_spacing(target, side, margin, taken):
+    # the stub merges with its rail, so only its own edges tell how near the side it is
+    geometry = rail_stub(side, margin)
+    record = compact(geometry, target)
+    if taken:
+        assert record.after == 2 * SITE and not record.held
+    else:
+        assert record.after == 3 * SITE and not record.taken
+        assert [reason for _, _, reason in record.held] == ["li.3 at the cell side would fail"]
+    stub = spans(geometry, "li1")[0 if side == "left" else 1]
+    gap = stub[0] if side == "left" else geometry.width - stub[1]
+    assert gap == (margin if taken else SITE + margin)
+
+
 def test_gap_of_exactly_one_site_is_not_closed(target):
     # the space check sees nothing once two shapes touch, so the move is held for the merge
     geometry = cell(3 * SITE, {"li1": [(200, 1000, 500, 1600), (500 + SITE, 1000, 800 + SITE, 1600)]})
@@ -328,7 +365,7 @@ def test_compaction_failure_still_returns_the_geometry_to_write(library, source,
 
 # the real cells
 
-@pytest.mark.parametrize("name, sites", [("inv_1", 3), ("tap", 1)])
+@pytest.mark.parametrize("name, sites", [("inv_1", 3), ("tap", 1), ("clkbuf_8", 11)])
 def test_real_cells_come_out_unchanged(library, source, target, name, sites):
     geometry, _, _, problem = retarget(library[f"re8_{name}"], source, target)
     assert problem is None
@@ -391,3 +428,35 @@ def test_inv_1_drawn_wider_comes_back_to_its_own_layout(library, source, target,
     for layer, (region, texts) in expected.items():
         assert (result[layer][0] ^ region).is_empty(), layer
         assert result[layer][1] == texts, layer
+
+
+def moved_inv_1(change):
+    """inv_1 drawn one site right in a four-site cell, with one change to its li1 straps."""
+    stick = widened(load_stick("inv_1"), 1, 0.46)
+    change(stick["straps"])
+    return stick
+
+
+def pad_from_the_site(straps):
+    strap = next(strap for strap in straps if strap["net"] == "A")
+    x0, y0, x1, y1 = strap["rects"][0]
+    strap["rects"][0] = (0.46, y0, x1, y1)
+
+
+def stub_off_the_ground_rail(straps):
+    straps.append({"net": "VGND", "layer": "li1", "rects": [(0.49, 0.0, 0.66, 0.5)]})
+
+
+@pytest.mark.parametrize("change, left", [(pad_from_the_site, SITE), (stub_off_the_ground_rail, 490)])
+def test_inv_1_is_not_compacted_into_its_neighbour(source, target, tmp_path, change, left):
+    # A's pad would land flush with the side, and the stub, merged with its rail, 0.03 um from it;
+    # either fails li.3 against the cell abutted on the left
+    layout, _ = draw(moved_inv_1(change), source)
+    path = tmp_path / "re8_inv_1.gds"
+    layout.write(str(path))
+    geometry, _, _, problem = retarget(path, source, target)
+    assert problem is None
+    record = geometry.compaction
+    assert (record.before, record.after) == (4 * SITE, 4 * SITE) and not record.taken
+    assert [(low, reason) for low, _, reason in record.held] == [(0, "li.3 at the cell side would fail")]
+    assert spans(geometry, "li1")[0][0] == left
