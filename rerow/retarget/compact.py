@@ -15,7 +15,7 @@ import klayout.db as db
 
 from rerow.retarget.pins import POWER, covered, grid_points
 from rerow.retarget.read import RetargetError
-from rerow.retarget.redraw import REDRAWN
+from rerow.retarget.redraw import REDRAWN, rail_bars
 from rerow.rules import GRID, dbu, rule
 
 
@@ -54,7 +54,8 @@ ENCLOSURE = (("diff", "diff_licon", "licon.5a"), ("diff", "diff_licon", "licon.5
              ("diff", "gate", "poly.7"), ("poly", "gate", "poly.8"))
 AREA = (("li1", "li.6"), ("met1", "m1.6"))
 
-# a shape keeps half its own spacing from a cell side, so two abutted cells keep the whole of it
+# every edge keeps half its layer's spacing from a cell side, flush included, so two abutted cells
+# keep the whole of it; the rails run to the side by design and are left out
 SIDE = (("diff", "difftap.3"), ("tap", "difftap.3"), ("poly", "poly.2"), ("licon", "licon.2"),
         ("npc", "npc.2"), ("li1", "li.3"), ("mcon", "ct.2"), ("met1", "m1.2"))
 
@@ -72,6 +73,7 @@ def compact(geometry, template):
     regions = {layer: region.merged() for layer, region in geometry.regions.items()}
     if "mcon" in regions:
         regions["mcon"] = regions["mcon"].not_interacting(rails)
+    bars = {layer: rail_bars(template, layer, geometry.height) for layer in ("li1", "met1")}
     texts = {layer: list(items) for layer, items in geometry.texts.items()}
     width = geometry.width
 
@@ -86,7 +88,7 @@ def compact(geometry, template):
         found = corridors(regions, width, site)
         if not found:
             break
-        markers = _markers(regions, width)
+        markers = _markers(regions, width, bars)
         contacts = _contacts(regions)
         pins = _pins(regions, texts, width, template)
         held = []
@@ -98,7 +100,7 @@ def compact(geometry, template):
                 moved_texts = {layer: [(t, _label_x(x, low, high, length), y) for t, x, y in items]
                                for layer, items in texts.items()}
                 reason = _refusal(moved, moved_texts, width - length, (low, high, length),
-                                  markers, contacts, pins, template)
+                                  markers, contacts, pins, template, bars)
                 if reason is None:
                     move = moved, moved_texts, length
                     break
@@ -208,8 +210,11 @@ def _key(rule_name, pair):
     return rule_name, tuple(edges)
 
 
-def _markers(regions, width):
-    """Every rule marker of the moving layers, as hashable keys whose x values come in even places."""
+def _markers(regions, width, bars):
+    """Every rule marker of the moving layers, as hashable keys whose x values come in even places.
+
+    bars holds the rail bars of each layer that has them, which the side check leaves out.
+    """
     layers = _derived(regions)
     layer = lambda name: layers.get(name, db.Region())
     found = set()
@@ -233,14 +238,18 @@ def _markers(regions, width):
                 box = polygon.bbox()
                 found.add((rule_name, ((box.left, box.bottom, box.right, box.top),)))
 
+    # edge by edge, because a shape merged with its rail has a box that spans the cell; a
+    # horizontal edge near a side always ends on one that is not, so those are skipped
     for name, rule_name in SIDE:
         least = math.ceil(dbu(rule(rule_name)) / 2 / dbu(GRID)) * dbu(GRID)
-        for polygon in layer(name).each():
-            box = polygon.bbox()
-            near_left = 0 < box.left < least
-            near_right = box.right < width and width - box.right < least
-            if near_left or near_right:
-                found.add((f"{rule_name} at the cell side", ((box.left, box.bottom, box.right, box.top),)))
+        pieces = layer(name) - bars.get(name, db.Region())
+        for polygon in pieces.each():
+            for edge in polygon.each_edge():
+                if edge.y1 == edge.y2:
+                    continue
+                if min(edge.x1, edge.x2) < least or max(edge.x1, edge.x2) > width - least:
+                    ends = sorted(((edge.x1, edge.y1), (edge.x2, edge.y2)))
+                    found.add((f"{rule_name} at the cell side", ((*ends[0], *ends[1]),)))
     return found
 
 
@@ -286,7 +295,7 @@ def _pins(regions, texts, width, template):
     return result
 
 
-def _refusal(regions, texts, width, move, markers, contacts, pins, template):
+def _refusal(regions, texts, width, move, markers, contacts, pins, template, bars):
     """Why a move is not legal, or None."""
     for key, count in _contacts(regions).items():
         if count != contacts.get(key, 0):
@@ -295,7 +304,7 @@ def _refusal(regions, texts, width, move, markers, contacts, pins, template):
             return f"two {key} shapes would merge"
 
     # markers of the input, such as a licon flush with its li1 on one side, belong to the input
-    for key in sorted(_markers(regions, width)):
+    for key in sorted(_markers(regions, width, bars)):
         if not _inherited(key, markers, move):
             return f"{key[0]} would fail"
 
