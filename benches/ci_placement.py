@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from benches.measure import MeasureError, arc_delays, mean, ratio
+from benches.measure import MeasureError, arc_delays, arcs_measured, figure_line, mean, ratio
 from benches.spice import BenchError, corner, environment_path, instance, netlist_of, ramp, simulate
 
 INNER = "re12_fa_1"
@@ -67,7 +67,9 @@ def figures(delays):
         printed[f"{side}_rise_ps"] = delays[cell]["rise"] * 1e12
         printed[f"{side}_fall_ps"] = delays[cell]["fall"] * 1e12
         printed[f"{side}_mean_ps"] = mean(delays[cell]["rise"], delays[cell]["fall"]) * 1e12
+    printed["outer_minus_inner_ps"] = printed["outer_mean_ps"] - printed["inner_mean_ps"]
     printed["outer_over_inner"] = ratio(printed["outer_mean_ps"], printed["inner_mean_ps"])
+    printed["arcs_measured"] = arcs_measured(delays[cell] for cell in (INNER, OUTER))
     return printed
 
 
@@ -85,12 +87,11 @@ def main(argv=None):
             environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST"), variant, vdd,
             environment_path("SIGNOFF_DIR"), f"CI to COUT, {INNER} against {OUTER} at {corner_name}",
         )
-        printed = figures(delays)
+        lines = [figure_line(name, value) for name, value in figures(delays).items()]
     except (BenchError, MeasureError) as error:
         print(f"ci_placement: {error}", file=sys.stderr)
         return 1
-    for name, value in printed.items():
-        print(f"{name} = {value:.4f}")
+    print("\n".join(lines))
     return 0
 
 

@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from benches.measure import MeasureError, arc_delays, imbalance, ratio
+from benches.measure import MeasureError, arc_delays, arcs_measured, figure_line, imbalance, ratio
 from benches.spice import BenchError, corner, environment_path, instance, netlist_of, ramp, simulate
 
 SLEW = 0.1e-9
@@ -113,6 +113,7 @@ def figures(ours, kit, delays):
     for side, arc in (("ours", ours), ("kit", kit)):
         stated = delays[arc.cell]["stated"]
         printed[f"{side}_imbalance"] = imbalance(stated["rise"], stated["fall"])
+    printed["arcs_measured"] = arcs_measured(delays[arc.cell][point] for arc in (ours, kit) for point in POINTS)
     return printed
 
 
@@ -163,11 +164,11 @@ def main(argv=None):
             argv[0], environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST"),
             environment_path("SIGNOFF_DIR"),
         )
+        lines = [figure_line(name, value) for name, value in printed.items()]
     except (BenchError, MeasureError) as error:
         print(f"kit_compare {argv[0]}: {error}", file=sys.stderr)
         return 1
-    for name, value in printed.items():
-        print(f"{name} = {value:.4f}")
+    print("\n".join(lines))
     return 0
 
 

@@ -130,3 +130,27 @@ def imbalance(rise, fall):
 
 def ratio(numerator, denominator):
     return positive(numerator, "numerator") / positive(denominator, "denominator")
+
+
+def arcs_measured(arcs):
+    """How many of the arcs have a positive rise and fall delay."""
+    count = 0
+    for edges in arcs:
+        try:
+            mean(edges["rise"], edges["fall"])
+        except (KeyError, MeasureError):
+            continue
+        count += 1
+    return count
+
+
+# printed figures
+def figure_line(name, value):
+    """A figure as signoff reads it, in the shortest decimal that reads back as the same double.
+
+    Nothing is rounded, because a rounded figure can land on the other side of its bound (a ratio
+    of 1.00004 printed to four places meets max = 1).
+    """
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MeasureError(f"{name} is {value!r}, not a finite number")
+    return f"{name} = {value!r}"

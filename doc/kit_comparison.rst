@@ -4,8 +4,9 @@ Comparison with the kit's cells
 We set each central cell beside its twin in sky130_fd_sc_hd and simulate both in the same ngspice
 run, each from the netlist that ``signoff extract`` writes for it. The kit's cells are extracted
 by the same command, so both sides carry Magic's capacitance and neither carries the kit's
-characterisation netlist. The rows are stretch rows of ``signoff/re12.toml``. They are printed in
-every sign-off run and gate nothing, except the three rows of re12_clkbuf_8 described below.
+characterisation netlist. Most rows are stretch rows of ``signoff/re12.toml``. They are printed in
+every sign-off run and gate nothing. The binding rows are the arc count of each bench and the three
+rows of re12_clkbuf_8, both described below.
 
 How it is measured
 ------------------
@@ -31,7 +32,22 @@ fanout of four      four copies of the same cell, driven on the measured input, 
 For the adders the arc is CI to COUT (CIN to COUT on the kit's fa_1) with A high and B low, so
 COUT follows the carry in. The waveform is sampled at least every 10 ps and the crossings are
 interpolated linearly between samples. A crossing that does not happen, an output that does not
-settle, an ngspice error or a short transient makes the bench exit non-zero, so its rows fail.
+settle, an ngspice error or a short transient makes the bench exit non-zero and print nothing.
+
+A stretch row without its figure is only a note in signoff's report, so a bench with nothing but
+stretch rows could fail to run and still leave the spec check passing. Every bench therefore
+prints ``arcs_measured``, the count of arcs whose rise and fall were both measured, and a binding
+row asks for the full count (4 for a pair, two cells at two load points). Only a finished run
+prints it, so a bench that cannot run fails its row. These rows must never go on
+``signoff/pending``, where they would hide that failure.
+
+Every figure is printed as the shortest decimal that reads back as the same double (Python's
+``repr``), so nothing is rounded. Rounded to four places, a ratio of 1.00004 would print as 1.0000
+and meet ``max = 1``.
+
+To see how far the time step moves a delay, we ran the ``kit_inv_1`` and ``kit_clkbuf_8`` benches by
+hand at tt and ss with a 1 ps step in place of 10 ps, on the model headers and netlists of the run
+below. No delay moved by more than 0.29 ps.
 
 Areas come from the LEF SIZE of each cell (our committed LEF, the kit's library LEF). Our rows
 are 1.5 times as tall as the kit's, so an area ratio of 1.5 means the same width in sites.
@@ -39,12 +55,12 @@ are 1.5 times as tall as the kit's, so an area ratio of 1.5 means the same width
 Results
 -------
 
-The inv_1 rows come from ``signoff run signoff/re12.toml --only spec -v`` (signoff 1.6c) with
-re12_inv_1 and re12_tap as the library's only cells. The kit's clkbuf_8 and fa_1 figures come from
+The inv_1 and clkbuf_8 rows come from ``signoff run signoff/re12.toml --only spec -v`` (signoff
+1.6c) with re12_inv_1, re12_tap and re12_clkbuf_8 in the library. The kit's fa_1 figures come from
 the same bench code run on the kit cell alone, outside signoff, with the model headers that signoff
-wrote in that run and the netlists of ``signoff extract signoff/re12.toml CELL``. The benches of
-re12_clkbuf_8 and re12_fa_1 have not run yet, because those cells are not in the library, and their
-rows are marked as not yet run.
+wrote in an earlier run and the netlist of ``signoff extract signoff/re12.toml
+sky130_fd_sc_hd__fa_1``. The ``kit_fa_1`` bench has not run yet, because re12_fa_1 is not in the
+library, and its rows are marked as not run.
 
 Delays at the stated point (0.1 ns input, 50 fF), in ps:
 
@@ -55,10 +71,10 @@ inv_1          A to Y       rise  tt      261.5    432.9    0.604
 inv_1          A to Y       fall  tt      131.4    207.5    0.633
 inv_1          A to Y       rise  ss      326.4    585.9    0.557
 inv_1          A to Y       fall  ss      182.4    300.9    0.606
-clkbuf_8       A to X       rise  tt      not run  172.3    not run
-clkbuf_8       A to X       fall  tt      not run  196.1    not run
-clkbuf_8       A to X       rise  ss      not run  256.4    not run
-clkbuf_8       A to X       fall  ss      not run  278.1    not run
+clkbuf_8       A to X       rise  tt      120.3    172.3    0.698
+clkbuf_8       A to X       fall  tt      128.5    196.1    0.656
+clkbuf_8       A to X       rise  ss      161.3    256.4    0.629
+clkbuf_8       A to X       fall  ss      169.3    278.1    0.609
 fa_1           CI to COUT   rise  tt      not run  536.5    not run
 fa_1           CI to COUT   fall  tt      not run  627.3    not run
 fa_1           CI to COUT   rise  ss      not run  787.4    not run
@@ -74,10 +90,10 @@ inv_1          A to Y       rise  tt      108.7    130.4    0.833
 inv_1          A to Y       fall  tt      64.9     70.3     0.924
 inv_1          A to Y       rise  ss      126.7    162.2    0.781
 inv_1          A to Y       fall  ss      85.3     93.0     0.917
-clkbuf_8       A to X       rise  tt      not run  136.9    not run
-clkbuf_8       A to X       fall  tt      not run  162.7    not run
-clkbuf_8       A to X       rise  ss      not run  204.3    not run
-clkbuf_8       A to X       fall  ss      not run  225.6    not run
+clkbuf_8       A to X       rise  tt      106.8    136.9    0.780
+clkbuf_8       A to X       fall  tt      115.0    162.7    0.707
+clkbuf_8       A to X       rise  ss      143.0    204.3    0.700
+clkbuf_8       A to X       fall  ss      148.4    225.6    0.658
 fa_1           CI to COUT   rise  tt      not run  302.1    not run
 fa_1           CI to COUT   fall  tt      not run  479.8    not run
 fa_1           CI to COUT   rise  ss      not run  456.8    not run
@@ -90,7 +106,7 @@ Areas, in um2:
 cell           ours     kit's    ratio
 =============  =======  =======  =======
 inv_1          5.6304   3.7536   1.50
-clkbuf_8       not run  13.7632  not run
+clkbuf_8       20.6448  13.7632  1.50
 fa_1           not run  20.0192  not run
 =============  =======  =======  =======
 
@@ -101,10 +117,12 @@ the load grows with the input capacitance, and the gap narrows to 8 to 22%.
 re12_clkbuf_8
 -------------
 
-Three rows of the ``kit_clkbuf_8`` bench are binding. At the stated point, at tt and ss, the A to
-X delay of re12_clkbuf_8 must be no larger than the kit's on each edge (``ratio_rise`` and
-``ratio_fall`` at most 1), and |rise - fall| over their mean must be at most 10%. Note that the
-kit's own clkbuf_8 misses that balance at tt, where its rise and fall are 13% apart.
+Three rows of the ``kit_clkbuf_8`` bench are binding. At the stated point, at tt and ss, the A to X
+delay of re12_clkbuf_8 must be no larger than the kit's on each edge (``ratio_rise`` and
+``ratio_fall`` at most 1), and |rise - fall| over their mean must be at most 10%. In the run above
+re12_clkbuf_8 is 30 to 39% faster than the kit's cell at the stated point, and its rise and fall are
+6.6% apart at tt and 4.9% at ss. Note that the kit's own clkbuf_8 misses that balance at tt, where
+its rise and fall are 13% apart.
 
 Cross-check with the kit's Liberty
 ----------------------------------
@@ -132,8 +150,18 @@ Ci placement
 The ``ci_placement`` bench measures CI to COUT of re12_fa_1 against the variant re12_fa_1_ciouter,
 which has the CI device on the rail side of both networks. Each is measured as the third of four
 adders of its own kind that ripple CI to COUT, with A high and B low on every adder and the SUM
-outputs open. The same ramp drives both chains in one transient per corner. The binding row asks
-that the mean of rise and fall of the variant exceed that of re12_fa_1 (``outer_over_inner`` at
-least 1) at tt and ss. The variant's netlist is read from ``build/extracted/re12_fa_1_ciouter.spice``,
-which ``signoff extract signoff/variants.toml`` writes, and the bench fails when it is missing.
-This bench has not run yet, because neither adder is drawn.
+outputs open. The same ramp drives both chains in one transient per corner.
+
+The binding row takes the mean of rise and fall of each adder and asks that the variant be slower
+by at least 1 ps (``outer_minus_inner_ps`` at least 1) at tt and ss. A tie, or a variant that is
+identical to re12_fa_1, gives 0 and fails. The margin is 1 ps because the delays move by up to
+0.29 ps with the time step, as measured above, so a smaller difference is not a measured one. The
+ratio of the two means (``outer_over_inner``) is printed beside it as a stretch row. The bench also
+has its arc count row, which asks for both chains.
+
+The variant's netlist is read from ``build/extracted/re12_fa_1_ciouter.spice``, which ``signoff
+extract signoff/variants.toml`` writes, and the bench fails when it is missing. The build extracts
+it again before every re12 sign-off run, so the bench never reads a netlist of an older layout. The
+bench does not compare file times, because signoff copies the project for its fault runs, so file
+times there say nothing about which file is newer. This bench has not run yet, because neither adder
+is in the library.

@@ -1,6 +1,9 @@
 # Measurements of the kit comparison and Ci placement benches, and the Liberty cross-check
 
+import fnmatch
+import math
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -9,7 +12,8 @@ from benches import ci_placement, kit_compare, liberty_crosscheck
 from benches.kit_compare import Arc, lef_area
 from benches.liberty_crosscheck import FACTOR, judge, read_dcalc
 from benches.measure import (
-    MeasureError, arc_delays, crossings, first_crossing, imbalance, mean, ratio, read_wrdata,
+    MeasureError, arc_delays, arcs_measured, crossings, figure_line, first_crossing, imbalance, mean, ratio,
+    read_wrdata,
 )
 from benches.spice import BenchError, instance, simulate, subcircuits
 
@@ -178,8 +182,80 @@ def test_pair_figures_take_ours_over_the_kits():
 def test_ci_placement_ratio_in_both_orders():
     slower_outer = {"re12_fa_1": {"rise": 20 * PS, "fall": 40 * PS}, "re12_fa_1_ciouter": {"rise": 30 * PS, "fall": 42 * PS}}
     assert ci_placement.figures(slower_outer)["outer_over_inner"] == pytest.approx(1.2)
+    assert ci_placement.figures(slower_outer)["outer_minus_inner_ps"] == pytest.approx(6)
     slower_inner = {"re12_fa_1": {"rise": 30 * PS, "fall": 42 * PS}, "re12_fa_1_ciouter": {"rise": 20 * PS, "fall": 40 * PS}}
     assert ci_placement.figures(slower_inner)["outer_over_inner"] == pytest.approx(1 / 1.2)
+    assert ci_placement.figures(slower_inner)["outer_minus_inner_ps"] == pytest.approx(-6)
+
+
+# printed figures and the rows that judge them
+CONFIG = tomllib.loads((ROOT / "signoff" / "re12.toml").read_text())
+ROWS = {row["name"]: row for row in CONFIG["spec"]}
+MARGIN = ROWS["ci_placement_outer_minus_inner"]["min"]
+
+
+def read_back(line):
+    name, value = line.split(" = ")
+    return name, float(value)
+
+
+@pytest.mark.parametrize(
+    "value",
+    [math.nextafter(1, 2), math.nextafter(1, 0), 1.00004, 0.99996, math.nextafter(0.1, 1), 0.10001, 449.985 / 450, 261.53],
+)
+def test_a_figure_reads_back_exactly(value):
+    assert read_back(figure_line("ratio_rise", value)) == ("ratio_rise", value)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), None, True, "1.0"])
+def test_a_figure_that_is_not_a_number_fails(bad):
+    with pytest.raises(MeasureError, match="not a finite number"):
+        figure_line("ratio_rise", bad)
+
+
+def test_arcs_measured_counts_only_whole_arcs():
+    whole = {"rise": 20 * PS, "fall": 30 * PS}
+    assert arcs_measured([whole, whole]) == 2
+    assert arcs_measured([whole, {"rise": 20 * PS}]) == 1
+    assert arcs_measured([{"fall": 30 * PS}, whole]) == 1
+    assert arcs_measured([whole, {"rise": 0, "fall": 30 * PS}]) == 1
+    assert arcs_measured([]) == 0
+
+
+def ci_delays(inner, outer):
+    """Delays of both chains from (rise, fall) pairs in ps."""
+    return {
+        "re12_fa_1": {"rise": inner[0] * PS, "fall": inner[1] * PS},
+        "re12_fa_1_ciouter": {"rise": outer[0] * PS, "fall": outer[1] * PS},
+    }
+
+
+def ci_difference(inner, outer):
+    printed = ci_placement.figures(ci_delays(inner, outer))
+    return read_back(figure_line("outer_minus_inner_ps", printed["outer_minus_inner_ps"]))[1]
+
+
+def test_ci_placement_margin_is_one_ps():
+    assert MARGIN == 1
+    assert "stretch" not in ROWS["ci_placement_outer_minus_inner"]
+    assert ROWS["ci_placement_outer_over_inner"]["stretch"] is True
+
+
+def test_ci_placement_tie_fails():
+    assert ci_difference((400, 500), (400, 500)) == 0 < MARGIN
+    # the tie that four decimal places printed as a ratio of 1.0000
+    assert ci_difference((450, 450), (449.985, 449.985)) < MARGIN
+
+
+def test_ci_placement_just_past_the_margin():
+    assert ci_difference((400, 500), (401.001, 501.001)) >= MARGIN
+    assert ci_difference((400, 500), (400.999, 500.999)) < MARGIN
+    assert ci_difference((400, 500), (400, 502.002)) >= MARGIN
+    assert ci_difference((400, 500), (401.998, 500)) < MARGIN
+
+
+def test_ci_placement_slower_inner_fails():
+    assert ci_difference((401.001, 501.001), (400, 500)) < 0
 
 
 # ngspice output
@@ -354,6 +430,153 @@ def test_ci_placement_fails_when_the_variant_file_lacks_it(tmp_path, capsys, mon
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
     assert ci_placement.main([str(variant)]) == 1
     assert "no netlist defines re12_fa_1_ciouter" in capsys.readouterr().err
+
+
+# commands on synthetic waveforms
+def fake_simulate(waves):
+    """A stand-in for simulate that hands back the given waveform of each probe."""
+    def simulate(folder, name, title, body, stop, step, probes):
+        return {"time": TIMES, **{f"v({probe})": waves[probe] for probe in probes}}
+    return simulate
+
+
+@pytest.fixture
+def bench_files(tmp_path, monkeypatch):
+    """Header, netlists and LEF for a command bench run outside signoff at tt."""
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(
+        ".subckt re12_clkbuf_8 A VGND VNB VPB VPWR X\n.ends\n"
+        ".subckt sky130_fd_sc_hd__clkbuf_8 A VGND VNB VPB VPWR X\n.ends\n"
+        ".subckt re12_fa_1 A B CI COUT SUM VGND VNB VPB VPWR\n.ends\n"
+    )
+    variant = tmp_path / "variant.spice"
+    variant.write_text(".subckt re12_fa_1_ciouter A B CI COUT SUM VGND VNB VPB VPWR\n.ends\n")
+    lef = tmp_path / "cells.lef"
+    lef.write_text(
+        "MACRO re12_clkbuf_8\n  SIZE 5.06 BY 4.08 ;\nEND re12_clkbuf_8\n"
+        "MACRO sky130_fd_sc_hd__clkbuf_8\n  SIZE 5.06 BY 2.72 ;\nEND sky130_fd_sc_hd__clkbuf_8\n"
+    )
+    monkeypatch.setattr(kit_compare, "OUR_LEF", str(lef))
+    monkeypatch.setattr(kit_compare, "KIT_LEF", str(lef))
+    for name, value in (("CORNER", "tt"), ("VDD", VDD), ("HEADER", header), ("NETLIST", netlist), ("DIR", tmp_path)):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    return variant
+
+
+def printed_figures(out):
+    return dict(read_back(line) for line in out.splitlines())
+
+
+def clkbuf_waves(ours_rise, ours_fall, kit_rise, kit_fall):
+    ours, kit = buffer(ours_rise * PS, ours_fall * PS), buffer(kit_rise * PS, kit_fall * PS)
+    return {"in": VIN, "dut0_stated": ours, "dut0_fo4": ours, "dut1_stated": kit, "dut1_fo4": kit}
+
+
+def test_clkbuf_rows_are_not_rounded_onto_their_bound(bench_files, monkeypatch, capsys):
+    # a ratio of 1.0000048 and an imbalance of 0.10001, which four places print as the bound
+    monkeypatch.setattr(kit_compare, "simulate", fake_simulate(clkbuf_waves(105.0005, 94.9995, 105, 95)))
+    assert kit_compare.main(["clkbuf_8"]) == 0
+    printed = printed_figures(capsys.readouterr().out)
+    assert f"{printed['ratio_rise']:.4f}" == "1.0000"
+    assert printed["ratio_rise"] > ROWS["kit_clkbuf_8_ratio_rise"]["max"]
+    assert printed["ratio_fall"] <= ROWS["kit_clkbuf_8_ratio_fall"]["max"]
+    assert f"{printed['ours_imbalance']:.4f}" == "0.1000"
+    assert printed["ours_imbalance"] > ROWS["kit_clkbuf_8_imbalance"]["max"]
+
+
+def test_clkbuf_imbalance_just_inside(bench_files, monkeypatch, capsys):
+    monkeypatch.setattr(kit_compare, "simulate", fake_simulate(clkbuf_waves(104.9995, 95.0005, 105, 95)))
+    assert kit_compare.main(["clkbuf_8"]) == 0
+    printed = printed_figures(capsys.readouterr().out)
+    assert printed["ours_imbalance"] <= ROWS["kit_clkbuf_8_imbalance"]["max"]
+    assert printed["ratio_rise"] <= ROWS["kit_clkbuf_8_ratio_rise"]["max"]
+    assert printed["arcs_measured"] == ROWS["kit_clkbuf_8_arcs_measured"]["min"]
+
+
+def test_kit_bench_that_fails_prints_no_arc_count(bench_files, monkeypatch, capsys):
+    waves = clkbuf_waves(100, 100, 100, 100)
+    waves["dut1_fo4"] = [0.0] * len(TIMES)
+    monkeypatch.setattr(kit_compare, "simulate", fake_simulate(waves))
+    assert kit_compare.main(["clkbuf_8"]) == 1
+    captured = capsys.readouterr()
+    assert "arcs_measured" not in captured.out
+    assert "sky130_fd_sc_hd__clkbuf_8 A to X at fo4: no rise" in captured.err
+
+
+def ci_waves(inner, outer):
+    return {
+        "in": VIN, "inner_c2": VIN, "inner_c3": buffer(inner[0] * PS, inner[1] * PS),
+        "outer_c2": VIN, "outer_c3": buffer(outer[0] * PS, outer[1] * PS),
+    }
+
+
+def test_ci_placement_command_at_a_tie(bench_files, monkeypatch, capsys):
+    monkeypatch.setattr(ci_placement, "simulate", fake_simulate(ci_waves((400, 500), (400, 500))))
+    assert ci_placement.main([str(bench_files)]) == 0
+    printed = printed_figures(capsys.readouterr().out)
+    assert printed["outer_minus_inner_ps"] == 0
+    assert printed["outer_over_inner"] == 1
+    assert printed["arcs_measured"] == ROWS["ci_placement_arcs_measured"]["min"]
+
+
+def test_ci_placement_command_past_the_margin(bench_files, monkeypatch, capsys):
+    monkeypatch.setattr(ci_placement, "simulate", fake_simulate(ci_waves((400, 500), (401.01, 501.01))))
+    assert ci_placement.main([str(bench_files)]) == 0
+    printed = printed_figures(capsys.readouterr().out)
+    assert printed["outer_minus_inner_ps"] == pytest.approx(1.01, abs=0.001)
+    assert printed["outer_minus_inner_ps"] >= MARGIN
+
+
+def test_ci_placement_that_fails_prints_no_arc_count(bench_files, monkeypatch, capsys):
+    waves = ci_waves((400, 500), (400, 500))
+    waves["outer_c3"] = [VDD] * len(TIMES)
+    monkeypatch.setattr(ci_placement, "simulate", fake_simulate(waves))
+    assert ci_placement.main([str(bench_files)]) == 1
+    captured = capsys.readouterr()
+    assert "arcs_measured" not in captured.out
+    assert "re12_fa_1_ciouter stage 3 CI to COUT" in captured.err
+
+
+# every command bench has a binding row that only a finished run meets
+def pending_keys():
+    lines = (ROOT / "signoff" / "pending").read_text().splitlines()
+    return [line.split()[0] for line in lines if line.strip() and not line.startswith("#")]
+
+
+def covers(key, row):
+    parts = key.split(":")
+    if len(parts) == 2:
+        return fnmatch.fnmatch("re12", parts[0]) and parts[1] == "spec"
+    return len(parts) == 3 and fnmatch.fnmatch("re12", parts[0]) and parts[1] == "spec" and fnmatch.fnmatch(row, parts[2])
+
+
+def test_covers_reads_wildcards():
+    assert covers("re12:spec", "kit_inv_1_arcs_measured")
+    assert covers("re*:spec:kit_*", "kit_inv_1_arcs_measured")
+    assert not covers("re12:spec:ci_*", "kit_inv_1_arcs_measured")
+    assert not covers("re12:liberty", "kit_inv_1_arcs_measured")
+
+
+WHOLE = {"rise": 20 * PS, "fall": 30 * PS}
+
+
+@pytest.mark.parametrize("bench", [bench["name"] for bench in CONFIG["bench"] if "command" in bench])
+def test_command_bench_has_a_binding_arc_count(bench):
+    rows = [row for row in CONFIG["spec"] if row["figure"] == f"{bench}.arcs_measured"]
+    assert len(rows) == 1
+    row = rows[0]
+    assert not row.get("stretch", False)
+    assert not any(covers(key, row["name"]) for key in pending_keys())
+
+    if bench == "ci_placement":
+        finished = ci_placement.figures({"re12_fa_1": WHOLE, "re12_fa_1_ciouter": WHOLE})
+    else:
+        ours, kit = kit_compare.PAIRS[bench.removeprefix("kit_")]
+        delays = {arc.cell: {point: WHOLE for point in kit_compare.POINTS} for arc in (ours, kit)}
+        finished = kit_compare.figures(ours, kit, delays)
+    assert finished["arcs_measured"] == row["min"]
 
 
 def test_kit_bench_fails_outside_signoff(monkeypatch, capsys):
