@@ -228,3 +228,64 @@ cells in synthesis, the characterisation budget) come with the block and the cha
        0.11 um to psdm, and ``rerow.licon9`` checks every built cell.
      - ``make rules`` on every re8 and re12 cell (its own stage of ``make check``), and
        tests/test_licon9.py with cases at 0.105 um and 0.11 um.
+
+Review of the central-cell changes
+----------------------------------
+
+Building re12_clkbuf_8 and re12_fa_1 changed the plan in five places: a breakpoint at the channel
+track in the y map with psdm at 2.05 um, rail stubs joined after the stretch, the whole-site
+compactor, poly and met1 straps with mcon points in the stick format, and the kit comparison and
+Ci placement benches. These changes were given with the requirements and the plan to a fresh
+reviewer, who worked scratch cells through the draw, retarget and sign-off steps in a copy of the
+project and reported the faults below. Each was fixed with the test named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 19
+     - The compactor's side margin looked at bounding boxes only. inv_1 moved one site right
+       with A's pad at x = 0.46 um was compacted until the pad sat flush with the side, and a
+       VGND li1 stub (merged with the rail, so its box spanned the cell) ended 0.03 um from the
+       side. Single-cell DRC and LVS passed, and abutment failed on li.3.
+     - medium
+     - Every vertical edge of every shape is held half the rule from each side, flush included,
+       on each layer with the rail bars taken out.
+     - tests/test_compact.py: ``test_inv_1_is_not_compacted_into_its_neighbour``,
+       ``test_stub_joined_to_a_rail_keeps_half_the_spacing`` (85 nm kept, 80 nm refused),
+       ``test_shape_is_never_moved_flush_with_the_side``.
+   * - 20
+     - Gate contacts at the 0.48 um pad pitch each carry a 0.37 um npc square, 0.11 um apart,
+       where npc.2 asks for 0.27 um. A scratch re8 NAND2 gave one npc.2 error in the kit's deck.
+     - medium
+     - The draw step closes npc gaps under npc.2 into one shape along the row of contacts.
+     - signoff drc on re8_fa_1 and re12_fa_1, and a pytest case with two contacts at the pad
+       pitch.
+   * - 21
+     - The Ci placement row was a ratio with min = 1, printed to four places. Outer 449.985 ps
+       against inner 450.000 ps printed 1.0000 and passed, and a variant equal to fa_1 passed too.
+     - medium
+     - Figures are printed exactly. The binding row is outer minus inner with a least margin of
+       1 ps. A 1 ps time step moved no measured delay by more than 0.29 ps.
+     - tests/test_benches.py cases at a tie, at 0.999 ps and 1.001 ps, and rounding at the
+       clkbuf_8 bounds.
+   * - 22
+     - A bench whose run failed was absorbed. kit_inv_1 and kit_fa_1 had only stretch rows, so a
+       crossing that never happened became a note and spec passed.
+     - medium
+     - Every command bench prints ``arcs_measured`` and has one binding row on it that is never
+       put on the pending list.
+     - tests/test_benches.py: a failed run prints no count, and every command bench has exactly
+       one such row that no pending key covers.
+   * - 23
+     - The Ci placement bench read the variant's extracted netlist by path, and nothing rebuilt
+       it, so an edited variant was compared in its old form.
+     - low
+     - ``make variants`` extracts it again from a fresh layout, and ``make check`` runs it as its
+       own stage before the re12 run.
+     - the signoff-variants stage of ``make check``.
