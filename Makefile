@@ -1,6 +1,6 @@
 # rerow: draw the re8 source cells, retarget them to re12 and write the views
 PYTHON ?= .venv/bin/python
-CELLS ?= inv_1 tap
+CELLS ?= inv_1 tap fa_1
 BUILD := build
 
 RE8_GDS := $(CELLS:%=$(BUILD)/re8/gds/re8_%.gds)

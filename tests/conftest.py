@@ -12,7 +12,7 @@ from rerow.rules import LAYERS
 from rerow.template import named
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("inv_1", "tap")
+CELLS = ("inv_1", "tap", "fa_1")
 
 
 @pytest.fixture(scope="session")
