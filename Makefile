@@ -1,24 +1,28 @@
 # rerow: draw the re8 source cells, retarget them to re12 and write the views
 PYTHON ?= .venv/bin/python
 CELLS ?= inv_1 tap fa_1
+# study layouts: built and checked with the library, but never among its cells or committed views
+VARIANTS ?= fa_1_ciouter
 BUILD := build
 
 RE8_GDS := $(CELLS:%=$(BUILD)/re8/gds/re8_%.gds)
 RE12_GDS := $(CELLS:%=$(BUILD)/re12/gds/re12_%.gds)
 RE8_LEF := $(CELLS:%=$(BUILD)/re8/lef/re8_%.lef)
 RE12_LEF := $(CELLS:%=$(BUILD)/re12/lef/re12_%.lef) $(BUILD)/re12/lef/re12site.lef
-TOPOLOGY := $(CELLS:%=$(BUILD)/re12/topology/re12_%.ok)
+TOPOLOGY := $(CELLS:%=$(BUILD)/re12/topology/re12_%.ok) $(VARIANTS:%=$(BUILD)/re12/topology/re12_%.ok)
+VARIANT_VIEWS := $(VARIANTS:%=$(BUILD)/re8/gds/re8_%.gds) $(VARIANTS:%=$(BUILD)/re12/gds/re12_%.gds) $(VARIANTS:%=$(BUILD)/variants/lef/re12_%.lef)
 
-.PHONY: all library draw retarget topology lef views extract test check clean
+.PHONY: all library draw retarget topology lef variants views extract test check clean
 
 all: library
 
-library: draw retarget lef
+library: draw retarget lef variants
 
 draw: $(RE8_GDS)
 retarget: $(RE12_GDS)
 topology: $(TOPOLOGY)
 lef: $(RE8_LEF) $(RE12_LEF)
+variants: $(VARIANT_VIEWS)
 
 $(BUILD)/re8/gds/re8_%.gds: cells/src/%.py rerow/*.py rerow/retarget/redraw.py templates/re8.toml
 	$(PYTHON) -m rerow.draw $* -o $@
@@ -33,6 +37,9 @@ $(BUILD)/re8/lef/re8_%.lef: $(BUILD)/re8/gds/re8_%.gds rerow/lef.py templates/re
 	$(PYTHON) -m rerow.lef --template re8 $< -o $@
 
 $(BUILD)/re12/lef/re12_%.lef: $(BUILD)/re12/gds/re12_%.gds rerow/lef.py templates/re12.toml
+	$(PYTHON) -m rerow.lef $< -o $@
+
+$(BUILD)/variants/lef/re12_%.lef: $(BUILD)/re12/gds/re12_%.gds rerow/lef.py templates/re12.toml
 	$(PYTHON) -m rerow.lef $< -o $@
 
 $(BUILD)/re12/lef/re12site.lef: rerow/lef.py templates/re12.toml
