@@ -30,8 +30,8 @@ $(BUILD)/re8/gds/re8_%.gds: cells/src/%.py rerow/*.py rerow/retarget/redraw.py t
 $(BUILD)/re12/gds/re12_%.gds: $(BUILD)/re8/gds/re8_%.gds rerow/*.py rerow/retarget/*.py templates/re8.toml templates/re12.toml
 	$(PYTHON) -m rerow.retarget $< -o $@
 
-$(BUILD)/re12/topology/re12_%.ok: $(BUILD)/re8/gds/re8_%.gds $(BUILD)/re12/gds/re12_%.gds
-	$(PYTHON) -m rerow.retarget.topology $^ -o $@
+$(BUILD)/re12/topology/re12_%.ok: $(BUILD)/re8/gds/re8_%.gds $(BUILD)/re12/gds/re12_%.gds cells/src/%.py rerow/retarget/topology.py
+	$(PYTHON) -m rerow.retarget.topology $(wordlist 1,2,$^) -o $@ $$(grep -qs '^intent = ' cells/src/$*.py && echo --intent cells/src/$*.py)
 
 $(BUILD)/re8/lef/re8_%.lef: $(BUILD)/re8/gds/re8_%.gds rerow/lef.py templates/re8.toml
 	$(PYTHON) -m rerow.lef --template re8 $< -o $@

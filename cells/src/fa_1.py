@@ -4,6 +4,13 @@ sites = 20
 ports = ["A", "B", "CI", "COUT", "SUM", "VGND", "VNB", "VPB", "VPWR"]
 outputs = ["COUT", "SUM"]
 
+# held by the topology check in re8 and re12: the CI device's drain is COBAR in both networks,
+# where COBAR is the net that gates the devices whose drain is COUT
+intent = {
+    "define": {"COBAR": "gate of COUT"},
+    "drain": [("nfet", "CI", "COBAR"), ("pfet", "CI", "COBAR")],
+}
+
 # Islands from left to right, a diffusion break between each:
 #   SUM inverter | sum stage | carry, CI branch | COUT inverter | carry, A-B branch
 # The carry stage is split at COBAR, so that COBAR crosses the gate contact channel in a

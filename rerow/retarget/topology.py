@@ -1,6 +1,8 @@
 """Topology check: the target cell has the source's nets, device order and scaled widths."""
 
 import argparse
+import re
+import runpy
 import sys
 from pathlib import Path
 
@@ -14,6 +16,15 @@ from rerow.template import TemplateError, named
 
 class TopologyError(RuntimeError):
     pass
+
+
+class IntentError(TopologyError):
+    pass
+
+
+DEVICES = ("nfet", "pfet")
+RULES = ("drain", "not_drain")
+DEFINITION = re.compile(r"gate of (\w+)$")
 
 
 def extract(path):
@@ -120,6 +131,104 @@ def compare(source_path, target_path, source, target):
     return problems
 
 
+# intent
+
+def load_intent(path):
+    """The intent of a stick file: named nets and the drain rules that hold in every layout of it."""
+    path = Path(path)
+    if not path.is_file():
+        raise IntentError(f"intent file {path} not found")
+    try:
+        values = runpy.run_path(str(path))
+    except Exception as error:
+        raise IntentError(f"{path} cannot be read: {error}") from None
+    if "intent" not in values:
+        raise IntentError(f"{path} has no intent")
+    return check_intent(values["intent"], path)
+
+
+def check_intent(intent, origin="intent"):
+    if not isinstance(intent, dict) or not intent:
+        raise IntentError(f"{origin}: intent must be a dict with 'define' and drain rules")
+    unknown = set(intent) - {"define", *RULES}
+    if unknown:
+        raise IntentError(f"{origin}: unknown intent keys {sorted(unknown)}")
+
+    define = intent.get("define", {})
+    if not isinstance(define, dict):
+        raise IntentError(f"{origin}: 'define' must map a name to 'gate of NET'")
+    for name, meaning in define.items():
+        if not isinstance(name, str) or not isinstance(meaning, str) or not DEFINITION.match(meaning):
+            raise IntentError(f"{origin}: definition {name!r}: {meaning!r} is not 'gate of NET'")
+
+    rules = []
+    for key in RULES:
+        entries = intent.get(key, [])
+        if not isinstance(entries, (list, tuple)):
+            raise IntentError(f"{origin}: '{key}' must be a list of (device, gate, net)")
+        for entry in entries:
+            if (not isinstance(entry, (list, tuple)) or len(entry) != 3
+                    or not all(isinstance(part, str) for part in entry)):
+                raise IntentError(f"{origin}: {key} entry {entry!r} is not (device, gate, net)")
+            if entry[0] not in DEVICES:
+                raise IntentError(f"{origin}: {key} entry {entry!r} names device {entry[0]!r}, "
+                                  f"not one of {', '.join(DEVICES)}")
+            rules.append((key, *entry))
+    if not rules:
+        raise IntentError(f"{origin}: intent has no drain rule")
+    return {"define": dict(define), "rules": rules}
+
+
+def _resolve(devices, define):
+    """Bind each defined name to an extracted net name; return the bindings and any violation."""
+    bound = {}
+    for name, meaning in define.items():
+        label = DEFINITION.match(meaning).group(1)
+        gates = sorted({d["nets"]["G"] for d in devices if label in (d["nets"]["S"], d["nets"]["D"])})
+        if not gates:
+            return bound, f"no device has {label} on its drain, so {name} is undefined"
+        if len(gates) > 1:
+            return bound, f"the devices on {label} are gated by {len(gates)} nets ({', '.join(gates)}), so {name} is ambiguous"
+        bound[name] = gates[0]
+    return bound, None
+
+
+def intent_violations(devices, intent):
+    """The first violation of the intent in one extracted layout, as a list of at most one line."""
+    bound, problem = _resolve(devices, intent["define"])
+    if problem:
+        return [problem]
+    present = {net for d in devices for net in d["nets"].values()}
+
+    def net(name):
+        return bound.get(name, name)
+
+    def described(name):
+        meaning = intent["define"].get(name)
+        return f"{name} ({meaning})" if meaning else name
+
+    for key, kind, gate, drain in intent["rules"]:
+        for name in (gate, drain):
+            if net(name) not in present:
+                return [f"net {name} is on no device"]
+        # the extractor cannot tell source from drain, so either diffusion terminal counts
+        found = [d for d in devices if d["kind"] == kind and d["nets"]["G"] == net(gate)
+                 and net(drain) in (d["nets"]["S"], d["nets"]["D"])]
+        if key == "drain" and not found:
+            return [f"no {kind} gated by {gate} has {described(drain)} on its drain"]
+        if key == "not_drain" and found:
+            return [f"{describe(found[0], devices.index(found[0]))} is gated by {gate} "
+                    f"and has {described(drain)} on its drain"]
+    return []
+
+
+def check_layouts(source_path, target_path, intent):
+    problems = []
+    for side, path in (("source", source_path), ("target", target_path)):
+        problems += [f"intent in the {side}: {line}" for line in intent_violations(extract(path), intent)]
+    return problems
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rerow.retarget.topology")
     parser.add_argument("source")
@@ -127,9 +236,13 @@ def main(argv=None):
     parser.add_argument("-o", "--output", help="stamp written when the check passes")
     parser.add_argument("--source-template", default="re8")
     parser.add_argument("--target-template", default="re12")
+    parser.add_argument("--intent", help="stick file whose intent both layouts must keep")
     args = parser.parse_args(argv)
     try:
+        intent = load_intent(args.intent) if args.intent else None
         problems = compare(args.source, args.target, named(args.source_template), named(args.target_template))
+        if intent:
+            problems += check_layouts(args.source, args.target, intent)
     except (TopologyError, TemplateError, RuntimeError) as error:
         print(f"topology: {error}", file=sys.stderr)
         return 2
@@ -138,10 +251,13 @@ def main(argv=None):
         for problem in problems:
             print(f"topology: {name}: {problem}")
         return 1
-    print(f"topology: {name}: nets, device order and widths agree with the source")
+    verdict = "nets, device order and widths agree with the source"
+    if intent:
+        verdict += ", and both keep the intent"
+    print(f"topology: {name}: {verdict}")
     if args.output:
         Path(args.output).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.output).write_text("nets, device order and widths agree with the source\n")
+        Path(args.output).write_text(verdict + "\n")
     return 0
 
 

@@ -1,0 +1,4 @@
+intent = {
+    "define": {"COBAR": "COUT"},
+    "drain": [("nfet", "CI", "COBAR")],
+}

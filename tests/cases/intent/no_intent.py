@@ -1,0 +1,2 @@
+# a stick-like file with no intent
+name = "fa_1"

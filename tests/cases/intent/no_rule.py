@@ -1,0 +1,1 @@
+intent = {"define": {"COBAR": "gate of COUT"}}

@@ -1,0 +1,1 @@
+intent = [("nfet", "CI", "COBAR")]

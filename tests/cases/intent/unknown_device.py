@@ -1,0 +1,4 @@
+intent = {
+    "define": {"COBAR": "gate of COUT"},
+    "drain": [("mosfet", "CI", "COBAR")],
+}
