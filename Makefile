@@ -1,24 +1,29 @@
 # rerow: draw the re8 source cells, retarget them to re12 and write the views
 PYTHON ?= .venv/bin/python
-CELLS ?= inv_1 tap clkbuf_8
+CELLS ?= inv_1 tap clkbuf_8 fa_1
+# study layouts: built and checked with the library, but never among its cells or committed views
+VARIANTS ?= fa_1_ciouter
 BUILD := build
 
 RE8_GDS := $(CELLS:%=$(BUILD)/re8/gds/re8_%.gds)
 RE12_GDS := $(CELLS:%=$(BUILD)/re12/gds/re12_%.gds)
 RE8_LEF := $(CELLS:%=$(BUILD)/re8/lef/re8_%.lef)
 RE12_LEF := $(CELLS:%=$(BUILD)/re12/lef/re12_%.lef) $(BUILD)/re12/lef/re12site.lef
-TOPOLOGY := $(CELLS:%=$(BUILD)/re12/topology/re12_%.ok)
+TOPOLOGY := $(CELLS:%=$(BUILD)/re12/topology/re12_%.ok) $(VARIANTS:%=$(BUILD)/re12/topology/re12_%.ok)
+VARIANT_VIEWS := $(VARIANTS:%=$(BUILD)/re8/gds/re8_%.gds) $(VARIANTS:%=$(BUILD)/re12/gds/re12_%.gds) $(VARIANTS:%=$(BUILD)/variants/lef/re12_%.lef)
+VARIANT_NETLISTS := $(VARIANTS:%=$(BUILD)/extracted/re12_%.spice)
 
-.PHONY: all library draw retarget topology rules lef views extract liberty-crosscheck test check clean
+.PHONY: all library draw retarget topology rules lef variants variant-netlists views extract liberty-crosscheck test check clean
 
 all: library
 
-library: draw retarget lef
+library: draw retarget lef variants
 
 draw: $(RE8_GDS)
 retarget: $(RE12_GDS)
 topology: $(TOPOLOGY)
 lef: $(RE8_LEF) $(RE12_LEF)
+variants: $(VARIANT_VIEWS)
 
 $(BUILD)/re8/gds/re8_%.gds: cells/src/%.py rerow/*.py rerow/retarget/redraw.py templates/re8.toml
 	$(PYTHON) -m rerow.draw $* -o $@
@@ -26,8 +31,8 @@ $(BUILD)/re8/gds/re8_%.gds: cells/src/%.py rerow/*.py rerow/retarget/redraw.py t
 $(BUILD)/re12/gds/re12_%.gds: $(BUILD)/re8/gds/re8_%.gds rerow/*.py rerow/retarget/*.py templates/re8.toml templates/re12.toml
 	$(PYTHON) -m rerow.retarget $< -o $@
 
-$(BUILD)/re12/topology/re12_%.ok: $(BUILD)/re8/gds/re8_%.gds $(BUILD)/re12/gds/re12_%.gds
-	$(PYTHON) -m rerow.retarget.topology $^ -o $@
+$(BUILD)/re12/topology/re12_%.ok: $(BUILD)/re8/gds/re8_%.gds $(BUILD)/re12/gds/re12_%.gds cells/src/%.py rerow/retarget/topology.py
+	$(PYTHON) -m rerow.retarget.topology $(wordlist 1,2,$^) -o $@ $$(grep -qs '^intent = ' cells/src/$*.py && echo --intent cells/src/$*.py)
 
 # licon.9 (poly licon to psdm) on every cell; neither signoff deck checks it
 rules: $(RE8_GDS) $(RE12_GDS)
@@ -37,6 +42,9 @@ $(BUILD)/re8/lef/re8_%.lef: $(BUILD)/re8/gds/re8_%.gds rerow/lef.py templates/re
 	$(PYTHON) -m rerow.lef --template re8 $< -o $@
 
 $(BUILD)/re12/lef/re12_%.lef: $(BUILD)/re12/gds/re12_%.gds rerow/lef.py templates/re12.toml
+	$(PYTHON) -m rerow.lef $< -o $@
+
+$(BUILD)/variants/lef/re12_%.lef: $(BUILD)/re12/gds/re12_%.gds rerow/lef.py templates/re12.toml
 	$(PYTHON) -m rerow.lef $< -o $@
 
 $(BUILD)/re12/lef/re12site.lef: rerow/lef.py templates/re12.toml
@@ -49,6 +57,13 @@ views: lef
 extract: library
 	@command -v signoff > /dev/null || { echo "extract: signoff is not on PATH" >&2; exit 127; }
 	signoff extract signoff/re12.toml
+
+# the Ci placement bench reads these by path, so they are remade from every new layout
+variant-netlists: $(VARIANT_NETLISTS)
+
+$(VARIANT_NETLISTS): $(BUILD)/extracted/re12_%.spice: $(BUILD)/re12/gds/re12_%.gds cells/re12/re12_%.spice signoff/variants.toml
+	@command -v signoff > /dev/null || { echo "extract: signoff is not on PATH" >&2; exit 127; }
+	signoff extract signoff/variants.toml re12_$*
 
 # kit cells as signoff extracts them; the kit does not change, so they are never remade
 $(BUILD)/extracted/sky130_fd_sc_hd__%.spice:

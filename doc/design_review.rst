@@ -286,6 +286,6 @@ project and reported the faults below. Each was fixed with the test named beside
      - The Ci placement bench read the variant's extracted netlist by path, and nothing rebuilt
        it, so an edited variant was compared in its old form.
      - low
-     - ``make variants`` extracts it again from a fresh layout, and ``make check`` runs it as its
-       own stage before the re12 run.
-     - the signoff-variants stage of ``make check``.
+     - ``make variant-netlists`` extracts it again from a fresh layout, and ``make check`` runs it
+       as its own stage before the re12 run.
+     - the variant-netlists stage of ``make check``.

@@ -11,7 +11,7 @@ from rerow import pcells
 from rerow.layout import merge_layers
 from rerow.retarget.pins import covered, grid_points
 from rerow.retarget.redraw import draw_template
-from rerow.rules import LAYERS
+from rerow.rules import LAYERS, rule
 from rerow.template import ROOT, TemplateError, named
 
 DBU = 0.001
@@ -81,6 +81,7 @@ def draw(stick, template):
         taps.append((tap["well"], tap["y0"], tap["y1"]))
 
     top.flatten(-1, True)
+    _close_npc(layout, top)
     draw_template(layout, top, template, width, taps)
 
     label = layout.layer(*LAYERS["li1_label"])
@@ -90,6 +91,19 @@ def draw(stick, template):
     merge_layers(layout, top)
     _check_pins(layout, top, template, stick)
     return layout, top
+
+
+def _close_npc(layout, top):
+    """Join npc squares closer than npc.2 along the row of gate contacts.
+
+    Each gate contact carries its own npc square, and at the 0.48 um pad pitch two squares are
+    0.11 um apart, so we fill such gaps in x. Mode 2 keeps the corners square.
+    """
+    npc = layout.layer(*LAYERS["npc"])
+    half = round(rule("npc.2") * 1000) // 2
+    closed = db.Region(top.shapes(npc)).merged().sized(half, 0, 2).sized(-half, 0, 2)
+    top.shapes(npc).clear()
+    top.shapes(npc).insert(closed)
 
 
 def _check_pins(layout, top, template, stick):

@@ -120,3 +120,26 @@ def test_gate_contact_head_spans_its_gate(source, length):
     head = (poly & db.Region(db.Box(-10**6, y - rows + 1, 10**6, y + rows - 1))).bbox()
     assert head.left == min(x - 85 - 50, gate_x - width // 2)
     assert head.right == max(x + 85 + 50, gate_x + width // 2)
+
+
+# npc.2 between gate contacts at the pad pitch
+
+def npc_gaps(layout, top):
+    region = db.Region(top.shapes(layout.layer(*LAYERS["npc"])))
+    return region.space_check(round(rule("npc.2") * 1000))
+
+
+@pytest.mark.parametrize("pitch, merged", [(0.48, True), (0.64, True), (0.645, False)])
+def test_neighbouring_gate_contacts_share_one_npc(source, pitch, merged):
+    stick = inverter(name="inv_two_pads")
+    first = stick["gate_contacts"][0]
+    stick["gate_contacts"] = [first, dict(first, x=first["x"] + pitch)]
+    layout, top = draw(stick, source)
+    assert npc_gaps(layout, top).is_empty()
+    count = db.Region(top.shapes(layout.layer(*LAYERS["npc"]))).merged().count()
+    assert count == (1 if merged else 2)
+
+
+def test_fa_1_has_no_npc_gap_under_npc_2(source):
+    layout, top = draw(load_stick("fa_1"), source)
+    assert npc_gaps(layout, top).is_empty()
