@@ -10,7 +10,8 @@ RE12_GDS := $(CELLS:%=$(BUILD)/re12/gds/re12_%.gds)
 RE8_LEF := $(CELLS:%=$(BUILD)/re8/lef/re8_%.lef)
 RE12_LEF := $(CELLS:%=$(BUILD)/re12/lef/re12_%.lef) $(BUILD)/re12/lef/re12site.lef
 TOPOLOGY := $(CELLS:%=$(BUILD)/re12/topology/re12_%.ok) $(VARIANTS:%=$(BUILD)/re12/topology/re12_%.ok)
-VARIANT_VIEWS := $(VARIANTS:%=$(BUILD)/re8/gds/re8_%.gds) $(VARIANTS:%=$(BUILD)/re12/gds/re12_%.gds) $(VARIANTS:%=$(BUILD)/variants/lef/re12_%.lef)
+VARIANT_VIEWS := $(VARIANTS:%=$(BUILD)/re8/gds/re8_%.gds) $(VARIANTS:%=$(BUILD)/re8/lef/re8_%.lef) \
+                 $(VARIANTS:%=$(BUILD)/re12/gds/re12_%.gds) $(VARIANTS:%=$(BUILD)/variants/lef/re12_%.lef)
 VARIANT_NETLISTS := $(VARIANTS:%=$(BUILD)/extracted/re12_%.spice)
 
 .PHONY: all library draw retarget topology rules lef variants variant-netlists views extract liberty-crosscheck test check clean
