@@ -27,28 +27,47 @@ and run the tests with
 
     bash tools/setup.sh && make check
 
-`make check` runs five stages in order and prints the wall time of each.
+`make check` runs these stages in order and prints the wall time of each.
 
 | stage | runs | fails when |
 |---|---|---|
-| library | `make library` | any cell fails to draw, retarget or abstract |
-| topology | `make topology` | a retargeted cell differs from its source in nets, device order or scaled widths |
+| library | `make library` | any cell or variant fails to draw, retarget or abstract |
+| topology | `make topology` | a retargeted cell differs from its source in nets, device order or scaled widths, or either breaks its stick file's intent |
+| rules | `make rules` | a poly contact lies closer than licon.9 (0.11 um) to psdm, which neither of signoff's decks checks |
 | pytest | `make test` | a test fails, or no test is collected |
 | signoff-re8 | `signoff run signoff/re8.toml --only drc,lvs,abutment,lef,original` | the exit status is not 0, or the last line is not SIGNOFF PASS, PARTIAL or OPEN |
+| signoff-variants | `signoff run signoff/variants.toml --only drc,lvs` | the same, for the study layouts (re12_fa_1_ciouter) |
+| variant-netlists | `make variant-netlists` | `signoff extract` cannot write the study layouts' netlists, which the Ci placement bench reads |
 | signoff-re12 | `signoff run signoff/re12.toml` | the exit status is not 0, or the last line is not SIGNOFF PASS or OPEN |
 
 Every stage runs even when an earlier one has failed, so one log shows them all. The full signoff logs are written to build/logs/ and their last 40 lines are printed. CI runs the same command through `.ci/run`, which prints signoff/pending at the end and fails if the file is missing.
+
+## Cells
+
+| cell | function | re12 width | notes |
+|---|---|---|---|
+| re12_inv_1 | Y = !A | 3 sites | |
+| re12_clkbuf_8 | X = A | 11 sites | three input and six output fingers, faster than sky130_fd_sc_hd__clkbuf_8 with rise and fall within 10% |
+| re12_fa_1 | COUT = maj(A, B, CI), SUM = A ^ B ^ CI | 20 sites | 28 transistors, CI next to the COBAR node in both networks, the sum stage reuses COBAR |
+| re12_tap | well ties | 1 site | |
+
+re12_fa_1_ciouter is a study layout, not a library cell. It has the CI device on the rail side, and the `ci_placement` bench compares it with re12_fa_1. doc/widths.rst gives each width beside the kit's and what sets it, and doc/kit_comparison.rst sets our delays beside the kit's cells.
+
+## Benches
+
+Our own benches live in benches/ and run as command benches of signoff/re12.toml at tt and ss, on the netlists that `signoff extract` writes, kit cells included. `kit_inv_1`, `kit_clkbuf_8` and `kit_fa_1` set each central cell beside its kit twin, and `ci_placement` compares CI to COUT of the two adder layouts in a rippling chain. `make liberty-crosscheck` compares one kit delay from our bench code with the kit's own Liberty through OpenSTA, and the pytest suite runs it.
 
 ## Repository layout
 
 | path | holds |
 |---|---|
-| rerow/ | the Python package (rules, templates, PCells, draw, retarget, views) |
+| rerow/ | the Python package (rules, templates, PCells, draw, retarget with its compactor and topology check, views, the licon.9 check) |
+| benches/ | our ngspice benches and the Liberty cross-check |
 | templates/ | re8.toml and re12.toml |
 | cells/src/ | stick descriptions of the source cells |
 | cells/re8/, cells/re12/ | hand-written schematics and Verilog bodies |
 | lef/ | committed LEF, copied from build/ by `make views` and held equal to the rebuilt files |
-| signoff/ | signoff configurations and pending |
+| signoff/ | signoff configurations (re8, re12, variants) and pending |
 | tests/ | pytest tests, with tests/cases/ for inputs we write, tests/fixtures/ for files from elsewhere and tests/faults/ for planted-fault patches |
 | doc/ | design notes and the design review |
 | tools/ | set-up and CI helpers |
