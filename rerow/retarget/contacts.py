@@ -17,6 +17,19 @@ def _span(region):
     return box.bottom, box.top
 
 
+def covered_runs(region, x0, x1):
+    """y intervals over which the region covers the whole width from x0 to x1."""
+    gaps = db.Region(db.Box(x0, -FAR, x1, FAR)) - region
+    runs, start = [], -FAR
+    for bottom, top in sorted((gap.bbox().bottom, gap.bbox().top) for gap in gaps.each()):
+        if bottom > start:
+            runs.append((start, bottom))
+        start = max(start, top)
+    if start < FAR:
+        runs.append((start, FAR))
+    return runs
+
+
 def column_range(column, geometry, moved):
     """y range open to contacts: inside the diffusion or tap, and inside the li1 that carries them."""
     kind = column.kind
@@ -30,17 +43,21 @@ def column_range(column, geometry, moved):
     if owner_span is None:
         raise RetargetError(f"contact column at x = {column.x0 / 1000} um lost its {owner_layer}")
 
-    li1 = geometry.region("li1").interacting(first)
-    reach = dbu(rule("li.5"))
-    wide = db.Region(db.Box(column.x0 - reach, -FAR, column.x1 + reach, FAR))
-    li_span = _span(li1 & strip)
-    covered = li1 & wide
-    if li_span is None:
-        raise RetargetError(f"contact column at x = {column.x0 / 1000} um has no li1 over it")
+    # One li1 piece may join the n and p contacts of a column through a jog beside it, so we
+    # take only the run of li1 across the whole strip that holds the contacts themselves.
+    li1 = geometry.region("li1")
+    low_cut, high_cut = min(box.bottom for box in moved), max(box.top for box in moved)
+    runs = covered_runs(li1, column.x0, column.x1)
+    held = [run for run in runs if run[0] <= low_cut and high_cut <= run[1]]
+    if not held:
+        raise RetargetError(f"contact column at x = {column.x0 / 1000} um has no li1 over all of its "
+                            f"contacts from {low_cut / 1000} to {high_cut / 1000} um")
+    li_span = held[0]
 
     # li.5: li1 reaches 0.08 past the cut either side in x, or else above and below it
-    full = db.Region(db.Box(column.x0 - reach, li_span[0], column.x1 + reach, li_span[1]))
-    if (full - covered).is_empty():
+    reach = dbu(rule("li.5"))
+    wide = covered_runs(li1, column.x0 - reach, column.x1 + reach)
+    if any(run[0] <= li_span[0] and li_span[1] <= run[1] for run in wide):
         li_low, li_high = li_span
     else:
         li_low, li_high = li_span[0] + reach, li_span[1] - reach
