@@ -55,12 +55,10 @@ are 1.5 times as tall as the kit's, so an area ratio of 1.5 means the same width
 Results
 -------
 
-The inv_1 and clkbuf_8 rows come from ``signoff run signoff/re12.toml --only spec -v`` (signoff
-1.6c) with re12_inv_1, re12_tap and re12_clkbuf_8 in the library. The kit's fa_1 figures come from
-the same bench code run on the kit cell alone, outside signoff, with the model headers that signoff
-wrote in an earlier run and the netlist of ``signoff extract signoff/re12.toml
-sky130_fd_sc_hd__fa_1``. The ``kit_fa_1`` bench has not run yet, because re12_fa_1 is not in the
-library, and its rows are marked as not run.
+Every figure below comes from one run: the signoff-re12 stage of ``.ci/run`` (``signoff run
+signoff/re12.toml``, signoff 1.6c) on a clean clone of the commit that added re12_fa_1 and its
+variant, under ``taskset -c 0,1``, with re12_inv_1, re12_tap, re12_clkbuf_8 and re12_fa_1 in the
+library. The figures are those of ``build/signoff/re12/spec/values.csv`` rounded for the tables.
 
 Delays at the stated point (0.1 ns input, 50 fF), in ps:
 
@@ -75,10 +73,10 @@ clkbuf_8       A to X       rise  tt      120.3    172.3    0.698
 clkbuf_8       A to X       fall  tt      128.5    196.1    0.656
 clkbuf_8       A to X       rise  ss      161.3    256.4    0.629
 clkbuf_8       A to X       fall  ss      169.3    278.1    0.609
-fa_1           CI to COUT   rise  tt      not run  536.5    not run
-fa_1           CI to COUT   fall  tt      not run  627.3    not run
-fa_1           CI to COUT   rise  ss      not run  787.4    not run
-fa_1           CI to COUT   fall  ss      not run  1024.2   not run
+fa_1           CI to COUT   rise  tt      348.7    536.5    0.650
+fa_1           CI to COUT   fall  tt      389.2    627.3    0.621
+fa_1           CI to COUT   rise  ss      479.3    787.4    0.609
+fa_1           CI to COUT   fall  ss      549.8    1024.2   0.537
 =============  ===========  ====  ======  =======  =======  ===========
 
 Delays at fanout of four (0.1 ns input), in ps:
@@ -94,10 +92,10 @@ clkbuf_8       A to X       rise  tt      106.8    136.9    0.780
 clkbuf_8       A to X       fall  tt      115.0    162.7    0.707
 clkbuf_8       A to X       rise  ss      143.0    204.3    0.700
 clkbuf_8       A to X       fall  ss      148.4    225.6    0.658
-fa_1           CI to COUT   rise  tt      not run  302.1    not run
-fa_1           CI to COUT   fall  tt      not run  479.8    not run
-fa_1           CI to COUT   rise  ss      not run  456.8    not run
-fa_1           CI to COUT   fall  ss      not run  793.4    not run
+fa_1           CI to COUT   rise  tt      259.1    302.1    0.858
+fa_1           CI to COUT   fall  tt      336.5    479.8    0.701
+fa_1           CI to COUT   rise  ss      360.1    456.8    0.788
+fa_1           CI to COUT   fall  ss      472.6    793.4    0.596
 =============  ===========  ====  ======  =======  =======  ===========
 
 Areas, in um2:
@@ -107,12 +105,18 @@ cell           ours     kit's    ratio
 =============  =======  =======  =======
 inv_1          5.6304   3.7536   1.50
 clkbuf_8       20.6448  13.7632  1.50
-fa_1           not run  20.0192  not run
+fa_1           37.5360  20.0192  1.87
 =============  =======  =======  =======
 
 Our inverter is faster than the kit's at the stated point because its devices are wider (an nfet
 of 1.14 um and a pfet of 1.32 um, against 0.65 um and an hvt pfet of 1.00 um). At fanout of four
 the load grows with the input capacitance, and the gap narrows to 8 to 22%.
+
+re12_fa_1 carries its carry in 35 to 46% faster than the kit's fa_1 at the stated point and 14 to
+40% faster at fanout of four. Its logic devices are 0.74 um (n) and 0.83 um (p) against the kit's
+0.42 um, and its output inverter is 1.14 um and 1.32 um against 0.65 um and 1.00 um. It is also
+20 sites wide against the kit's 16, so its area is 1.87 times the kit's where the same width would
+give 1.5. doc/widths.rst gives the reason, and signoff/pending keeps the width as an open item.
 
 re12_clkbuf_8
 -------------
@@ -163,5 +167,20 @@ The variant's netlist is read from ``build/extracted/re12_fa_1_ciouter.spice``, 
 extract signoff/variants.toml`` writes, and the bench fails when it is missing. The build extracts
 it again before every re12 sign-off run, so the bench never reads a netlist of an older layout. The
 bench does not compare file times, because signoff copies the project for its fault runs, so file
-times there say nothing about which file is newer. This bench has not run yet, because neither adder
-is in the library.
+times there say nothing about which file is newer.
+
+In the run named above the variant is slower at both corners, so the row is met. Delays in ps:
+
+======  ==========  ==========  ==========  ==========  ==========  ==========  ===========
+corner  inner rise  inner fall  outer rise  outer fall  inner mean  outer mean  outer minus
+                                                                                inner
+======  ==========  ==========  ==========  ==========  ==========  ==========  ===========
+tt      161.7       254.9       188.5       333.1       208.3       260.8       52.5
+ss      247.3       370.4       295.3       482.5       308.9       388.9       80.0
+======  ==========  ==========  ==========  ==========  ==========  ==========  ===========
+
+The variant is 25 to 26% slower. Note that the two layouts differ in more than the CI device's
+place. The variant is two sites wider, because with CI at the rail COBAR sits between A and B and B
+needs its own island, and its sum stage has A and CI exchanged on the series branch so that A keeps
+one met1 lane. The bench measures the two layouts as drawn, so part of the difference may come from
+that wiring and not from the carry stage alone. We have not separated the two.
