@@ -42,6 +42,22 @@ and run the tests with
 
 Every stage runs even when an earlier one has failed, so one log shows them all. The full signoff logs are written to build/logs/ and their last 40 lines are printed. CI runs the same command through `.ci/run`, which prints signoff/pending at the end and fails if the file is missing.
 
+### Stage times
+
+A clean clone, run as `taskset -c 0,1 bash .ci/run` with an empty HOME (so on two cores), took 128 s in all on the commit that added re12_fa_1. The architecture's budget for the whole run is 50 minutes on two cores.
+
+| stage | wall time |
+|---|---|
+| setup (a fresh .venv) | 12 s |
+| library | 9 s |
+| topology | 2 s |
+| rules | 0 s |
+| pytest | 25 s |
+| signoff-re8 | 22 s |
+| signoff-variants | 9 s |
+| variant-netlists | 2 s |
+| signoff-re12 (faults and benches included) | 47 s |
+
 ## Cells
 
 | cell | function | re12 width | notes |
