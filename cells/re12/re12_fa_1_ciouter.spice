@@ -6,10 +6,10 @@ XNCB cn1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
 XNCC vn2 CI VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
 XNCD COBAR A vn2 VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
 XNCE COBAR B vn2 VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
-* carry pull-up, CI next to VPWR
-XPCA COBAR A cp2 VPB sky130_fd_pr__pfet_01v8 w=0.83 l=0.15
-XPCB cp2 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.83 l=0.15
+* carry pull-up, the dual: CI, or B and A in series, to vp1, then A or B to COBAR, CI next to VPWR
 XPCC vp1 CI VPWR VPB sky130_fd_pr__pfet_01v8 w=0.83 l=0.15
+XPCB cp2 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.83 l=0.15
+XPCA vp1 A cp2 VPB sky130_fd_pr__pfet_01v8 w=0.83 l=0.15
 XPCD COBAR A vp1 VPB sky130_fd_pr__pfet_01v8 w=0.83 l=0.15
 XPCE COBAR B vp1 VPB sky130_fd_pr__pfet_01v8 w=0.83 l=0.15
 * sum pull-down
@@ -17,17 +17,17 @@ XNSM SBAR COBAR sn3 VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
 XNSA sn3 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
 XNSB sn3 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
 XNSC sn3 CI VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
-XNSD SBAR A sn4 VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
-XNSE sn4 CI sn5 VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+XNSD SBAR CI sn4 VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+XNSE sn4 A sn5 VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
 XNSF sn5 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
-* sum pull-up
-XPSM SBAR COBAR sp3 VPB sky130_fd_pr__pfet_01v8 w=0.83 l=0.15
+* sum pull-up, the dual: A, B or CI to sp3, then COBAR or A, B and CI in series to SBAR
 XPSA sp3 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.83 l=0.15
 XPSB sp3 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.83 l=0.15
 XPSC sp3 CI VPWR VPB sky130_fd_pr__pfet_01v8 w=0.83 l=0.15
-XPSD SBAR A sp5 VPB sky130_fd_pr__pfet_01v8 w=0.83 l=0.15
-XPSE sp5 CI sp4 VPB sky130_fd_pr__pfet_01v8 w=0.83 l=0.15
-XPSF sp4 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.83 l=0.15
+XPSM SBAR COBAR sp3 VPB sky130_fd_pr__pfet_01v8 w=0.83 l=0.15
+XPSD sp4 B sp3 VPB sky130_fd_pr__pfet_01v8 w=0.83 l=0.15
+XPSE sp5 A sp4 VPB sky130_fd_pr__pfet_01v8 w=0.83 l=0.15
+XPSF SBAR CI sp5 VPB sky130_fd_pr__pfet_01v8 w=0.83 l=0.15
 * output inverters
 XNCO COUT COBAR VGND VNB sky130_fd_pr__nfet_01v8 w=1.14 l=0.15
 XPCO COUT COBAR VPWR VPB sky130_fd_pr__pfet_01v8 w=1.32 l=0.15
