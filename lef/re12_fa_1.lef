@@ -6,7 +6,7 @@ MACRO re12_fa_1
   CLASS CORE ;
   FOREIGN re12_fa_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 9.200 BY 4.080 ;
+  SIZE 8.740 BY 4.080 ;
   SYMMETRY X Y ;
   SITE re12site ;
   PIN A
@@ -30,7 +30,7 @@ MACRO re12_fa_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.825 1.635 3.995 2.445 ;
+        RECT 1.505 1.315 1.695 2.445 ;
     END
   END CI
   PIN COUT
@@ -38,9 +38,9 @@ MACRO re12_fa_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.855 0.485 7.215 1.445 ;
-        RECT 7.045 1.445 7.215 3.520 ;
-        RECT 6.935 2.180 7.045 3.520 ;
+        RECT 8.235 0.485 8.595 1.445 ;
+        RECT 8.425 1.445 8.595 3.520 ;
+        RECT 8.315 2.180 8.425 3.520 ;
     END
   END COUT
   PIN SUM
@@ -59,7 +59,7 @@ MACRO re12_fa_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 9.200 0.240 ;
+        RECT 0.000 -0.240 8.740 0.240 ;
     END
   END VGND
   PIN VNB
@@ -76,91 +76,89 @@ MACRO re12_fa_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.840 9.200 4.320 ;
+        RECT 0.000 3.840 8.740 4.320 ;
     END
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 9.200 0.130 ;
+      RECT 0.000 -0.085 8.740 0.130 ;
       RECT 0.775 0.130 0.945 1.510 ;
+      RECT 1.755 0.130 1.925 1.020 ;
       RECT 2.675 0.130 2.845 1.020 ;
-      RECT 3.595 0.130 3.765 1.020 ;
-      RECT 5.955 0.130 6.125 1.020 ;
-      RECT 7.395 0.130 7.565 1.510 ;
-      RECT 8.835 0.130 9.005 1.020 ;
-      RECT 1.295 0.440 1.335 2.665 ;
-      RECT 1.335 0.440 1.465 1.395 ;
-      RECT 3.135 0.440 3.305 1.020 ;
-      RECT 4.055 0.440 4.225 1.020 ;
-      RECT 4.515 0.440 4.685 1.395 ;
-      RECT 5.035 0.440 5.095 2.665 ;
-      RECT 5.095 0.440 5.205 1.395 ;
-      RECT 5.495 0.440 5.665 1.020 ;
-      RECT 6.415 0.440 6.585 1.020 ;
-      RECT 7.915 0.440 7.975 2.665 ;
-      RECT 7.975 0.440 8.085 1.395 ;
-      RECT 1.165 1.020 1.295 3.125 ;
-      RECT 4.435 1.020 4.515 3.125 ;
-      RECT 4.925 1.020 5.035 3.125 ;
-      RECT 7.805 1.020 7.915 3.125 ;
-      RECT 6.225 1.315 6.395 2.020 ;
-      RECT 8.625 1.315 8.795 2.020 ;
-      RECT 4.515 1.395 4.605 2.665 ;
-      RECT 1.505 1.635 1.675 2.020 ;
-      RECT 3.345 1.635 3.515 2.445 ;
-      RECT 4.775 1.635 4.925 2.020 ;
-      RECT 5.265 1.635 5.435 2.020 ;
-      RECT 5.745 1.635 5.915 2.445 ;
-      RECT 8.145 1.635 8.315 2.020 ;
-      RECT 0.515 1.730 1.165 1.930 ;
-      RECT 7.385 1.730 7.805 1.930 ;
+      RECT 6.415 0.130 6.585 1.020 ;
+      RECT 7.335 0.130 7.505 1.020 ;
+      RECT 7.855 0.130 8.025 1.510 ;
+      RECT 1.295 0.440 1.465 1.020 ;
+      RECT 2.215 0.440 2.385 1.020 ;
+      RECT 4.055 0.440 4.335 1.020 ;
+      RECT 4.515 0.440 4.685 1.020 ;
+      RECT 5.035 0.440 5.205 1.020 ;
+      RECT 5.375 0.440 5.665 1.020 ;
+      RECT 6.875 0.440 7.045 1.020 ;
+      RECT 4.165 1.020 4.335 2.210 ;
+      RECT 5.375 1.020 5.545 2.210 ;
+      RECT 3.825 1.315 3.995 2.020 ;
+      RECT 5.035 1.315 5.205 2.020 ;
+      RECT 3.345 1.635 3.515 2.020 ;
+      RECT 4.515 1.635 4.685 2.210 ;
+      RECT 5.745 1.635 5.915 2.020 ;
+      RECT 6.415 1.635 6.585 2.445 ;
+      RECT 7.065 1.635 7.235 2.020 ;
+      RECT 0.835 1.730 1.165 1.965 ;
+      RECT 7.405 1.730 8.215 1.930 ;
+      RECT 7.405 1.930 7.575 2.780 ;
       RECT 0.775 2.200 0.945 3.995 ;
-      RECT 7.395 2.200 7.565 3.995 ;
-      RECT 1.295 2.665 1.465 3.670 ;
-      RECT 4.515 2.665 4.685 3.670 ;
-      RECT 5.035 2.665 5.205 3.670 ;
-      RECT 7.915 2.665 8.085 3.670 ;
-      RECT 2.675 2.780 2.845 3.995 ;
-      RECT 3.135 2.780 3.305 3.430 ;
-      RECT 3.595 2.780 3.765 3.995 ;
-      RECT 4.055 2.780 4.225 3.430 ;
-      RECT 5.495 2.780 5.665 3.430 ;
+      RECT 7.855 2.200 8.025 3.995 ;
+      RECT 4.055 2.210 4.335 2.545 ;
+      RECT 4.515 2.210 5.545 2.595 ;
+      RECT 4.055 2.545 4.225 3.670 ;
+      RECT 5.035 2.595 5.205 3.670 ;
+      RECT 1.295 2.780 1.465 3.995 ;
+      RECT 1.755 2.780 1.925 3.430 ;
+      RECT 2.215 2.780 2.385 3.995 ;
+      RECT 2.675 2.780 2.845 3.430 ;
       RECT 5.955 2.780 6.125 3.995 ;
       RECT 6.415 2.780 6.585 3.430 ;
-      RECT 8.835 2.780 9.005 3.995 ;
-      RECT 0.000 3.995 9.200 4.165 ;
+      RECT 7.335 2.780 7.575 3.125 ;
+      RECT 4.435 2.930 4.765 3.275 ;
+      RECT 5.415 2.930 5.745 3.275 ;
+      RECT 7.335 3.125 7.505 3.670 ;
+      RECT 0.000 3.995 8.740 4.165 ;
     LAYER met1 ;
-      RECT 3.075 0.615 4.285 1.020 ;
-      RECT 5.435 0.615 6.645 1.020 ;
-      RECT 2.615 1.265 2.905 1.280 ;
-      RECT 6.165 1.265 6.455 1.280 ;
-      RECT 8.565 1.265 8.855 1.615 ;
-      RECT 2.615 1.280 8.565 1.520 ;
-      RECT 2.615 1.520 2.905 1.615 ;
-      RECT 6.165 1.520 6.455 1.615 ;
-      RECT 5.685 1.705 5.975 1.785 ;
-      RECT 1.445 1.730 1.735 1.785 ;
-      RECT 3.765 1.730 4.055 1.785 ;
-      RECT 5.205 1.730 5.495 1.995 ;
-      RECT 8.085 1.730 8.375 1.995 ;
-      RECT 1.445 1.785 5.205 1.945 ;
-      RECT 5.685 1.785 8.085 1.945 ;
-      RECT 1.445 1.945 1.735 1.995 ;
-      RECT 3.765 1.945 4.055 1.995 ;
-      RECT 5.685 1.945 5.975 2.505 ;
-      RECT 1.925 2.120 2.215 2.165 ;
-      RECT 3.285 2.120 3.575 2.165 ;
-      RECT 1.925 2.165 5.685 2.415 ;
-      RECT 1.925 2.415 2.215 2.505 ;
-      RECT 3.285 2.415 3.575 2.505 ;
-      RECT 3.075 2.870 4.285 3.325 ;
-      RECT 5.435 2.870 6.645 3.325 ;
-      RECT 1.235 3.420 1.525 3.560 ;
-      RECT 4.455 3.420 4.745 3.700 ;
+      RECT 1.235 0.615 4.745 1.020 ;
+      RECT 4.975 0.615 7.105 1.020 ;
+      RECT 1.445 1.265 1.735 1.280 ;
+      RECT 3.765 1.265 4.055 1.280 ;
+      RECT 4.975 1.265 5.265 1.615 ;
+      RECT 1.445 1.280 4.975 1.520 ;
+      RECT 1.445 1.520 1.735 1.615 ;
+      RECT 3.765 1.520 4.055 1.615 ;
+      RECT 0.855 1.730 1.145 1.995 ;
+      RECT 1.925 1.730 2.215 1.785 ;
+      RECT 3.285 1.730 3.575 1.785 ;
+      RECT 5.685 1.730 5.975 1.785 ;
+      RECT 7.005 1.730 7.295 1.995 ;
+      RECT 1.925 1.785 7.005 1.945 ;
+      RECT 1.925 1.945 2.215 1.995 ;
+      RECT 3.285 1.945 3.575 1.995 ;
+      RECT 5.685 1.945 5.975 1.995 ;
+      RECT 0.930 1.995 1.070 3.560 ;
+      RECT 2.615 2.120 2.905 2.165 ;
+      RECT 6.355 2.120 6.645 2.505 ;
+      RECT 2.615 2.165 6.355 2.415 ;
+      RECT 2.615 2.415 2.905 2.505 ;
+      RECT 1.695 2.870 4.455 3.145 ;
+      RECT 4.455 2.870 4.745 3.325 ;
+      RECT 5.435 2.870 6.355 3.145 ;
+      RECT 6.355 2.870 6.645 3.325 ;
+      RECT 1.695 3.145 1.985 3.325 ;
+      RECT 2.615 3.145 2.905 3.325 ;
+      RECT 5.435 3.145 5.725 3.325 ;
+      RECT 3.995 3.420 4.285 3.700 ;
       RECT 4.975 3.420 5.265 3.560 ;
-      RECT 7.855 3.420 8.145 3.700 ;
-      RECT 1.235 3.560 4.455 3.700 ;
-      RECT 4.975 3.560 7.855 3.700 ;
+      RECT 7.275 3.420 7.565 3.700 ;
+      RECT 0.930 3.560 3.995 3.700 ;
+      RECT 4.975 3.560 7.275 3.700 ;
   END
 END re12_fa_1
 END LIBRARY
