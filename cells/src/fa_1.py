@@ -33,8 +33,8 @@ stacks = [
 ]
 
 # One row of gate contacts. Each B pair shares a pad on a poly bar. The pads of the sum stage's
-# COBAR gate and the carry stage's CI gate sit over the end columns of their islands, and the
-# inverter pads sit in the breaks beside their islands.
+# COBAR gate and the carry stage's CI gate sit over the end columns of their islands, and each
+# inverter pad sits on the rail side of its gate.
 gate_contacts = [
     {"net": "SBAR", "x": 1.00, "y": 1.16, "stack": 0, "gate": 0},
     {"net": "CI", "x": 1.59, "y": 1.16, "stack": 2, "gate": 0},

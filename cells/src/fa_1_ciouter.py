@@ -12,9 +12,10 @@ intent = {
 }
 
 # Islands as in fa_1: SUM inverter | sum stage | carry stage | COUT inverter. The SUM inverter and
-# the sum stage are those of fa_1. With CI at the rails, COBAR ends the carry island on the left
-# and crosses the channel there, and the A pair shares a pad beyond the island's right end, so
-# the COUT inverter takes COBAR from the top lane.
+# the sum stage are drawn as in fa_1, except that one p contact of the sum stage has plain li1
+# because no COBAR jog passes over it. With CI at the rails, COBAR ends the carry island on the
+# left and crosses the channel there. The A pair's pad sits over the island's right end column,
+# so the COUT inverter takes COBAR from the top lane.
 stacks = [
     {"device": "nfet_01v8", "x": 0.40, "gates": ["SBAR"], "columns": ["SUM", "VGND"], "width": 0.65},
     {"device": "pfet_01v8", "x": 0.40, "gates": ["SBAR"], "columns": ["SUM", "VPWR"], "width": 0.67},
