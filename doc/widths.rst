@@ -34,9 +34,8 @@ cell           kit's width   re12 before        re12 after         width bar and
 inv_1          3             3                  3                  3, the kit's width
 tap            1             1                  1                  1, one site of ties
 clkbuf_8       11            11                 11                 11, the kit's width
-fa_1           16            20                 20                 20, four diffusion breaks
-fa_1_ciouter   16            22                 22                 22, study layout, one more
-                                                                   break for B
+fa_1           16            19                 19                 19, three diffusion breaks
+fa_1_ciouter   16            19                 19                 19, study layout
 =============  ============  =================  =================  ===========================
 
 The widths in sites come from ``make library`` on this commit. The kit's widths are the SIZE
@@ -47,21 +46,34 @@ re12_clkbuf_8 has three input fingers and six output fingers, each an nfet of 0.
 of 1.32 um in re12. One island per band carries all nine gates. The input and the middle net are
 joined by poly bars in the channel, and two of the crossings run on met1.
 
-re12_fa_1 is 20 sites wide, four more than the kit's fa_1, and signoff/pending keeps that as an
-open item. The 14 gates of each network take 6.44 um at the 0.46 um gate pitch of our stack PCell.
-Each network has four nodes of odd degree (COUT, SUM, the node under CI and the rail), so no single
-Euler path covers it and at least one diffusion break per row is needed. A break costs 0.52 um.
-That gives a floor of 17 sites for this stack PCell. Three more breaks were needed in the trial
-layout:
+re12_fa_1 is 19 sites wide, three more than the kit's fa_1, and signoff/pending keeps that as an
+open item. It is the conventional complementary adder of the lecture notes (Digital Integrated
+Circuit Design, Lecture 11, section 5.1), so each pull-up network is the series-parallel dual of
+its pull-down. The mirror adder, whose pull-ups copy the pull-downs, is a separate cell
+(re12_mfa_1). The 14 gates of each network take 6.44 um at the 0.46 um gate pitch of our stack
+PCell, and three diffusion breaks of about 0.52 um each and the end margins take the rest.
 
-- The output inverters are wider than the logic devices (0.65 um against 0.42 um in re8) and get
-  islands of their own, because a width step beside a gate breaks poly.4.
-- The carry stage is split at COBAR. An li1 crossing of the channel fits only where no gate pad
-  sits beside it, and the break gives it that room.
-- SBAR crosses the channel in the breaks at both ends of the sum stage, and the pad of the sum
-  stage's COBAR gate sits in the break next to the COBAR strap.
+- The output inverters use the full bands (0.65 um and 0.67 um in re8) and the logic devices
+  0.42 um. A width step beside a gate breaks poly.4, so each inverter has an island of its own,
+  which costs two breaks.
+- The third break lies between the sum and the carry stage. The pads of the sum stage's COBAR gate
+  and of the carry stage's CI gate sit over the island ends there, and the COBAR li1 runs above
+  the CI pad to reach its own pad and the carry stage's p drain.
 
-The logic devices are 0.42 um in re8 (0.74 um nfets and 0.83 um pfets in re12) and the output
-inverters use the full bands (1.14 um and 1.32 um in re12). The pull-up networks have the same
-series and parallel shape as the pull-downs, which is valid because the adder is self-dual, as in
-the lecture notes (Digital Integrated Circuit Design, Lecture 11, section 5.1).
+Merging the sum and carry stages into one island would give 18 sites. The only nets the two
+islands could share at the join are VGND and VPWR, and the sum stage's COBAR device touches
+neither, so its pad and the COBAR and SBAR crossings of the channel lose their room. We found no
+drawing that does it. A single island for both inverters (17 sites) was not tried.
+
+Gate orders, left to right, with the nets of the diffusion columns:
+
+=================  ========================  ========================================  ========================================
+stage              gates                     n columns                                 p columns
+=================  ========================  ========================================  ========================================
+sum (both cells)   CI A B B A CI COBAR       sn3 VGND sn3 VGND sn5 sn4 SBAR sn3        VPWR sp3 VPWR sp3 sp4 sp5 SBAR sp3
+fa_1 carry         CI A B B A                cn2 COBAR cn1 VGND cn2 VGND               COBAR cp1 VPWR cp1 cp2 COBAR
+ciouter carry      B CI B A A                COBAR vn2 VGND cn1 COBAR vn2              COBAR vp1 VPWR cp2 vp1 COBAR
+=================  ========================  ========================================  ========================================
+
+The logic devices are 0.74 um nfets and 0.83 um pfets in re12, and the output inverters 1.14 um
+and 1.32 um.

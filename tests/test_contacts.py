@@ -217,7 +217,7 @@ def mirrored(stick):
 # Y's column at x = 0.92 (li1 0.835 to 1.005) ends inside the diffusion in both bands
 JOG = [(0.835, 0.28, 1.005, 0.825), (0.835, 1.785, 1.005, 2.115), (1.065, 0.61, 1.235, 1.96),
        (0.835, 0.61, 1.235, 0.825), (0.835, 1.785, 1.235, 1.96)]
-# a strap that overlaps the column by 0.04 um in the channel, as the fa_1 breaks do
+# a strap that overlaps the column by 0.04 um in the channel
 OVERLAP = [(0.835, 0.28, 1.005, 0.825), (0.835, 1.785, 1.005, 2.115), (0.965, 0.61, 1.235, 1.96)]
 # A's pad stays 0.17 um clear of a straight Y strap and reaches (0.23, 1.19) and (0.23, 1.53)
 STRAIGHT = [(0.835, 0.28, 1.235, 2.115)]

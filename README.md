@@ -64,7 +64,7 @@ A clean clone, run as `taskset -c 0,1 bash .ci/run` with an empty HOME (so on tw
 |---|---|---|---|
 | re12_inv_1 | Y = !A | 3 sites | |
 | re12_clkbuf_8 | X = A | 11 sites | three input and six output fingers, faster than sky130_fd_sc_hd__clkbuf_8 with rise and fall within 10% |
-| re12_fa_1 | COUT = maj(A, B, CI), SUM = A ^ B ^ CI | 20 sites | 28 transistors, CI next to the COBAR node in both networks, the sum stage reuses COBAR |
+| re12_fa_1 | COUT = maj(A, B, CI), SUM = A ^ B ^ CI | 19 sites | 28-transistor complementary adder, CI next to the COBAR node in both networks, the sum stage reuses COBAR |
 | re12_tap | well ties | 1 site | |
 
 re12_fa_1_ciouter is a study layout, not a library cell. It has the CI device on the rail side, and the `ci_placement` bench compares it with re12_fa_1. doc/widths.rst gives each width beside the kit's and what sets it, and doc/kit_comparison.rst sets our delays beside the kit's cells.
