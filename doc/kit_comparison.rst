@@ -56,8 +56,8 @@ Results
 -------
 
 Every figure below comes from one run: the signoff-re12 stage of ``.ci/run`` (``signoff run
-signoff/re12.toml``, signoff 1.6c) on a clean clone of the commit that added re12_fa_1 and its
-variant, under ``taskset -c 0,1``, with re12_inv_1, re12_tap, re12_clkbuf_8 and re12_fa_1 in the
+signoff/re12.toml``, signoff 1.6c) on a clean clone of the commit that made re12_fa_1 a 19-site
+complementary adder, under ``taskset -c 0,1``, with re12_inv_1, re12_tap, re12_clkbuf_8 and re12_fa_1 in the
 library. The figures are those of ``build/signoff/re12/spec/values.csv`` rounded for the tables.
 
 Delays at the stated point (0.1 ns input, 50 fF), in ps:
@@ -73,10 +73,10 @@ clkbuf_8       A to X       rise  tt      120.3    172.3    0.698
 clkbuf_8       A to X       fall  tt      128.5    196.1    0.656
 clkbuf_8       A to X       rise  ss      161.3    256.4    0.629
 clkbuf_8       A to X       fall  ss      169.3    278.1    0.609
-fa_1           CI to COUT   rise  tt      348.7    536.5    0.650
-fa_1           CI to COUT   fall  tt      389.2    627.3    0.621
-fa_1           CI to COUT   rise  ss      479.3    787.4    0.609
-fa_1           CI to COUT   fall  ss      549.8    1024.2   0.537
+fa_1           CI to COUT   rise  tt      343.7    536.5    0.641
+fa_1           CI to COUT   fall  tt      374.5    627.3    0.597
+fa_1           CI to COUT   rise  ss      470.5    787.4    0.598
+fa_1           CI to COUT   fall  ss      528.1    1024.2   0.516
 =============  ===========  ====  ======  =======  =======  ===========
 
 Delays at fanout of four (0.1 ns input), in ps:
@@ -92,10 +92,10 @@ clkbuf_8       A to X       rise  tt      106.8    136.9    0.780
 clkbuf_8       A to X       fall  tt      115.0    162.7    0.707
 clkbuf_8       A to X       rise  ss      143.0    204.3    0.700
 clkbuf_8       A to X       fall  ss      148.4    225.6    0.658
-fa_1           CI to COUT   rise  tt      259.1    302.1    0.858
-fa_1           CI to COUT   fall  tt      336.5    479.8    0.701
-fa_1           CI to COUT   rise  ss      360.1    456.8    0.788
-fa_1           CI to COUT   fall  ss      472.6    793.4    0.596
+fa_1           CI to COUT   rise  tt      256.4    302.1    0.849
+fa_1           CI to COUT   fall  tt      323.8    479.7    0.675
+fa_1           CI to COUT   rise  ss      354.3    456.8    0.776
+fa_1           CI to COUT   fall  ss      453.8    793.4    0.572
 =============  ===========  ====  ======  =======  =======  ===========
 
 Areas, in um2:
@@ -105,17 +105,17 @@ cell           ours     kit's    ratio
 =============  =======  =======  =======
 inv_1          5.6304   3.7536   1.50
 clkbuf_8       20.6448  13.7632  1.50
-fa_1           37.5360  20.0192  1.87
+fa_1           35.6592  20.0192  1.78
 =============  =======  =======  =======
 
 Our inverter is faster than the kit's at the stated point because its devices are wider (an nfet
 of 1.14 um and a pfet of 1.32 um, against 0.65 um and an hvt pfet of 1.00 um). At fanout of four
 the load grows with the input capacitance, and the gap narrows to 8 to 22%.
 
-re12_fa_1 carries its carry in 35 to 46% faster than the kit's fa_1 at the stated point and 14 to
-40% faster at fanout of four. Its logic devices are 0.74 um (n) and 0.83 um (p) against the kit's
+re12_fa_1 carries its carry in 36 to 48% faster than the kit's fa_1 at the stated point and 15 to
+43% faster at fanout of four. Its logic devices are 0.74 um (n) and 0.83 um (p) against the kit's
 0.42 um, and its output inverter is 1.14 um and 1.32 um against 0.65 um and 1.00 um. It is also
-20 sites wide against the kit's 16, so its area is 1.87 times the kit's where the same width would
+19 sites wide against the kit's 16, so its area is 1.78 times the kit's where the same width would
 give 1.5. doc/widths.rst gives the reason, and signoff/pending keeps the width as an open item.
 
 re12_clkbuf_8
@@ -175,12 +175,13 @@ In the run named above the variant is slower at both corners, so the row is met.
 corner  inner rise  inner fall  outer rise  outer fall  inner mean  outer mean  outer minus
                                                                                 inner
 ======  ==========  ==========  ==========  ==========  ==========  ==========  ===========
-tt      161.7       254.9       188.5       333.1       208.3       260.8       52.5
-ss      247.3       370.4       295.3       482.5       308.9       388.9       80.0
+tt      157.7       241.8       178.4       316.0       199.8       247.2       47.5
+ss      240.1       351.1       278.4       455.6       295.6       367.0       71.4
 ======  ==========  ==========  ==========  ==========  ==========  ==========  ===========
 
-The variant is 25 to 26% slower. Note that the two layouts differ in more than the CI device's
-place. The variant is two sites wider, because with CI at the rail COBAR sits between A and B and B
-needs its own island, and its sum stage has A and CI exchanged on the series branch so that A keeps
-one met1 lane. The bench measures the two layouts as drawn, so part of the difference may come from
-that wiring and not from the carry stage alone. We have not separated the two.
+The variant is 24% slower at both corners. Note that the two layouts differ in a little more than
+the carry stage. Both are 19 sites wide and share the sum stage's gate order, but in the variant
+one p contact column of the sum stage has plain li1 where fa_1 has a short wide piece, and the
+COUT inverter takes COBAR from a met1 drop where fa_1 uses li1. The bench measures the two layouts
+as drawn, so a small part of the difference may come from that wiring and not from the CI device's
+place alone. We have not separated the two.

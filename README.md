@@ -44,19 +44,19 @@ Every stage runs even when an earlier one has failed, so one log shows them all.
 
 ### Stage times
 
-A clean clone, run as `taskset -c 0,1 bash .ci/run` with an empty HOME (so on two cores), took 128 s in all on the commit that added re12_fa_1. The architecture's budget for the whole run is 50 minutes on two cores.
+A clean clone, run as `taskset -c 0,1 bash .ci/run` with an empty HOME (so on two cores), took 94 s in all on the commit that made re12_fa_1 a 19-site complementary adder. The architecture's budget for the whole run is 50 minutes on two cores.
 
 | stage | wall time |
 |---|---|
-| setup (a fresh .venv) | 12 s |
-| library | 9 s |
+| setup (a fresh .venv) | 8 s |
+| library | 5 s |
 | topology | 2 s |
 | rules | 0 s |
-| pytest | 25 s |
-| signoff-re8 | 22 s |
-| signoff-variants | 9 s |
+| pytest | 15 s |
+| signoff-re8 | 13 s |
+| signoff-variants | 6 s |
 | variant-netlists | 2 s |
-| signoff-re12 (faults and benches included) | 47 s |
+| signoff-re12 (faults and benches included) | 43 s |
 
 ## Cells
 
