@@ -13,8 +13,9 @@ TOPOLOGY := $(CELLS:%=$(BUILD)/re12/topology/re12_%.ok) $(VARIANTS:%=$(BUILD)/re
 VARIANT_VIEWS := $(VARIANTS:%=$(BUILD)/re8/gds/re8_%.gds) $(VARIANTS:%=$(BUILD)/re8/lef/re8_%.lef) \
                  $(VARIANTS:%=$(BUILD)/re12/gds/re12_%.gds) $(VARIANTS:%=$(BUILD)/variants/lef/re12_%.lef)
 VARIANT_NETLISTS := $(VARIANTS:%=$(BUILD)/extracted/re12_%.spice)
+LIBERTY := $(BUILD)/re12/lib/re12__tt_025C_1v80.lib $(BUILD)/re12/lib/re12__ss_100C_1v60.lib
 
-.PHONY: all library draw retarget topology rules lef variants variant-netlists views extract liberty-crosscheck test check clean
+.PHONY: all library draw retarget topology rules lef variants variant-netlists views extract liberty liberty-crosscheck test check clean
 
 all: library
 
@@ -52,12 +53,18 @@ $(BUILD)/re12/lef/re12site.lef: rerow/lef.py templates/re12.toml
 	$(PYTHON) -m rerow.lef --site -o $@
 
 # copies of the built views for a commit; signoff's rebuilt check holds them equal
-views: lef
+views: lef liberty
 	cp $(RE12_LEF) lef/
+	cp $(LIBERTY) lib/
 
 extract: library
 	@command -v signoff > /dev/null || { echo "extract: signoff is not on PATH" >&2; exit 127; }
 	signoff extract signoff/re12.toml
+
+# tt and ss Liberty from our own ngspice runs on the extracted cells; JOBS sets the worker count
+# (default: the cores this process may run on)
+liberty: extract
+	$(PYTHON) -m rerow.characterise $(if $(JOBS),-j $(JOBS)) -o $(BUILD)/re12/lib
 
 # the Ci placement bench reads these by path, so they are remade from every new layout
 variant-netlists: $(VARIANT_NETLISTS)

@@ -1,0 +1,284 @@
+"""ngspice decks for one worker: leakage operating points and the transients of its table points."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from rerow.characterise import measure
+from rerow.characterise.measure import MeasureError
+
+SUPPLIES = (("VPWR", True), ("VPB", True), ("VGND", False), ("VNB", False))
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+OPTIONS = ".option klu method=gear reltol=1e-3 trtol=0.15 chgtol=1e-16 abstol=1e-10"
+FIRST_EDGE = 0.1e-9
+SAMPLES_PER_WINDOW = 50
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Edge:
+    pin: str
+    rising: bool
+    before: tuple
+    after: tuple
+    start: float = 0.0
+    end: float = 0.0
+
+
+@dataclass
+class Point:
+    index: int
+    table: int
+    transition: float
+    load: float
+    ramp: float
+    window: float
+    stop: float
+    step: float
+    edges: list
+
+
+# edge sequence
+def needed_edges(cell):
+    """Both edges of every input in every side state that one of its arcs lists, in a fixed order."""
+    found = []
+    for pin in cell.inputs:
+        sides = []
+        for arc in cell.arcs:
+            if arc.related == pin:
+                for side in arc.sides:
+                    if side not in sides:
+                        sides.append(side)
+        for side in sorted(sides, key=lambda side: [side[name] for name in cell.inputs if name in side]):
+            low = tuple(0 if name == pin else side[name] for name in cell.inputs)
+            high = tuple(1 if name == pin else side[name] for name in cell.inputs)
+            for before, after, rising in ((low, high, True), (high, low, False)):
+                edge = Edge(pin, rising, before, after)
+                if edge not in found:
+                    found.append(edge)
+    return found
+
+
+def transients(edges):
+    """The edges grouped two to a transient: an input falls and then rises, in one side state.
+
+    Each transient starts from the operating point with the input high, so the falling edge
+    starts from a settled cell. Floating nodes in the adder's stacks keep some charge from an
+    earlier edge, which moved falling delays by up to 7% against a start from the operating
+    point; a rising edge right after the fall matched its own start from the operating point
+    to 0.25%.
+    """
+    groups = []
+    for edge in edges:
+        if edge.rising:
+            continue
+        partner = [other for other in edges if other.rising and other.pin == edge.pin and other.before == edge.after]
+        if len(partner) != 1:
+            raise SimulationError(f"the fall of {edge.pin} from {edge.before} has no rising partner")
+        groups.append([edge, partner[0]])
+    return groups
+
+
+# timing of one point
+def plan(cell, index, table, transition, load, walk, vdd):
+    """Times of every edge of one transient at one table point, scaled to its slew and load.
+
+    Each edge gets a window long enough for the output to settle: the cell's own settling time at
+    no load, and an estimate of the output slew that grows with the load up to 1.6 ns at
+    max_capacitance (at 1.8 V; it grows as 1/V^2 at a lower supply).
+    """
+    ramp = transition * 1e-9 / 0.6
+    estimate = 0.05e-9 + 1.6e-9 * load / cell.max_capacitance * (1.8 / vdd) ** 2
+    window = ramp + cell.settle * 1e-9 * (1.8 / vdd) ** 2 + 5 * estimate
+    edges = []
+    moment = FIRST_EDGE
+    for edge in walk:
+        edges.append(Edge(edge.pin, edge.rising, edge.before, edge.after, moment, moment + window))
+        moment += window
+    step = window / SAMPLES_PER_WINDOW
+    return Point(index, table, transition, load, ramp, window, moment, step, edges)
+
+
+def pwl(cell, pin, point, vdd):
+    position = cell.inputs.index(pin)
+    level = point.edges[0].before[position] if point.edges else 0
+    values = [0.0, level * vdd]
+    for edge in point.edges:
+        if edge.pin != pin:
+            continue
+        values += [edge.start, (1 - edge.after[position]) * vdd, edge.start + point.ramp, edge.after[position] * vdd]
+    values += [point.stop + 1e-9, values[-1]]
+    return " ".join(f"{value:.9e}" for value in values)
+
+
+# deck
+def node(pin):
+    return pin.lower()
+
+
+def deck(cell, corner, netlist, models, states, points, vdd):
+    ports = port_order(netlist, cell.name)
+    outputs = list(cell.outputs)
+    lines = [
+        f"* {cell.name} at {corner['name']}, {vdd:g} V, {corner['temp']:g} C: {len(states)} leakage states, "
+        f"{len(points)} transients",
+        f".lib {models} {corner['process']}",
+        f".temp {corner['temp']:g}",
+        f".include {netlist}",
+        f"xcell {' '.join(node(port) for port in ports)} {cell.name}",
+    ]
+    for pin, high in SUPPLIES:
+        lines.append(f"v{node(pin)} {node(pin)} 0 {vdd if high else 0:g}")
+    for pin in cell.inputs:
+        lines.append(f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)")
+    for pin in outputs:
+        lines.append(f"cload_{node(pin)} {node(pin)} 0 1f")
+    lines.append(OPTIONS)
+
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    supplies = [f"{vdd if high else 0:g}*i(v{node(pin)})" for pin, high in SUPPLIES]
+    for number, state in enumerate(states):
+        for pin, level in zip(cell.inputs, state):
+            lines.append(f"alter @v{node(pin)}[pwl] = [ 0 {level * vdd:g} 1 {level * vdd:g} ]")
+        drivers = [f"{level * vdd:g}*i(v{node(pin)})" for pin, level in zip(cell.inputs, state)]
+        lines.append("op")
+        lines.append(f"let leakage{number} = -({' + '.join(supplies + drivers)})")
+        lines.append(f"print leakage{number}")
+        lines.append("destroy all")
+
+    vectors = [f"v({node(pin)})" for pin in cell.inputs + outputs]
+    vectors += [f"i(v{node(pin)})" for pin in cell.inputs] + [f"i(v{node(pin)})" for pin, _ in SUPPLIES]
+    if points:
+        lines.append(f"save {' '.join(vectors)}")
+    for point in points:
+        for pin in cell.inputs:
+            lines.append(f"alter @v{node(pin)}[pwl] = [ {pwl(cell, pin, point, vdd)} ]")
+        for pin in outputs:
+            lines.append(f"alter cload_{node(pin)} = {point.load * 1e-12:.6e}")
+        lines.append(f"tran {point.step:.6e} {point.stop:.9e} 0 {point.step:.6e}")
+        lines.append(f"wrdata point{point.index}.txt {' '.join(vectors)}")
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors
+
+
+def port_order(netlist, name):
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise SimulationError(f"{netlist}: {error.strerror}") from None
+    text = re.sub(r"\n\+", " ", text)
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
+            return [field for field in fields[2:] if "=" not in field]
+    raise SimulationError(f"{netlist}: no .subckt {name}")
+
+
+# running
+def run(folder, text, minutes=30):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("point*.txt"):
+        old.unlink()
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(text)
+    log = folder / "deck.log"
+    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", "deck.sp", "-o", "deck.log"],
+            cwd=folder, capture_output=True, text=True, timeout=60 * minutes, env=environment,
+        )
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice ran past {minutes} minutes in {folder}") from None
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} in {folder}, see {log}")
+    return read_log(log)
+
+
+def read_log(path):
+    """The leakage figures that a run printed; an error line, or none at all, fails."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SimulationError(f"{path}: {error.strerror}") from None
+    for line in text.splitlines():
+        if re.search(r"\berror\b|singular matrix|timestep too small|no convergence", line, re.I):
+            raise SimulationError(f"{path}: ngspice says: {line.strip()}")
+    leakages = {}
+    for match in re.finditer(r"^leakage(\d+)\s*=\s*(\S+)\s*$", text, re.M):
+        try:
+            leakages[int(match[1])] = float(match[2])
+        except ValueError:
+            raise SimulationError(f"{path}: leakage{match[1]} is {match[2]!r}, not a number") from None
+    return leakages
+
+
+# measuring one transient
+def events(cell, point, data, vdd):
+    """Delay, slew, input charge and supply energy of every measured edge of one transient."""
+    time = data["time"]
+    found = []
+    for edge in point.edges:
+        direction = "rise" if edge.rising else "fall"
+        pin = node(edge.pin)
+        start = measure.crossing(time, data[f"v({pin})"], vdd / 2, direction, edge.start, edge.end)
+        record = {
+            "pin": edge.pin,
+            "rising": edge.rising,
+            "before": edge.before,
+            "after": edge.after,
+            "outputs": {},
+        }
+
+        charge = -measure.integral(time, data[f"i(v{pin})"], edge.start, edge.end)
+        record["capacitance"] = abs(charge) / vdd
+
+        supply = [0.0] * len(time)
+        for name, high in SUPPLIES:
+            if high:
+                current = data[f"i(v{node(name)})"]
+                supply = [total - vdd * value for total, value in zip(supply, current)]
+        energy = measure.integral(time, supply, edge.start, edge.end)
+        energy -= measure.value_at(time, supply, edge.end) * (edge.end - edge.start)
+
+        before = dict(zip(cell.inputs, edge.before))
+        after = dict(zip(cell.inputs, edge.after))
+        for output, function in cell.outputs.items():
+            old, new = cell.logic(function, before), cell.logic(function, after)
+            values = data[f"v({node(output)})"]
+            measure.settled(time, values, vdd, new, edge.end)
+            if old == new:
+                continue
+            going = "rise" if new else "fall"
+            delay = measure.crossing(time, values, vdd / 2, going, edge.start, edge.end) - start
+            record["outputs"][output] = {
+                "rising": bool(new),
+                "delay": delay,
+                "slew": measure.slew(time, values, vdd, going, edge.start, edge.end),
+            }
+            if new:
+                energy -= point.load * 1e-12 * vdd * vdd
+        record["energy"] = energy
+        found.append(record)
+    return found
+
+
+def read_point(folder, cell, point, vectors, vdd):
+    path = Path(folder) / f"point{point.index}.txt"
+    try:
+        data = measure.read_wrdata(path, vectors)
+        if data["time"][-1] < point.stop * (1 - 1e-6):
+            raise MeasureError(f"{path}: the run stopped at {data['time'][-1]:.4g} s of {point.stop:.4g} s")
+        return events(cell, point, data, vdd)
+    except MeasureError as error:
+        raise SimulationError(f"{cell.name} point {point.index}: {error}") from None
+
