@@ -1,0 +1,2 @@
+cell = "re12_inv_1"
+inputs = ["A"

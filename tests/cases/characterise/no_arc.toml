@@ -1,0 +1,8 @@
+# Y follows A, but no arc says so
+cell = "re12_inv_1"
+inputs = ["A"]
+max_capacitance = 0.18
+transitions = [0.01, 0.0531329, 0.122474, 0.282311, 1.5]
+
+[outputs]
+Y = "!A"

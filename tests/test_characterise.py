@@ -1,0 +1,416 @@
+# The characteriser: cell files, measurements on synthetic waveforms, tables, Liberty and one figure against a second simulation
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from rerow.characterise import cellfile, liberty, measure, simulate
+from rerow.characterise.__main__ import CORNERS, MODELS, jobs_of, run_job, tables, CharacteriseError
+from rerow.characterise.cellfile import CellFileError
+from rerow.characterise.measure import MeasureError
+from rerow.characterise.simulate import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "characterise"
+CELLS = ROOT / "cells" / "re12"
+VDD = 1.8
+PS = 1e-12
+NS = 1e-9
+
+
+# synthetic waveforms
+def linear(points, times):
+    """A piecewise-linear waveform through (time, value) points, sampled at times."""
+    values = []
+    for moment in times:
+        if moment <= points[0][0]:
+            values.append(points[0][1])
+            continue
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= moment <= t1:
+                values.append(v0 + (v1 - v0) * (moment - t0) / (t1 - t0))
+                break
+        else:
+            values.append(points[-1][1])
+    return values
+
+
+def waveforms(cell, point, delays, slew=40 * PS, reach=1.0):
+    """Inputs as the deck drives them and outputs that cross 50% a given delay after their input.
+
+    delays(edge, output) gives the delay of an output that switches on that edge. The outputs
+    move as straight ramps with the given 20 to 80% slew and stop at reach of the swing.
+    """
+    times = [index * PS for index in range(int(point.stop / PS) + 1)]
+    if times[-1] < point.stop:
+        times.append(point.stop)
+    data = {"time": times}
+    for pin in cell.inputs:
+        levels = [float(value) for value in simulate.pwl(cell, pin, point, VDD).split()]
+        data[f"v({pin.lower()})"] = linear(list(zip(levels[0::2], levels[1::2])), times)
+        data[f"i(v{pin.lower()})"] = [0.0] * len(times)
+    for name, _ in simulate.SUPPLIES:
+        data[f"i(v{name.lower()})"] = [0.0] * len(times)
+
+    full = slew / 0.6
+    for output, function in cell.outputs.items():
+        state = dict(zip(cell.inputs, point.edges[0].before))
+        level = cell.logic(function, state) * VDD
+        points = [(0.0, level)]
+        for edge in point.edges:
+            new = cell.logic(function, dict(zip(cell.inputs, edge.after))) * VDD
+            if new != level:
+                middle = edge.start + point.ramp / 2 + delays(edge, output)
+                target = level + (new - level) * reach
+                points += [(middle - full / 2, level), (middle - full / 2 + full * reach, target)]
+                level = target
+        points.append((point.stop, level))
+        data[f"v({output.lower()})"] = linear(points, times)
+    return data
+
+
+def first_point(cell, walk, transition=0.0531329, load=0.0005):
+    return simulate.plan(cell, 0, 0, transition, load, walk, VDD)
+
+
+@pytest.fixture(scope="module")
+def inverter():
+    return cellfile.read(CELLS / "re12_inv_1.toml")
+
+
+@pytest.fixture(scope="module")
+def adder():
+    return cellfile.read(CELLS / "re12_fa_1.toml")
+
+
+# crossings and slews
+def test_crossing_of_a_ramp():
+    times = [index * 10 * PS for index in range(201)]
+    values = linear([(0.5 * NS, 0), (1.5 * NS, VDD)], times)
+    assert measure.crossing(times, values, VDD / 2, "rise", 0, 2 * NS) == pytest.approx(1.0 * NS)
+    assert measure.slew(times, values, VDD, "rise", 0, 2 * NS) == pytest.approx(0.6 * NS)
+
+
+def test_slew_of_an_exponential():
+    tau = 100 * PS
+    times = [index * 0.1 * PS for index in range(20001)]
+    values = [VDD * math.exp(-moment / tau) for moment in times]
+    assert measure.slew(times, values, VDD, "fall", 0, times[-1]) == pytest.approx(tau * math.log(4), rel=1e-4)
+    assert measure.crossing(times, values, VDD / 2, "fall", 0, times[-1]) == pytest.approx(tau * math.log(2), rel=1e-4)
+
+
+def test_crossing_keeps_its_direction():
+    times = [index * 10 * PS for index in range(301)]
+    values = linear([(0.5 * NS, VDD), (0.6 * NS, 0), (2.0 * NS, 0), (2.1 * NS, VDD)], times)
+    assert measure.crossing(times, values, VDD / 2, "rise", 0, 3 * NS) == pytest.approx(2.05 * NS)
+    assert measure.crossing(times, values, VDD / 2, "fall", 0, 3 * NS) == pytest.approx(0.55 * NS)
+
+
+def test_crossing_that_never_happens_fails():
+    times = [index * 10 * PS for index in range(101)]
+    values = linear([(0.2 * NS, 0), (0.8 * NS, 0.4 * VDD)], times)
+    with pytest.raises(MeasureError, match="no rise"):
+        measure.crossing(times, values, VDD / 2, "rise", 0, 1 * NS)
+
+
+def test_crossing_just_past_its_window_fails():
+    times = [index * PS for index in range(1001)]
+    values = linear([(0.4 * NS, 0), (0.6 * NS, VDD)], times)
+    assert measure.crossing(times, values, VDD / 2, "rise", 0, 0.501 * NS) == pytest.approx(0.5 * NS)
+    with pytest.raises(MeasureError):
+        measure.crossing(times, values, VDD / 2, "rise", 0, 0.499 * NS)
+
+
+def test_crossing_is_not_extrapolated_past_the_stop():
+    times = [index * PS for index in range(501)]
+    values = linear([(0.3 * NS, 0), (1.3 * NS, VDD)], times)
+    assert values[-1] == pytest.approx(0.2 * VDD)
+    with pytest.raises(MeasureError):
+        measure.crossing(times, values, VDD / 2, "rise", 0, 1 * NS)
+
+
+def test_slew_needs_both_thresholds():
+    times = [index * PS for index in range(1001)]
+    values = linear([(0.2 * NS, 0), (0.7 * NS, 0.79 * VDD)], times)
+    with pytest.raises(MeasureError, match="no rise"):
+        measure.slew(times, values, VDD, "rise", 0, 1 * NS)
+
+
+def test_settling_just_past_the_limit():
+    times = [0, 1 * NS]
+    assert measure.settled(times, [0, 0.981 * VDD], VDD, 1, 1 * NS) is None
+    with pytest.raises(MeasureError, match="not within 2%"):
+        measure.settled(times, [0, 0.979 * VDD], VDD, 1, 1 * NS)
+
+
+def test_integral_of_a_constant_over_part_of_the_run():
+    times = [0, 1 * NS, 2 * NS, 3 * NS]
+    assert measure.integral(times, [2.0] * 4, 0.5 * NS, 2.5 * NS) == pytest.approx(4 * NS)
+
+
+# the slowest side state
+def test_slowest_in_both_orders():
+    early, late = ("B=0 CI=1", 100 * PS, 30 * PS), ("B=1 CI=0", 120 * PS, 20 * PS)
+    assert measure.slowest([early, late]) == late
+    assert measure.slowest([late, early]) == late
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        measure.slowest([])
+
+
+# events of one transient
+def test_inverter_rise_and_fall_kept_apart(inverter):
+    walk = simulate.transients(simulate.needed_edges(inverter))[0]
+    point = first_point(inverter, walk)
+    delays = {True: 50 * PS, False: 30 * PS}
+    data = waveforms(inverter, point, lambda edge, output: delays[edge.rising])
+    found = simulate.events(inverter, point, data, VDD)
+    assert [event["rising"] for event in found] == [False, True]
+    assert found[0]["outputs"]["Y"]["rising"] is True
+    assert found[0]["outputs"]["Y"]["delay"] == pytest.approx(30 * PS, abs=0.01 * PS)
+    assert found[1]["outputs"]["Y"]["delay"] == pytest.approx(50 * PS, abs=0.01 * PS)
+    assert found[0]["outputs"]["Y"]["slew"] == pytest.approx(40 * PS, abs=0.01 * PS)
+
+
+def test_output_that_stops_short_fails(inverter):
+    walk = simulate.transients(simulate.needed_edges(inverter))[0]
+    point = first_point(inverter, walk)
+    data = waveforms(inverter, point, lambda edge, output: 30 * PS, reach=0.45)
+    with pytest.raises(MeasureError):
+        simulate.events(inverter, point, data, VDD)
+
+
+def test_output_that_has_not_settled_fails(inverter):
+    walk = simulate.transients(simulate.needed_edges(inverter))[0]
+    point = first_point(inverter, walk)
+    data = waveforms(inverter, point, lambda edge, output: 30 * PS, reach=0.9)
+    with pytest.raises(MeasureError, match="not within 2%"):
+        simulate.events(inverter, point, data, VDD)
+
+
+def test_every_side_state_is_simulated(adder):
+    edges = simulate.needed_edges(adder)
+    assert len(edges) == 24
+    groups = simulate.transients(edges)
+    assert len(groups) == 12
+    for fall, rise in groups:
+        assert not fall.rising and rise.rising and fall.pin == rise.pin and fall.after == rise.before
+
+
+def synthetic_tables(cell, delays):
+    """Tables from synthetic transients, the same at every grid point, with delays(edge, output)."""
+    found = []
+    for walk in simulate.transients(simulate.needed_edges(cell)):
+        point = first_point(cell, walk)
+        found += simulate.events(cell, point, waveforms(cell, point, delays), VDD)
+    events = {table: found for table in range(len(cell.transitions) * len(cell.loads))}
+    leakage = {number: 1e-9 for number in range(len(cell.legal_states()))}
+    return tables(cell, CORNERS["tt"], leakage, events)
+
+
+def test_inverter_tables_keep_rise_and_fall(inverter):
+    delays = {True: 50 * PS, False: 30 * PS}
+    result = synthetic_tables(inverter, lambda edge, output: delays[edge.rising])
+    timing = result["timing"][("A", "Y")]
+    assert timing["cell_rise"][0][0] == pytest.approx(0.030, abs=1e-5)
+    assert timing["cell_fall"][0][0] == pytest.approx(0.050, abs=1e-5)
+
+
+@pytest.mark.parametrize("slow_side", [(0, 1), (1, 0)])
+def test_adder_keeps_the_slowest_side_state(adder, slow_side):
+    def delays(edge, output):
+        side = tuple(level for pin, level in zip(adder.inputs, edge.before) if pin != edge.pin)
+        if edge.pin == "CI" and output == "COUT" and edge.rising:
+            return 140 * PS if side == slow_side else 110 * PS
+        return 80 * PS
+
+    timing = synthetic_tables(adder, delays)["timing"]
+    assert timing[("CI", "COUT")]["cell_rise"][0][0] == pytest.approx(0.140, abs=1e-5)
+    assert timing[("CI", "COUT")]["cell_fall"][0][0] == pytest.approx(0.080, abs=1e-5)
+
+
+def test_sum_takes_both_input_edges(adder):
+    def delays(edge, output):
+        if output == "SUM" and edge.pin == "A" and not edge.rising and edge.before[1:] == (0, 1):
+            return 170 * PS
+        return 80 * PS
+
+    timing = synthetic_tables(adder, delays)["timing"][("A", "SUM")]
+    assert timing["cell_rise"][0][0] == pytest.approx(0.170, abs=1e-5)
+    assert timing["cell_fall"][0][0] == pytest.approx(0.080, abs=1e-5)
+
+
+def test_a_missing_side_state_fails(adder):
+    found = []
+    for walk in simulate.transients(simulate.needed_edges(adder))[1:]:
+        point = first_point(adder, walk)
+        found += simulate.events(adder, point, waveforms(adder, point, lambda edge, output: 80 * PS), VDD)
+    events = dict.fromkeys(range(25), found)
+    with pytest.raises(CharacteriseError, match="expected"):
+        tables(adder, CORNERS["tt"], dict.fromkeys(range(8), 1e-9), events)
+
+
+# ngspice output
+def test_wrdata_columns():
+    data = measure.read_wrdata(CASES / "ramp.waves", ["v(a)", "v(y)"])
+    assert data["v(y)"] == pytest.approx([1.8, 1.8, 0.9, 0])
+
+
+@pytest.mark.parametrize(
+    "name, says",
+    [("garbled.waves", "not a number"), ("truncated.waves", "2 fields"), ("empty.waves", "empty"),
+     ("missing.waves", "No such file")],
+)
+def test_bad_wrdata_fails(name, says):
+    with pytest.raises(MeasureError, match=says):
+        measure.read_wrdata(CASES / name, ["v(a)", "v(y)"])
+
+
+def test_wrdata_without_a_column_fails():
+    with pytest.raises(MeasureError, match="no column"):
+        measure.read_wrdata(CASES / "ramp.waves", ["v(a)", "v(cout)"])
+
+
+def test_log_leakage_is_read():
+    assert simulate.read_log(CASES / "leakage.log") == {0: 3.7593e-12, 1: 5.569523e-10}
+
+
+@pytest.mark.parametrize("name, says", [("error.log", "ngspice says"), ("leakage_garbled.log", "not a number"),
+                                        ("missing.log", "No such file")])
+def test_bad_log_fails(name, says):
+    with pytest.raises(SimulationError, match=says):
+        simulate.read_log(CASES / name)
+
+
+def test_short_run_fails(inverter, tmp_path):
+    walk = simulate.transients(simulate.needed_edges(inverter))[0]
+    point = first_point(inverter, walk)
+    lines = [" time v(a) v(y)", " 0 1.8 0", f" {point.stop / 2:.9e} 1.8 0"]
+    (tmp_path / "point0.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(SimulationError, match="stopped at"):
+        simulate.read_point(tmp_path, inverter, point, ["v(a)", "v(y)"], VDD)
+
+
+def test_missing_waveforms_fail(inverter, tmp_path):
+    walk = simulate.transients(simulate.needed_edges(inverter))[0]
+    point = first_point(inverter, walk)
+    with pytest.raises(SimulationError, match="No such file"):
+        simulate.read_point(tmp_path, inverter, point, ["v(a)", "v(y)"], VDD)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimulationError, match="not on PATH"):
+        simulate.run(tmp_path / "run", "* empty\n.end\n")
+
+
+def test_a_leakage_state_ngspice_did_not_print_fails(inverter, tmp_path, monkeypatch):
+    monkeypatch.setattr(simulate, "run", lambda folder, text: {0: 1e-12})
+    job = {"cell": inverter, "corner": CORNERS["tt"], "folder": tmp_path, "deck": "", "vectors": [],
+           "points": [], "states": [(0,), (1,)]}
+    with pytest.raises(SimulationError, match="1 of 2 states"):
+        run_job(job)
+
+
+# characterisation files
+def test_central_cells_read():
+    names = ["re12_inv_1", "re12_clkbuf_8", "re12_fa_1", "re12_tap"]
+    cells = [cellfile.read(CELLS / f"{name}.toml") for name in names]
+    assert [cell.name for cell in cells] == names
+    assert cells[0].loads[0] == 0.0005 and cells[0].loads[-1] == cells[0].max_capacitance
+    assert all(later / earlier == pytest.approx(cells[2].loads[1] / cells[2].loads[0], rel=1e-4)
+               for earlier, later in zip(cells[2].loads, cells[2].loads[1:]))
+    assert not cells[3].inputs and not cells[3].outputs
+
+
+@pytest.mark.parametrize(
+    "name, says",
+    [
+        ("missing.toml", "No such file"),
+        ("garbled.toml", "garbled.toml"),
+        ("wrong_sense.toml", "negative_unate"),
+        ("missing_side.toml", "misses side state"),
+        ("dead_side.toml", "does not follow"),
+        ("off_grid.toml", "kit's points"),
+        ("unknown_key.toml", "unknown key max_cap"),
+        ("bad_function.toml", "no input"),
+        ("no_arc.toml", "no arc says so"),
+    ],
+)
+def test_bad_cell_file_fails(name, says):
+    with pytest.raises(CellFileError, match=says):
+        cellfile.read(CASES / name)
+
+
+def test_function_precedence():
+    assert cellfile.evaluate("!A&B", {"A": 1, "B": 1}) == 0
+    assert cellfile.evaluate("!A&B", {"A": 0, "B": 1}) == 1
+    assert cellfile.evaluate("A^B^CI", {"A": 1, "B": 1, "CI": 1}) == 1
+
+
+# Liberty
+def test_number_format_has_no_negative_zero():
+    assert liberty.number(-1e-9) == "0.0000000"
+    assert liberty.number(0.12345678) == "0.1234568"
+
+
+def test_a_table_that_is_not_five_by_five_fails():
+    with pytest.raises(liberty.LibertyError):
+        liberty.table([], 1, "cell_rise", "del_5x5", [1] * 5, [1] * 5, [[0.0] * 5] * 4)
+
+
+# one figure against a second simulation
+def second_simulation(folder, netlist, transition, load):
+    """Internal energy of an output rise of re12_inv_1 at tt, by ngspice's own integral.
+
+    The input falls from the operating point with A high; the supply charge is integrated by
+    .meas and the load's CV^2 is taken off by hand.
+    """
+    ramp = transition * NS / 0.6
+    start, stop = 0.2 * NS, 0.2 * NS + ramp + 4 * NS
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODELS
+    deck = "\n".join([
+        "* re12_inv_1 output rise energy, second simulation",
+        f".lib {models} tt",
+        ".temp 25",
+        f".include {netlist}",
+        "xinv a 0 0 vdd vdd y re12_inv_1",
+        "vdd vdd 0 1.8",
+        f"va a 0 pwl(0 1.8 {start:.6e} 1.8 {start + ramp:.6e} 0)",
+        f"cload y 0 {load * 1e-12:.6e}",
+        f".tran 1p {stop:.6e}",
+        f".meas tran charge integ i(vdd) from={start:.6e} to={stop:.6e}",
+        ".end",
+    ])
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "second.sp").write_text(deck + "\n")
+    (folder / ".spiceinit").write_text(simulate.SPICEINIT)
+    result = subprocess.run(["ngspice", "-b", "second.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    match = re.search(r"^charge\s*=\s*(\S+)", result.stdout, re.M)
+    assert result.returncode == 0 and match, result.stdout[-2000:] + result.stderr[-2000:]
+    return -1.8 * float(match[1]) - load * 1e-12 * 1.8**2
+
+
+def test_inverter_rise_energy_against_a_second_simulation(inverter, tmp_path):
+    netlist = ROOT / "cells" / "re12" / "re12_inv_1.spice"
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODELS
+    jobs, _, _ = jobs_of(inverter, CORNERS["tt"], netlist, models, tmp_path / "ours")
+    leakage, events = {}, {}
+    for job in jobs:
+        outcome = run_job(job)
+        leakage.update(outcome["leakage"])
+        for table, found in outcome["events"].items():
+            events.setdefault(table, []).extend(found)
+    power = tables(inverter, CORNERS["tt"], leakage, events)["power"][("A", "Y")]
+
+    row, column = 2, 3
+    ours = power["rise_power"][row][column] * 1e3
+    theirs = second_simulation(tmp_path / "second", netlist, inverter.transitions[row], inverter.loads[column]) * 1e15
+    assert ours == pytest.approx(theirs, rel=0.05, abs=0)
+    assert power["fall_power"][row][column] * 1e3 != pytest.approx(theirs, rel=0.5, abs=0)
