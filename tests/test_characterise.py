@@ -414,3 +414,23 @@ def test_inverter_rise_energy_against_a_second_simulation(inverter, tmp_path):
     theirs = second_simulation(tmp_path / "second", netlist, inverter.transitions[row], inverter.loads[column]) * 1e15
     assert ours == pytest.approx(theirs, rel=0.05, abs=0)
     assert power["fall_power"][row][column] * 1e3 != pytest.approx(theirs, rel=0.5, abs=0)
+
+
+def test_netlist_ports_must_match_the_cell_file(inverter):
+    with pytest.raises(SimulationError, match="ports A VGND VNB VPB VPWR Z"):
+        simulate.deck(inverter, CORNERS["tt"], CASES / "wrong_ports.spice", "models", [(0,)], [], VDD)
+
+
+def test_netlist_without_the_cell_fails(inverter):
+    with pytest.raises(SimulationError, match="no .subckt re12_inv_1"):
+        simulate.deck(inverter, CORNERS["tt"], CASES / "leakage.log", "models", [(0,)], [], VDD)
+
+
+def test_central_cells_stay_within_their_share_of_transients(tmp_path):
+    counts = {}
+    for name in ["re12_inv_1", "re12_tap", "re12_clkbuf_8", "re12_fa_1"]:
+        cell = cellfile.read(CELLS / f"{name}.toml")
+        netlist = ROOT / "cells" / "re12" / f"{name}.spice"
+        _, counts[name], _ = jobs_of(cell, CORNERS["ss"], netlist, "models", tmp_path)
+    assert counts == {"re12_inv_1": 25, "re12_tap": 0, "re12_clkbuf_8": 25, "re12_fa_1": 300}
+    assert sum(counts.values()) <= 4000 / 3

@@ -40,7 +40,7 @@ def table(lines, depth, kind, template, index_1, index_2, values):
 
 
 def header(lines, name, corner, transitions):
-    vdd, temperature, process = corner["vdd"], corner["temp"], corner["name"]
+    vdd, temperature = corner["vdd"], corner["temp"]
     condition = corner["library"]
     lines += [
         GENERATOR,
@@ -74,7 +74,6 @@ def header(lines, name, corner, transitions):
         lines.append(f"    slew_upper_threshold_pct_{edge} : {number(80.0)};")
     lines.append(f"    slew_derate_from_library : {number(1.0)};")
     lines.append(f"    default_max_transition : {number(max(transitions))};")
-    lines.append(f'    /* process corner {process} */')
 
 
 def templates(lines):

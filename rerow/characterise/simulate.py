@@ -67,11 +67,10 @@ def needed_edges(cell):
 def transients(edges):
     """The edges grouped two to a transient: an input falls and then rises, in one side state.
 
-    Each transient starts from the operating point with the input high, so the falling edge
-    starts from a settled cell. Floating nodes in the adder's stacks keep some charge from an
-    earlier edge, which moved falling delays by up to 7% against a start from the operating
-    point; a rising edge right after the fall matched its own start from the operating point
-    to 0.25%.
+    The fall must start from the operating point. In re12_fa_1 at tt, floating stack nodes left
+    by an earlier edge made falling delays up to 7% faster than from the operating point, which
+    is where signoff's arcs check starts. A rise right after the fall stayed within 0.25% of a
+    rise from the operating point, so it can share the transient.
     """
     groups = []
     for edge in edges:
@@ -123,6 +122,11 @@ def node(pin):
 
 def deck(cell, corner, netlist, models, states, points, vdd):
     ports = port_order(netlist, cell.name)
+    known = set(cell.inputs) | set(cell.outputs) | {pin for pin, _ in SUPPLIES}
+    if set(ports) != known:
+        raise SimulationError(
+            f"{netlist}: {cell.name} has ports {' '.join(ports)}, the characterisation file {' '.join(sorted(known))}"
+        )
     outputs = list(cell.outputs)
     lines = [
         f"* {cell.name} at {corner['name']}, {vdd:g} V, {corner['temp']:g} C: {len(states)} leakage states, "
@@ -145,6 +149,7 @@ def deck(cell, corner, netlist, models, states, points, vdd):
     for number, state in enumerate(states):
         for pin, level in zip(cell.inputs, state):
             lines.append(f"alter @v{node(pin)}[pwl] = [ 0 {level * vdd:g} 1 {level * vdd:g} ]")
+        # every source counts, the input drivers too, since gate leakage flows through them
         drivers = [f"{level * vdd:g}*i(v{node(pin)})" for pin, level in zip(cell.inputs, state)]
         lines.append("op")
         lines.append(f"let leakage{number} = -({' + '.join(supplies + drivers)})")
