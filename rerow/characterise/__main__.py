@@ -21,6 +21,7 @@ CORNERS = {
 }
 CELLS = ["re12_inv_1", "re12_tap", "re12_clkbuf_8", "re12_fa_1"]
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+# pin capacitance comes from the grid's input slew nearest 50 ps, at the least load
 CAPACITANCE_SLEW = 0.05
 POINTS_PER_RUN = 150
 
@@ -42,7 +43,7 @@ def lef_area(path, name):
 
 # jobs
 def jobs_of(cell, corner, netlist, models, work):
-    """ngspice runs for one cell at one corner: the table points split into runs of a few points."""
+    """ngspice runs for one cell at one corner, each of at most POINTS_PER_RUN transients."""
     vdd = corner["vdd"]
     states = [tuple(state[pin] for pin in cell.inputs) for state in cell.legal_states()] if cell.inputs else [()]
     groups = simulate.transients(simulate.needed_edges(cell)) if cell.outputs else []
@@ -94,6 +95,13 @@ def arc_events(cell, arc, events, rising):
 
 
 def tables(cell, corner, leakage, events):
+    """Liberty figures from the measured edges, in the kit's units.
+
+    A delay table keeps the slowest side state and a slew table the largest slew, so both bound
+    every state. An energy table keeps the mean over the side states, since power is an average.
+    An edge that switches both outputs of re12_fa_1 puts its whole energy on each output's
+    table, as signoff's arcs check counts it.
+    """
     result = {"leakage": [], "inputs": {}, "timing": {}, "power": {}}
     states = cell.legal_states() if cell.inputs else [{}]
     for number, state in enumerate(states):
