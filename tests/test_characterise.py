@@ -434,3 +434,8 @@ def test_central_cells_stay_within_their_share_of_transients(tmp_path):
         _, counts[name], _ = jobs_of(cell, CORNERS["ss"], netlist, "models", tmp_path)
     assert counts == {"re12_inv_1": 25, "re12_tap": 0, "re12_clkbuf_8": 25, "re12_fa_1": 300}
     assert sum(counts.values()) <= 4000 / 3
+
+
+def test_legal_rule_drops_states():
+    cell = cellfile.read(CASES / "legal.toml")
+    assert cell.legal_states() == [{"S": 0, "S_N": 1}, {"S": 1, "S_N": 0}]
