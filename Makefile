@@ -14,7 +14,15 @@ VARIANT_VIEWS := $(VARIANTS:%=$(BUILD)/re8/gds/re8_%.gds) $(VARIANTS:%=$(BUILD)/
                  $(VARIANTS:%=$(BUILD)/re12/gds/re12_%.gds) $(VARIANTS:%=$(BUILD)/variants/lef/re12_%.lef)
 VARIANT_NETLISTS := $(VARIANTS:%=$(BUILD)/extracted/re12_%.spice)
 
-.PHONY: all library draw retarget topology rules lef variants variant-netlists views extract liberty-crosscheck test check clean
+# the views below are read off the committed Liberty, so a rebuild gives the same bytes as long as
+# lib/ is unchanged; the Liberty itself is held to a fresh characterisation by signoff's rebuilt check
+LIBERTY_DIR ?= lib
+LIBERTY_TT := $(LIBERTY_DIR)/re12__tt_025C_1v80.lib
+LIBERTY_SS := $(LIBERTY_DIR)/re12__ss_100C_1v60.lib
+RE12_VERILOG := $(CELLS:%=$(BUILD)/re12/verilog/re12_%.v)
+DATASHEETS := $(CELLS:%=$(BUILD)/re12/doc/re12_%.md)
+
+.PHONY: all library draw retarget topology rules lef variants variant-netlists verilog datasheets views extract liberty-crosscheck test check clean
 
 all: library
 
@@ -51,9 +59,23 @@ $(BUILD)/variants/lef/re12_%.lef: $(BUILD)/re12/gds/re12_%.gds rerow/lef.py temp
 $(BUILD)/re12/lef/re12site.lef: rerow/lef.py templates/re12.toml
 	$(PYTHON) -m rerow.lef --site -o $@
 
+verilog: $(RE12_VERILOG)
+datasheets: $(DATASHEETS)
+
+$(BUILD)/re12/verilog/re12_%.v: cells/re12/re12_%.v $(LIBERTY_TT) rerow/views/verilog.py rerow/views/liberty.py
+	$(PYTHON) -m rerow.views.verilog $< $(LIBERTY_TT) -o $@
+
+# the picture is written beside the page, or under unstable/ when two renders differ
+$(BUILD)/re12/doc/re12_%.md: $(LIBERTY_TT) $(LIBERTY_SS) $(BUILD)/re12/gds/re12_%.gds rerow/views/*.py
+	$(PYTHON) -m rerow.views.datasheet re12_$* --liberty $(LIBERTY_TT) $(LIBERTY_SS) --gds $(BUILD)/re12/gds/re12_$*.gds -o $@
+
 # copies of the built views for a commit; signoff's rebuilt check holds them equal
-views: lef
+views: lef verilog datasheets
 	cp $(RE12_LEF) lef/
+	mkdir -p verilog doc/datasheets
+	cp $(RE12_VERILOG) verilog/
+	rm -f doc/datasheets/re12_*.png
+	cp $(DATASHEETS) $(wildcard $(DATASHEETS:.md=.png)) doc/datasheets/
 
 extract: library
 	@command -v signoff > /dev/null || { echo "extract: signoff is not on PATH" >&2; exit 127; }

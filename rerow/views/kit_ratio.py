@@ -1,0 +1,146 @@
+"""Our Liberty delays over the kit's, at the index points both tables cover."""
+
+import argparse
+import os
+import statistics
+import sys
+from pathlib import Path
+
+from rerow.views import liberty
+from rerow.views.liberty import LibertyError
+
+KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
+# ours, kit's, input, output
+PAIRS = {
+    "inv_1": ("re12_inv_1", "sky130_fd_sc_hd__inv_1", "A", "Y"),
+    "clkbuf_8": ("re12_clkbuf_8", "sky130_fd_sc_hd__clkbuf_8", "A", "X"),
+}
+EDGES = (("rise", "cell_rise"), ("fall", "cell_fall"))
+# index points closer than this share a point; the kit prints 0.0531329 and 0.05313293 for the same one
+SAME = 1e-5
+
+
+class RatioError(ValueError):
+    pass
+
+
+def corner_of(library):
+    """tt_025C_1v80 from re12__tt_025C_1v80."""
+    if "__" not in library.name:
+        raise RatioError(f"library name {library.name!r} names no corner after '__'")
+    return library.name.split("__", 1)[1]
+
+
+def arc(library, cell_name, related, output):
+    cell = liberty.cell(library, cell_name)
+    found = [group for group in liberty.arcs(cell.one("pin", output)) if group.get("related_pin") == related]
+    if len(found) != 1:
+        raise RatioError(f"{cell_name}: {len(found)} timing groups from {related} to {output}, the comparison needs one")
+    return found[0]
+
+
+def locate(index, point):
+    """(lower, upper, weight) for linear interpolation; an exact point has weight 0 and lower == upper."""
+    for k, value in enumerate(index):
+        if abs(value - point) <= SAME * max(abs(value), abs(point)):
+            return k, k, 0.0
+    if not index[0] < point < index[-1]:
+        return None
+    upper = next(k for k, value in enumerate(index) if value > point)
+    lower = upper - 1
+    return lower, upper, (point - index[lower]) / (index[upper] - index[lower])
+
+
+def value_at(table, slew, load):
+    """The table at (slew, load), bilinear between its points; None outside it. Also whether it was interpolated."""
+    rows = locate(table.index_1, slew)
+    columns = locate(table.index_2, load)
+    if rows is None or columns is None:
+        return None, False
+    r0, r1, u = rows
+    c0, c1, v = columns
+    values = table.values
+    low = values[r0][c0] * (1 - v) + values[r0][c1] * v
+    high = values[r1][c0] * (1 - v) + values[r1][c1] * v
+    return low * (1 - u) + high * u, (r0 != r1 or c0 != c1)
+
+
+def ratios(ours, kit):
+    """Our value over the kit's at each of our points inside the kit's table."""
+    found = []
+    for i, slew in enumerate(ours.index_1):
+        for j, load in enumerate(ours.index_2):
+            theirs, interpolated = value_at(kit, slew, load)
+            if theirs is None:
+                continue
+            if theirs <= 0 or ours.values[i][j] <= 0:
+                raise RatioError(f"a delay that is not positive at {slew} ns, {load} pF: ours {ours.values[i][j]}, kit {theirs}")
+            found.append((slew, load, ours.values[i][j] / theirs, interpolated))
+    return found
+
+
+def compare(our_library, kit_library, pair):
+    """One row per edge: edge, points, interpolated points, median, least and greatest ratio."""
+    ours_name, kit_name, related, output = PAIRS[pair]
+    our_arc = arc(our_library, ours_name, related, output)
+    kit_arc = arc(kit_library, kit_name, related, output)
+    if our_arc.get("timing_sense") != kit_arc.get("timing_sense"):
+        raise RatioError(f"{pair}: our sense {our_arc.get('timing_sense')} differs from the kit's {kit_arc.get('timing_sense')}")
+    rows = []
+    for edge, kind in EDGES:
+        ours = liberty.table(our_arc.one(kind), liberty.templates(our_library))
+        kit = liberty.table(kit_arc.one(kind), liberty.templates(kit_library))
+        found = ratios(ours, kit)
+        if not found:
+            raise RatioError(f"{pair} {edge}: no point of our table lies inside the kit's")
+        values = [ratio for _, _, ratio, _ in found]
+        rows.append({
+            "edge": edge, "points": len(found), "interpolated": sum(1 for *_, flag in found if flag),
+            "median": statistics.median(values), "least": min(values), "greatest": max(values),
+        })
+    return rows
+
+
+def kit_path(corner):
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LIBERTY.format(corner=corner)
+
+
+def table_text(results):
+    header = ("cell", "edge", "corner", "points", "interpolated", "median", "least", "greatest")
+    rows = [(pair, row["edge"], corner.split("_")[0], str(row["points"]), str(row["interpolated"]),
+             f"{row['median']:.3f}", f"{row['least']:.3f}", f"{row['greatest']:.3f}")
+            for pair, corner, row in results]
+    widths = [max(len(header[k]), *(len(row[k]) for row in rows)) for k in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda cells: "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rerow.views.kit_ratio")
+    parser.add_argument("liberty", type=Path, nargs="+", help="our Liberty files, one per corner")
+    parser.add_argument("--kit", type=Path, nargs="*", help="the kit's Liberty of each corner, in the same order (default: from $PDK_ROOT)")
+    parser.add_argument("--pairs", nargs="+", default=list(PAIRS), choices=list(PAIRS))
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.kit and len(arguments.kit) != len(arguments.liberty):
+            raise RatioError(f"{len(arguments.liberty)} of our Liberty files but {len(arguments.kit)} of the kit's")
+        results = []
+        for number, path in enumerate(arguments.liberty):
+            ours = liberty.read(path)
+            corner = corner_of(ours)
+            kit = liberty.read(arguments.kit[number] if arguments.kit else kit_path(corner))
+            if corner_of(kit) != corner:
+                raise RatioError(f"{path} is {corner}, the kit's file is {corner_of(kit)}")
+            for pair in arguments.pairs:
+                results += [(pair, corner, row) for row in compare(ours, kit, pair)]
+    except (RatioError, LibertyError) as error:
+        print(f"kit ratio: {error}", file=sys.stderr)
+        return 1
+    print(table_text(results))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
