@@ -185,3 +185,42 @@ one p contact column of the sum stage has plain li1 where fa_1 has a short wide 
 COUT inverter takes COBAR from a met1 drop where fa_1 uses li1. The bench measures the two layouts
 as drawn, so a small part of the difference may come from that wiring and not from the CI device's
 place alone. We have not separated the two.
+
+Liberty tables beside the kit's
+-------------------------------
+
+Once the characteriser has written our Liberty, the tables of re12_inv_1 and re12_clkbuf_8 can be
+read point by point beside those of sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__clkbuf_8 in the
+kit's Liberty of the same corner (tt_025C_1v80 and ss_100C_1v60). The script
+
+::
+
+    python3 -m rerow.views.kit_ratio lib/re12__tt_025C_1v80.lib lib/re12__ss_100C_1v60.lib
+
+divides each entry of our cell_rise and cell_fall tables (A to Y, A to X) by the kit's entry at the
+same input transition and load. For each cell, edge and corner it prints the number of points
+compared, how many of them needed interpolation in the kit's table, and the median, least and
+greatest ratio. A ratio below 1 means our cell is faster at that point. The script fails when a cell
+or its arc is missing on either side, when the two arcs have different timing senses, or when our
+file and the kit's name different corners.
+
+At tt our transition index is five of the kit's seven points, so every transition is shared. The
+kit's ss tables use another transition index (0.01 to 5 ns), which shares only 0.01 ns with ours.
+Our load index runs from 0.5 fF to our own max_capacitance, so apart from 0.5 fF our loads fall
+between the kit's at both corners. Wherever a point is not shared, the kit's table is interpolated
+linearly between its neighbouring points on each index, and the point is counted as interpolated.
+Points beyond the kit's table are left out and never extrapolated, so the points column can be less
+than 25.
+
+To show how much the interpolation itself can move a ratio, the last column takes each inner point
+of the kit's own table, interpolates it from its two neighbours on either index across a double
+step, and gives the least and greatest error. Our points sit within a single step of the kit's, so
+we expect the error in the ratios to be smaller than this. The column depends on the kit's tables
+alone. In a run of the script at this commit the double step fell below the kit's value by up to
+17.4% (the inverter's rise at ss) and 13.0% (clkbuf_8), and never rose above it by more than 1.3%. A
+single ratio at an interpolated point can therefore be off by several percent.
+
+The ratio tables are not filled in yet. The characteriser's Liberty files were being written in
+parallel with this script, so it has so far run only on the invented test Liberty of
+tests/cases/views, whose numbers mean nothing. The first run on lib/ goes here, with the commit that
+made it.

@@ -79,6 +79,30 @@ def ratios(ours, kit):
     return found
 
 
+def leave_one_out(table):
+    """Error of linear interpolation across two of the table's steps, at each inner point of either index.
+
+    Our points fall within one step of the kit's, so this bounds the interpolation error from above.
+    """
+    errors = []
+    for row in table.values:
+        errors += skipped(table.index_2, row)
+    for j in range(len(table.index_2)):
+        errors += skipped(table.index_1, [row[j] for row in table.values])
+    if not errors:
+        raise RatioError(f"line {table.line}: fewer than three points on either index, nothing to leave out")
+    return errors
+
+
+def skipped(index, values):
+    errors = []
+    for k in range(1, len(index) - 1):
+        weight = (index[k] - index[k - 1]) / (index[k + 1] - index[k - 1])
+        estimate = values[k - 1] * (1 - weight) + values[k + 1] * weight
+        errors.append(estimate / values[k] - 1)
+    return errors
+
+
 def compare(our_library, kit_library, pair):
     """One row per edge: edge, points, interpolated points, median, least and greatest ratio."""
     ours_name, kit_name, related, output = PAIRS[pair]
@@ -94,9 +118,11 @@ def compare(our_library, kit_library, pair):
         if not found:
             raise RatioError(f"{pair} {edge}: no point of our table lies inside the kit's")
         values = [ratio for _, _, ratio, _ in found]
+        errors = leave_one_out(kit)
         rows.append({
             "edge": edge, "points": len(found), "interpolated": sum(1 for *_, flag in found if flag),
             "median": statistics.median(values), "least": min(values), "greatest": max(values),
+            "kit_error": (min(errors), max(errors)),
         })
     return rows
 
@@ -106,9 +132,10 @@ def kit_path(corner):
 
 
 def table_text(results):
-    header = ("cell", "edge", "corner", "points", "interpolated", "median", "least", "greatest")
+    header = ("cell", "edge", "corner", "points", "interpolated", "median", "least", "greatest", "kit's own error")
     rows = [(pair, row["edge"], corner.split("_")[0], str(row["points"]), str(row["interpolated"]),
-             f"{row['median']:.3f}", f"{row['least']:.3f}", f"{row['greatest']:.3f}")
+             f"{row['median']:.3f}", f"{row['least']:.3f}", f"{row['greatest']:.3f}",
+             f"{row['kit_error'][0] * 100:+.1f} to {row['kit_error'][1] * 100:+.1f}%")
             for pair, corner, row in results]
     widths = [max(len(header[k]), *(len(row[k]) for row in rows)) for k in range(len(header))]
     rule = "  ".join("=" * width for width in widths)

@@ -156,7 +156,7 @@ def paths(cell, templates, directions):
                 "input": related, "output": pin.name, "sense": sense,
                 "when": condition(when, inputs) if when else None,
                 "rise": rise, "fall": fall,
-                "point": (rise_slew, rise_load, fall_slew, fall_load),
+                "points": {(rise_slew, rise_load), (fall_slew, fall_load)},
             })
     return found
 
@@ -189,12 +189,11 @@ def model(body, library, cell_name, liberty_name):
             raise ViewError(f"{cell_name} has outputs but no timing in {liberty_name}")
         first = f"// {cell_name}: written by {GENERATOR} from {liberty_name}; no specify block, the cell has no timing arcs"
     else:
-        points = {path["point"] for path in found}
-        if len(points) == 1:
-            slew, load = next(iter(points))[:2]
-            where = f"index_1 = {slew:g} ns and index_2 = {load:g} pF"
-        else:
+        points = set().union(*(path["points"] for path in found))
+        if len(points) != 1:
             raise ViewError(f"{cell_name}: the tables do not share one entry nearest {SLEW_NS} ns and {LOAD_PF} pF")
+        slew, load = next(iter(points))
+        where = f"index_1 = {slew:g} ns and index_2 = {load:g} pF"
         first = (f"// {cell_name}: written by {GENERATOR} from {liberty_name}; specify delays are cell_rise and "
                  f"cell_fall at {where}, the entry nearest {SLEW_NS:g} ns and {LOAD_PF * 1000:g} fF")
 
