@@ -65,10 +65,12 @@ def specify_errors(text, library, name):
     errors = []
     if len(paths) != len(groups):
         errors.append(f"{len(paths)} specify paths for {len(groups)} timing groups")
+    inputs = {pin.name for pin in liberty.cell(library, name).all("pin") if pin.get("direction") == "input"}
     for path in paths:
         found = [timing for output, timing in groups
                  if output == path["output"] and timing.get("related_pin") == path["input"]
-                 and timing.get("timing_sense") == SENSE[path["sense"]]]
+                 and timing.get("timing_sense") == SENSE[path["sense"]]
+                 and (verilog.condition(timing.get("when"), inputs) if timing.get("when") else None) == path["when"]]
         if len(found) != 1:
             errors.append(f"{path['input']} to {path['output']}: {len(found)} matching timing groups")
             continue
@@ -133,6 +135,13 @@ def test_adder_paths_carry_their_when_and_sense(models):
     assert "    (A => SUM) = (0.0719183, 0.0470488);" in lines
     assert any(line.startswith("    if ((!A & !CI) | (A & CI)) (B +=> SUM) = (") for line in lines)
     assert any(line.startswith("    if ((A & !CI) | (!A & CI)) (B -=> SUM) = (") for line in lines)
+
+
+def test_a_path_under_another_condition_is_caught(models, typical):
+    text = models["re12_fa_1"].read_text()
+    old = "if ((!A & !CI) | (A & CI)) (B +=> SUM)"
+    assert old in text
+    assert specify_errors(text.replace(old, "if ((A & !CI) | (!A & CI)) (B +=> SUM)"), typical, "re12_fa_1") != []
 
 
 def test_tap_has_no_specify_block(models):
@@ -226,6 +235,21 @@ def test_missing_liberty_fails(tmp_path, capsys):
     assert verilog.main([str(ROOT / "cells/re12/re12_inv_1.v"), str(tmp_path / "none.lib"), "-o", str(tmp_path / "x.v")]) == 1
     assert "No such file" in capsys.readouterr().err
     assert not (tmp_path / "x.v").exists()
+
+
+# the committed models against the committed Liberty; both come from the characteriser's run
+def test_committed_models_compile_and_name_their_liberty_entries():
+    library = liberty.read(ROOT / "lib/re12__tt_025C_1v80.lib")
+    for name in NAMES:
+        path = ROOT / "verilog" / f"{name}.v"
+        assert path.is_file(), f"{path} does not exist; make views writes it"
+        result = iverilog(path)
+        assert result.returncode == 0 and not result.stderr, f"{name}: {result.stderr}"
+        text = path.read_text()
+        if name == "re12_tap":
+            assert "specify" not in text.split("\n", 1)[1]
+        else:
+            assert specify_errors(text, library, name) == [], name
 
 
 # datasheets
@@ -337,6 +361,14 @@ def test_every_datasheet_figure_is_its_liberty_value(sheets, typical, slow):
     for name in NAMES:
         text = (sheets / f"{name}.md").read_text()
         assert datasheet_errors(text, (typical, slow), name) == [], name
+
+
+def test_committed_datasheets_match_the_committed_liberty():
+    libraries = [liberty.read(ROOT / "lib" / f"re12__{corner}.lib") for corner in ("tt_025C_1v80", "ss_100C_1v60")]
+    for name in NAMES:
+        path = ROOT / "doc/datasheets" / f"{name}.md"
+        assert path.is_file(), f"{path} does not exist; make views writes it"
+        assert datasheet_errors(path.read_text(), libraries, name) == [], name
 
 
 def test_datasheet_sections(sheets):
