@@ -428,6 +428,7 @@ def test_picture_that_changes_between_renders_stays_in_build(library, tmp_path, 
 @pytest.mark.parametrize("old, new, message", [
     ('time_unit : "1ns";', 'time_unit : "1ps";', "time_unit"),
     ('capacitive_load_unit(1.0, "pf");', 'capacitive_load_unit(1.0, "ff");', "capacitive_load_unit"),
+    ('capacitive_load_unit(1.0, "pf");', 'capacitive_load_unit(one, "pf");', "capacitive_load_unit"),
     ('related_pin : "A";\n        timing_sense : "negative_unate"', 'related_pin : "A";\n        when : "A";\n        timing_sense : "negative_unate"',
      "not in the tt"),
 ])

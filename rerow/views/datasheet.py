@@ -1,6 +1,7 @@
 """One-page datasheets of the re12 cells, read off the Liberty of both corners and the cell GDS."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -23,11 +24,11 @@ def check_units(library, source):
         if library.get(key) != expected:
             raise DatasheetError(f"{source}: {key} is {library.get(key)!r}, the datasheet reads {expected!r}")
     load = library.complex_values("capacitive_load_unit")
-    if not load or len(load) != 2 or float(load[0]) != 1.0 or load[1].lower() != "pf":
+    if not load or len(load) != 2 or load[1].lower() != "pf" or not re.fullmatch(r"1(\.0*)?", load[0]):
         raise DatasheetError(f"{source}: capacitive_load_unit is {load}, the datasheet reads (1, pf)")
 
 
-def corner_label(library, source):
+def corner_label(library):
     """tt (1.80 V, 25 C) from the library name and its nominal conditions."""
     name = library.name.split("__", 1)[-1]
     return f"{name.split('_')[0]} ({library.number('nom_voltage'):.2f} V, {library.number('nom_temperature'):g} C)"
@@ -77,15 +78,13 @@ def markdown_table(header, rows):
 
 # sections
 def pins_section(cells, labels):
-    first = cells[0]
     header = ["pin", "direction"] + [f"capacitance {label.split()[0]} (fF)" for label in labels] + ["max load (fF)"]
     rows = []
-    for pin in first.all("pin"):
+    for pin in cells[0].all("pin"):
         direction = pin.get("direction", "")
         row = [pin.name, direction]
         for cell in cells:
-            other = cell.one("pin", pin.name)
-            row.append(ff(other.number("capacitance")) if direction == "input" else "")
+            row.append(ff(cell.one("pin", pin.name).number("capacitance")) if direction == "input" else "")
         row.append(ff(pin.number("max_capacitance")) if direction == "output" else "")
         rows.append(row)
     return rows and markdown_table(header, rows)
@@ -174,7 +173,7 @@ def page(name, libraries, sources, gds, picture):
     """The datasheet of one cell as Markdown; picture is the file name beside the page or None."""
     for library, source in zip(libraries, sources):
         check_units(library, source)
-    labels = [corner_label(library, source) for library, source in zip(libraries, sources)]
+    labels = [corner_label(library) for library in libraries]
     cells = [liberty.cell(library, name) for library in libraries]
     width, height = size(gds)
 
@@ -189,7 +188,7 @@ def page(name, libraries, sources, gds, picture):
         lines.append("")
         lines += [f"- `{pin.name} = {pin.get('function', '?')}`" for pin in outputs]
     else:
-        lines.append(f"{name} has no signal pins and no logic. It carries the rails and the well ties of a row.")
+        lines.append(f"{name} has no signal pins and no logic.")
     lines += [
         "",
         f"Every figure on this page is read from the Liberty files at {' and '.join(labels)}, "

@@ -206,9 +206,6 @@ class Table:
     values: list
     line: int
 
-    def at(self, row, column=0):
-        return self.values[row][column]
-
 
 def templates(library):
     """Index lists of every lu_table_template and power_lut_template, by name."""
