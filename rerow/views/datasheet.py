@@ -112,7 +112,7 @@ def timing_section(cells, libraries, labels):
                     rows.append([arc_name(timing, pin), timing.get("timing_sense", "")] + figures)
                 else:
                     key = arc_name(timing, pin)
-                    match = [row for row in rows if row[0] == key]
+                    match = [row for row in rows if row[0] == key and row[1] == timing.get("timing_sense", "")]
                     if len(match) != 1:
                         raise DatasheetError(f"{cell.name}: arc {key} is not in the {labels[0]} Liberty exactly once")
                     match[0].extend(figures)
