@@ -220,7 +220,27 @@ alone. In a run of the script at this commit the double step fell below the kit'
 17.4% (the inverter's rise at ss) and 13.0% (clkbuf_8), and never rose above it by more than 1.3%. A
 single ratio at an interpolated point can therefore be off by several percent.
 
-The ratio tables are not filled in yet. The characteriser's Liberty files were being written in
-parallel with this script, so it has so far run only on the invented test Liberty of
-tests/cases/views, whose numbers mean nothing. The first run on lib/ goes here, with the commit that
-made it.
+A slow input into a light load can give a delay of zero or less, because the output crosses its
+50% point before the input does. A ratio means nothing there, so such points are counted in their
+own column and left out of the median, least and greatest.
+
+The table below is the script's output on lib/ at the commit that added the characteriser's
+Liberty files (our tables at tt and ss against the kit's tt_025C_1v80 and ss_100C_1v60).
+
+========  ====  ======  ======  ============  ============  ======  =====  ========  ===============
+cell      edge  corner  points  interpolated  not positive  median  least  greatest  kit's own error
+========  ====  ======  ======  ============  ============  ======  =====  ========  ===============
+inv_1     rise  tt      25      20            0             0.817   0.743  0.960     -10.8 to +1.3%
+inv_1     fall  tt      24      20            1             0.654   0.202  0.788     -15.4 to +0.5%
+clkbuf_8  rise  tt      25      20            0             0.623   0.556  0.673     -9.9 to +0.3%
+clkbuf_8  fall  tt      25      20            0             0.626   0.479  0.752     -7.9 to +0.6%
+inv_1     rise  ss      25      24            0             0.720   0.625  0.861     -17.4 to +1.1%
+inv_1     fall  ss      25      24            0             0.567   0.393  0.699     -12.9 to +1.0%
+clkbuf_8  rise  ss      25      24            0             0.516   0.457  0.606     -12.8 to +0.6%
+clkbuf_8  fall  ss      25      24            0             0.528   0.412  0.656     -13.0 to +0.3%
+========  ====  ======  ======  ============  ============  ======  =====  ========  ===============
+
+Our cells are faster than the kit's at every point compared, by a median of 18 to 48%. The one
+point left out is re12_inv_1's fall at 1.5 ns and 0.5 fF, where our delay is -16.1 ps and the
+kit's 31.7 ps. Our inverter's nfet is the stronger device, so its output falls through 50%
+before a slow input reaches 50%.

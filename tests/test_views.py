@@ -551,3 +551,14 @@ def test_kit_file_of_another_corner_fails(kit_tt, tmp_path, capsys):
 def test_kit_ratio_without_our_liberty_fails(tmp_path, capsys):
     assert kit_ratio.main([str(tmp_path / "none.lib")]) == 1
     assert "No such file" in capsys.readouterr().err
+
+
+def test_kit_ratio_counts_a_delay_that_is_not_positive_instead_of_dividing_by_it():
+    kit = liberty.Table("cell_fall", "t", [0.01, 1.5], [0.0005, 0.01], [[0.02, 0.05], [0.03, 0.06]], 1)
+    ours = liberty.Table("cell_fall", "t", [0.01, 1.5], [0.0005, 0.01], [[0.01, 0.04], [-0.016, 0.03]], 1)
+    found, not_positive = kit_ratio.ratios(ours, kit)
+    assert [round(ratio, 6) for _, _, ratio, _ in found] == [0.5, 0.8, 0.5]
+    assert not_positive == [(1.5, 0.0005, -0.016, 0.03)]
+    zero_kit = liberty.Table("cell_fall", "t", [0.01], [0.0005], [[0.0]], 1)
+    assert kit_ratio.ratios(liberty.Table("cell_fall", "t", [0.01], [0.0005], [[0.01]], 1), zero_kit) == \
+        ([], [(0.01, 0.0005, 0.01, 0.0)])

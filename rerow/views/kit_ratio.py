@@ -66,17 +66,22 @@ def value_at(table, slew, load):
 
 
 def ratios(ours, kit):
-    """Our value over the kit's at each of our points inside the kit's table."""
-    found = []
+    """Our value over the kit's at each of our points inside the kit's table.
+
+    A slow input into a light load can give a delay of zero or less, where a ratio means nothing.
+    Such points are returned apart, so that the table counts them instead of dividing by them.
+    """
+    found, not_positive = [], []
     for i, slew in enumerate(ours.index_1):
         for j, load in enumerate(ours.index_2):
             theirs, interpolated = value_at(kit, slew, load)
             if theirs is None:
                 continue
             if theirs <= 0 or ours.values[i][j] <= 0:
-                raise RatioError(f"a delay that is not positive at {slew} ns, {load} pF: ours {ours.values[i][j]}, kit {theirs}")
+                not_positive.append((slew, load, ours.values[i][j], theirs))
+                continue
             found.append((slew, load, ours.values[i][j] / theirs, interpolated))
-    return found
+    return found, not_positive
 
 
 def leave_one_out(table):
@@ -114,13 +119,14 @@ def compare(our_library, kit_library, pair):
     for edge, kind in EDGES:
         ours = liberty.table(our_arc.one(kind), liberty.templates(our_library))
         kit = liberty.table(kit_arc.one(kind), liberty.templates(kit_library))
-        found = ratios(ours, kit)
+        found, not_positive = ratios(ours, kit)
         if not found:
             raise RatioError(f"{pair} {edge}: no point of our table lies inside the kit's")
         values = [ratio for _, _, ratio, _ in found]
         errors = leave_one_out(kit)
         rows.append({
             "edge": edge, "points": len(found), "interpolated": sum(1 for *_, flag in found if flag),
+            "not_positive": len(not_positive),
             "median": statistics.median(values), "least": min(values), "greatest": max(values),
             "kit_error": (min(errors), max(errors)),
         })
@@ -132,8 +138,10 @@ def kit_path(corner):
 
 
 def table_text(results):
-    header = ("cell", "edge", "corner", "points", "interpolated", "median", "least", "greatest", "kit's own error")
+    header = ("cell", "edge", "corner", "points", "interpolated", "not positive", "median", "least", "greatest",
+              "kit's own error")
     rows = [(pair, row["edge"], corner.split("_")[0], str(row["points"]), str(row["interpolated"]),
+             str(row["not_positive"]),
              f"{row['median']:.3f}", f"{row['least']:.3f}", f"{row['greatest']:.3f}",
              f"{row['kit_error'][0] * 100:+.1f} to {row['kit_error'][1] * 100:+.1f}%")
             for pair, corner, row in results]

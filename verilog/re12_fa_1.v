@@ -1,0 +1,20 @@
+// re12_fa_1: written by python3 -m rerow.views.verilog from lib/re12__tt_025C_1v80.lib; specify delays are cell_rise and cell_fall at index_1 = 0.0531329 ns and index_2 = 0.0086603 pF, the entry nearest 0.0531329 ns and 10 fF
+`timescale 1ns / 1ps
+// re12_fa_1: COUT = maj(A, B, CI), SUM = A ^ B ^ CI
+module re12_fa_1 (A, B, CI, COUT, SUM, VGND, VNB, VPB, VPWR);
+  input A, B, CI;
+  output COUT, SUM;
+  inout VGND, VNB, VPB, VPWR;
+
+  assign COUT = (A & B) | (CI & (A | B));
+  assign SUM = A ^ B ^ CI;
+
+  specify
+    (A +=> COUT) = (0.1575347, 0.3303091);
+    (B +=> COUT) = (0.1590873, 0.3342021);
+    (CI +=> COUT) = (0.1523393, 0.2459649);
+    (A => SUM) = (0.4446155, 0.3766095);
+    (B => SUM) = (0.4508151, 0.3911891);
+    (CI => SUM) = (0.3577197, 0.3704266);
+  endspecify
+endmodule
