@@ -278,10 +278,10 @@ def test_wrdata_without_a_column_fails():
 
 
 def test_log_leakage_is_read():
-    assert simulate.read_log(CASES / "leakage.log") == {0: 3.7593e-12, 1: 5.569523e-10}
+    assert simulate.read_log(CASES / "leakage.out") == {0: 3.7593e-12, 1: 5.569523e-10}
 
 
-@pytest.mark.parametrize("name, says", [("error.log", "ngspice says"), ("leakage_garbled.log", "not a number"),
+@pytest.mark.parametrize("name, says", [("error.out", "ngspice says"), ("leakage_garbled.out", "not a number"),
                                         ("missing.log", "No such file")])
 def test_bad_log_fails(name, says):
     with pytest.raises(SimulationError, match=says):
@@ -423,7 +423,7 @@ def test_netlist_ports_must_match_the_cell_file(inverter):
 
 def test_netlist_without_the_cell_fails(inverter):
     with pytest.raises(SimulationError, match="no .subckt re12_inv_1"):
-        simulate.deck(inverter, CORNERS["tt"], CASES / "leakage.log", "models", [(0,)], [], VDD)
+        simulate.deck(inverter, CORNERS["tt"], CASES / "leakage.out", "models", [(0,)], [], VDD)
 
 
 def test_central_cells_stay_within_their_share_of_transients(tmp_path):
