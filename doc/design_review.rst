@@ -42,8 +42,10 @@ First review of the plan
      - high
      - Stages are budgeted in core-minutes, at most 45 minutes on 2 cores, and each CI stage
        prints its wall time. The characteriser grids and batching come with the characteriser.
-     - stage times in every CI log; the characteriser issue times the central cells under
-       ``taskset -c 0,1`` (pending).
+     - stage times in every CI log and in the README's stage table. The characteriser took 80 s
+       of wall time (about 2.7 core-minutes) for the four central cells at both corners under
+       ``taskset -c 0,1``, and a whole clean-clone run of ``.ci/run`` on two cores took the time
+       the README gives.
    * - 4
      - The central block has no fill cell, so gaps of one to three sites leave n-well gaps under
        nwell.2a and the routed DRC fails.
@@ -64,7 +66,10 @@ First review of the plan
      - medium
      - The characteriser switches legal pairs together, keeps the slowest partner, and the cell
        states ``legal``.
-     - signoff liberty and arcs on re12_mcc_1 (pending, cell not drawn yet).
+     - signoff liberty and arcs on re12_mcc_1 (pending, cell not drawn yet). The characteriser
+       already reads a ``legal`` rule from a cell's characterisation file and drops the input
+       states that break it (``test_legal_rule_drops_states``). Switching legal pairs together
+       is not built yet.
    * - 7
      - Taps 30 um apart put an nfet 15.1 um from both tap contacts, past Magic's 15 um latch-up
        reach.
@@ -197,8 +202,8 @@ Review of the revised plan
 The plan was revised for dense source cells, rail stubs, pins on the grid, the ORFS platform and
 the characterisation grids. A reviewer who had no part in it got the requirements and the whole
 plan, worked re12_inv_1 through it in a scratch copy, and read the kit's decks and the ORFS and
-OpenROAD sources. The two findings below belong to the cells. The others (ORFS buffer removal, tie
-cells in synthesis, the characterisation budget) come with the block and the characteriser.
+OpenROAD sources. Findings 17 and 18 belong to the cells and 24 to the characteriser. The others (ORFS buffer
+removal, tie cells in synthesis) come with the block.
 
 .. list-table::
    :header-rows: 1
@@ -228,6 +233,17 @@ cells in synthesis, the characterisation budget) come with the block and the cha
        0.11 um to psdm, and ``rerow.licon9`` checks every built cell.
      - ``make rules`` on every re8 and re12 cell (its own stage of ``make check``), and
        tests/test_licon9.py with cases at 0.105 um and 0.11 um.
+   * - 24
+     - The characterisation budget of 30 core-minutes did not hold for the whole core. SUM of
+       re12_fa_1 is non-unate in every input, so 24 to 36 transients per table point, 14 to 21
+       core-minutes for that cell alone at two corners, and 40 to 53 core-minutes for the core.
+     - medium
+     - Multi-output cells use one load index so that each transient serves both outputs, a
+       transient carries a falling and a rising edge, and the characteriser prints its transient
+       count per cell and corner. The budget is a count, 4,000 transients per corner for the whole
+       core. The central cells take 350 per corner (re12_fa_1 300, 12 per table point).
+     - the counts printed by the characterise stage of ``make check``, and
+       ``test_central_cells_stay_within_their_share_of_transients`` in tests/test_characterise.py.
 
 Review of the central-cell changes
 ----------------------------------
