@@ -38,6 +38,8 @@ and run the tests with
 | signoff-re8 | `signoff run signoff/re8.toml --only drc,lvs,abutment,lef,original` | the exit status is not 0, or the last line is not SIGNOFF PASS, PARTIAL or OPEN |
 | signoff-variants | `signoff run signoff/variants.toml --only drc,lvs` | the same, for the study layouts (re12_fa_1_ciouter) |
 | variant-netlists | `make variant-netlists` | `signoff extract` cannot write the study layouts' netlists, which the Ci placement bench reads |
+| characterise | `make liberty` | extraction, an ngspice run, a measurement or a characterisation file fails; it writes build/re12/lib/ and prints its transient count per cell and corner |
+| views | `make verilog datasheets` | the Verilog models or datasheets cannot be written from the committed Liberty |
 | signoff-re12 | `signoff run signoff/re12.toml` | the exit status is not 0, or the last line is not SIGNOFF PASS or OPEN |
 
 Every stage runs even when an earlier one has failed, so one log shows them all. The full signoff logs are written to build/logs/ and their last 40 lines are printed. CI runs the same command through `.ci/run`, which prints signoff/pending at the end and fails if the file is missing.
@@ -69,6 +71,10 @@ A clean clone, run as `taskset -c 0,1 bash .ci/run` with an empty HOME (so on tw
 
 re12_fa_1_ciouter is a study layout, not a library cell. It has the CI device on the rail side, and the `ci_placement` bench compares it with re12_fa_1. doc/widths.rst gives each width beside the kit's and what sets it, and doc/kit_comparison.rst sets our delays beside the kit's cells.
 
+## Characterisation
+
+`make liberty` runs our own ngspice decks (rerow/characterise/) on the netlists that `signoff extract` writes, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), and writes the Liberty files of the library. Each cell's arcs, side states and table grid are in cells/re12/NAME.toml. Tables are 5 by 5, the transition index is five of the kit's seven points and the load index runs geometrically from 0.5 fF to the cell's max_capacitance. The Verilog models take their specify delays from the typical Liberty, and each model's first line names the table entry. `python3 -m rerow.views.kit_ratio lib/re12__tt_025C_1v80.lib lib/re12__ss_100C_1v60.lib` sets our inverter and clock buffer tables beside the kit's, and doc/kit_comparison.rst holds its output.
+
 ## Benches
 
 Our own benches live in benches/ and run as command benches of signoff/re12.toml at tt and ss, on the netlists that `signoff extract` writes, kit cells included. `kit_inv_1`, `kit_clkbuf_8` and `kit_fa_1` set each central cell beside its kit twin, and `ci_placement` compares CI to COUT of the two adder layouts in a rippling chain. `make liberty-crosscheck` compares one kit delay from our bench code with the kit's own Liberty through OpenSTA, and the pytest suite runs it.
@@ -77,12 +83,12 @@ Our own benches live in benches/ and run as command benches of signoff/re12.toml
 
 | path | holds |
 |---|---|
-| rerow/ | the Python package (rules, templates, PCells, draw, retarget with its compactor and topology check, views, the licon.9 check) |
+| rerow/ | the Python package (rules, templates, PCells, draw, retarget with its compactor and topology check, LEF writer, the licon.9 check, the characteriser and the Verilog, datasheet and kit-ratio writers) |
 | benches/ | our ngspice benches and the Liberty cross-check |
 | templates/ | re8.toml and re12.toml |
 | cells/src/ | stick descriptions of the source cells |
-| cells/re8/, cells/re12/ | hand-written schematics and Verilog bodies |
-| lef/ | committed LEF, copied from build/ by `make views` and held equal to the rebuilt files |
+| cells/re8/, cells/re12/ | hand-written schematics, Verilog bodies and characterisation files (cells/re12/NAME.toml) |
+| lef/, lib/, verilog/, doc/datasheets/ | committed LEF, Liberty (tt and ss), Verilog models with specify blocks and one datasheet per cell, copied from build/ by `make views` and held to the rebuilt files by signoff |
 | signoff/ | signoff configurations (re8, re12, variants) and pending |
 | tests/ | pytest tests, with tests/cases/ for inputs we write, tests/fixtures/ for files from elsewhere and tests/faults/ for planted-fault patches |
 | doc/ | design notes and the design review |
