@@ -75,6 +75,8 @@ re12_fa_1_ciouter is a study layout, not a library cell. It has the CI device on
 
 `make liberty` runs our own ngspice decks (rerow/characterise/) on the netlists that `signoff extract` writes, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), and writes the Liberty files of the library. Each cell's arcs, side states and table grid are in cells/re12/NAME.toml. Tables are 5 by 5, the transition index is five of the kit's seven points and the load index runs geometrically from 0.5 fF to the cell's max_capacitance. The Verilog models take their specify delays from the typical Liberty, and each model's first line names the table entry. `python3 -m rerow.views.kit_ratio lib/re12__tt_025C_1v80.lib lib/re12__ss_100C_1v60.lib` sets our inverter and clock buffer tables beside the kit's, and doc/kit_comparison.rst holds its output.
 
+Two points about the energy tables matter to a power tool. Where an input edge switches both outputs of re12_fa_1, the whole energy of that edge is given to each output pin, as signoff's arcs check counts it, so a tool that adds both pins counts such an edge twice. Each SUM table holds the mean over its two side states. signoff's check holds that mean to the range of the states (35.5 to 98.8 fJ at tt at its grid point, against a mean of 67.4 fJ), which it meets, but the mean is not within a factor of 1.35 of the costlier state alone.
+
 ## Benches
 
 Our own benches live in benches/ and run as command benches of signoff/re12.toml at tt and ss, on the netlists that `signoff extract` writes, kit cells included. `kit_inv_1`, `kit_clkbuf_8` and `kit_fa_1` set each central cell beside its kit twin, and `ci_placement` compares CI to COUT of the two adder layouts in a rippling chain. `make liberty-crosscheck` compares one kit delay from our bench code with the kit's own Liberty through OpenSTA, and the pytest suite runs it.
