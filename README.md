@@ -46,19 +46,21 @@ Every stage runs even when an earlier one has failed, so one log shows them all.
 
 ### Stage times
 
-A clean clone, run as `taskset -c 0,1 bash .ci/run` with an empty HOME (so on two cores), took 94 s in all on the commit that made re12_fa_1 a 19-site complementary adder. The architecture's budget for the whole run is 50 minutes on two cores.
+A clean clone, run as `taskset -c 0,1 bash .ci/run` with an empty HOME (so on two cores), took 220 s in all on the commit that added the characteriser and the timed views. The architecture's budget for the whole run is 50 minutes on two cores.
 
 | stage | wall time |
 |---|---|
-| setup (a fresh .venv) | 8 s |
-| library | 5 s |
+| setup (a fresh .venv) | 10 s |
+| library | 6 s |
 | topology | 2 s |
 | rules | 0 s |
-| pytest | 15 s |
-| signoff-re8 | 13 s |
-| signoff-variants | 6 s |
-| variant-netlists | 2 s |
-| signoff-re12 (faults and benches included) | 43 s |
+| pytest | 46 s |
+| signoff-re8 | 17 s |
+| signoff-variants | 7 s |
+| variant-netlists | 3 s |
+| characterise (extraction included, two workers, about 2.8 core-minutes) | 83 s |
+| views | 2 s |
+| signoff-re12 (faults and benches included) | 44 s |
 
 ## Cells
 
