@@ -23,7 +23,7 @@ LIBERTY_SS := $(LIBERTY_DIR)/re12__ss_100C_1v60.lib
 RE12_VERILOG := $(CELLS:%=$(BUILD)/re12/verilog/re12_%.v)
 DATASHEETS := $(CELLS:%=$(BUILD)/re12/doc/re12_%.md)
 
-.PHONY: all library draw retarget topology rules lef variants variant-netlists verilog datasheets views extract liberty liberty-crosscheck test check clean
+.PHONY: all library draw retarget topology rules lef variants variant-netlists verilog datasheets views extract liberty liberty-crosscheck exhaustive test check clean
 
 all: library
 
@@ -105,6 +105,14 @@ $(BUILD)/extracted/sky130_fd_sc_hd__%.spice:
 
 liberty-crosscheck: $(BUILD)/extracted/sky130_fd_sc_hd__inv_1.spice
 	$(PYTHON) -m benches.liberty_crosscheck $<
+
+# the routed add4 netlist; the exhaustive target and tests/test_add4_exhaustive.py both read it
+ADD4_NETLIST ?= build/blocks/add4/results/re12/add4/base/6_final.v
+export ADD4_NETLIST
+
+# all 512 input vectors of add4 through ADD4_NETLIST in Icarus with our models
+exhaustive:
+	$(PYTHON) blocks/add4/test/exhaustive.py $(ADD4_NETLIST) --folder $(BUILD)/blocks/add4/exhaustive
 
 test:
 	$(PYTHON) -m pytest -q tests
