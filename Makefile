@@ -23,7 +23,7 @@ LIBERTY_SS := $(LIBERTY_DIR)/re12__ss_100C_1v60.lib
 RE12_VERILOG := $(CELLS:%=$(BUILD)/re12/verilog/re12_%.v)
 DATASHEETS := $(CELLS:%=$(BUILD)/re12/doc/re12_%.md)
 
-.PHONY: all library draw retarget topology rules lef variants variant-netlists verilog datasheets views extract liberty liberty-crosscheck test check clean
+.PHONY: all library block draw retarget topology rules lef variants variant-netlists verilog datasheets views extract liberty liberty-crosscheck test check clean
 
 all: library
 
@@ -59,6 +59,20 @@ $(BUILD)/variants/lef/re12_%.lef: $(BUILD)/re12/gds/re12_%.gds rerow/lef.py temp
 
 $(BUILD)/re12/lef/re12site.lef: rerow/lef.py templates/re12.toml
 	$(PYTHON) -m rerow.lef --site -o $@
+
+# add4 through ORFS's own make, from the structural netlist to the final ODB, GDS, netlist and SPEF.
+# The flow reads the layouts of build/re12/gds and starts afresh under build/blocks/add4, so no
+# result of an earlier run is left to be read after a failed one.
+BLOCK_WORK := $(CURDIR)/$(BUILD)/blocks/add4
+BLOCK_CORES ?= $(shell nproc)
+
+block: $(RE12_GDS)
+	@test -n "$(FLOW_HOME)" -a -f "$(FLOW_HOME)/Makefile" || { echo "block: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2; exit 2; }
+	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/sky130A" || { echo "block: PDK_ROOT does not hold sky130A" >&2; exit 2; }
+	rm -rf $(BLOCK_WORK)
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/blocks/add4/config.mk PLATFORM_DIR=$(CURDIR)/platform/re12 \
+		WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(BLOCK_CORES) finish
 
 verilog: $(RE12_VERILOG)
 datasheets: $(DATASHEETS)
