@@ -48,12 +48,17 @@ MACRO re12_clkbuf_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
+        RECT 2.135 0.395 2.465 1.020 ;
         RECT 3.055 0.395 3.385 1.020 ;
         RECT 3.975 0.395 4.305 1.020 ;
         RECT 3.135 1.020 3.305 1.730 ;
         RECT 4.055 1.020 4.225 3.520 ;
         RECT 3.135 1.730 4.055 1.965 ;
         RECT 3.135 1.965 3.305 3.520 ;
+        RECT 2.215 2.200 2.385 3.520 ;
+      LAYER met1 ;
+        RECT 2.185 0.615 2.415 3.145 ;
+        RECT 2.415 1.710 3.595 1.980 ;
     END
   END X
   OBS
@@ -66,22 +71,18 @@ MACRO re12_clkbuf_8
       RECT 4.515 0.130 4.685 0.965 ;
       RECT 0.295 0.395 0.625 1.020 ;
       RECT 1.215 0.395 1.545 1.020 ;
-      RECT 2.135 0.395 2.465 1.020 ;
       RECT 1.295 1.020 1.465 3.520 ;
       RECT 1.465 1.730 2.575 1.930 ;
       RECT 0.375 2.200 0.545 3.520 ;
       RECT 0.835 2.200 1.005 3.995 ;
       RECT 1.755 2.200 1.925 3.995 ;
-      RECT 2.215 2.200 2.385 3.520 ;
       RECT 2.675 2.200 2.845 3.995 ;
       RECT 3.595 2.200 3.765 3.995 ;
       RECT 4.515 2.200 4.685 3.995 ;
       RECT 0.000 3.995 5.060 4.165 ;
     LAYER met1 ;
       RECT 0.345 0.615 0.575 3.145 ;
-      RECT 2.185 0.615 2.415 3.145 ;
       RECT 0.575 1.695 1.525 1.965 ;
-      RECT 2.415 1.710 3.595 1.980 ;
   END
 END re12_clkbuf_8
 END LIBRARY

@@ -15,6 +15,18 @@ MACRO re12_fa_1
     PORT
       LAYER li1 ;
         RECT 1.985 1.635 2.155 2.445 ;
+        RECT 3.345 1.635 3.515 2.020 ;
+        RECT 5.745 1.635 5.915 2.020 ;
+        RECT 7.065 1.635 7.235 2.020 ;
+      LAYER met1 ;
+        RECT 1.925 1.730 2.215 1.785 ;
+        RECT 3.285 1.730 3.575 1.785 ;
+        RECT 5.685 1.730 5.975 1.785 ;
+        RECT 7.005 1.730 7.295 1.995 ;
+        RECT 1.925 1.785 7.005 1.945 ;
+        RECT 1.925 1.945 2.215 1.995 ;
+        RECT 3.285 1.945 3.575 1.995 ;
+        RECT 5.685 1.945 5.975 1.995 ;
     END
   END A
   PIN B
@@ -23,6 +35,12 @@ MACRO re12_fa_1
     PORT
       LAYER li1 ;
         RECT 2.445 1.315 2.845 2.445 ;
+        RECT 6.415 1.635 6.585 2.445 ;
+      LAYER met1 ;
+        RECT 2.615 2.120 2.905 2.165 ;
+        RECT 6.355 2.120 6.645 2.505 ;
+        RECT 2.615 2.165 6.355 2.415 ;
+        RECT 2.615 2.415 2.905 2.505 ;
     END
   END B
   PIN CI
@@ -31,6 +49,15 @@ MACRO re12_fa_1
     PORT
       LAYER li1 ;
         RECT 1.505 1.315 1.695 2.445 ;
+        RECT 3.825 1.315 3.995 2.020 ;
+        RECT 5.035 1.315 5.205 2.020 ;
+      LAYER met1 ;
+        RECT 1.445 1.265 1.735 1.280 ;
+        RECT 3.765 1.265 4.055 1.280 ;
+        RECT 4.975 1.265 5.265 1.615 ;
+        RECT 1.445 1.280 4.975 1.520 ;
+        RECT 1.445 1.520 1.735 1.615 ;
+        RECT 3.765 1.520 4.055 1.615 ;
     END
   END CI
   PIN COUT
@@ -97,13 +124,7 @@ MACRO re12_fa_1
       RECT 6.875 0.440 7.045 1.020 ;
       RECT 4.165 1.020 4.335 2.210 ;
       RECT 5.375 1.020 5.545 2.210 ;
-      RECT 3.825 1.315 3.995 2.020 ;
-      RECT 5.035 1.315 5.205 2.020 ;
-      RECT 3.345 1.635 3.515 2.020 ;
       RECT 4.515 1.635 4.685 2.210 ;
-      RECT 5.745 1.635 5.915 2.020 ;
-      RECT 6.415 1.635 6.585 2.445 ;
-      RECT 7.065 1.635 7.235 2.020 ;
       RECT 0.835 1.730 1.165 1.965 ;
       RECT 7.405 1.730 8.215 1.930 ;
       RECT 7.405 1.930 7.575 2.780 ;
@@ -127,26 +148,8 @@ MACRO re12_fa_1
     LAYER met1 ;
       RECT 1.235 0.615 4.745 1.020 ;
       RECT 4.975 0.615 7.105 1.020 ;
-      RECT 1.445 1.265 1.735 1.280 ;
-      RECT 3.765 1.265 4.055 1.280 ;
-      RECT 4.975 1.265 5.265 1.615 ;
-      RECT 1.445 1.280 4.975 1.520 ;
-      RECT 1.445 1.520 1.735 1.615 ;
-      RECT 3.765 1.520 4.055 1.615 ;
       RECT 0.855 1.730 1.145 1.995 ;
-      RECT 1.925 1.730 2.215 1.785 ;
-      RECT 3.285 1.730 3.575 1.785 ;
-      RECT 5.685 1.730 5.975 1.785 ;
-      RECT 7.005 1.730 7.295 1.995 ;
-      RECT 1.925 1.785 7.005 1.945 ;
-      RECT 1.925 1.945 2.215 1.995 ;
-      RECT 3.285 1.945 3.575 1.995 ;
-      RECT 5.685 1.945 5.975 1.995 ;
       RECT 0.930 1.995 1.070 3.560 ;
-      RECT 2.615 2.120 2.905 2.165 ;
-      RECT 6.355 2.120 6.645 2.505 ;
-      RECT 2.615 2.165 6.355 2.415 ;
-      RECT 2.615 2.415 2.905 2.505 ;
       RECT 1.695 2.870 4.455 3.145 ;
       RECT 4.455 2.870 4.745 3.325 ;
       RECT 5.435 2.870 6.355 3.145 ;

@@ -34,22 +34,47 @@ def rectangles(region):
 
 
 def pin_shapes(layout, cell):
-    """Per net and metal, the drawn pieces that carry a label; the rest is obstruction."""
-    pins, obstructions = {}, {}
+    """Per net and metal, the pieces of each labelled net; the rest is obstruction.
+
+    A signal pin takes every li1 and met1 piece that its label reaches through mcon, so a router
+    can land on the met1 of its own net. The rails keep to the labelled met1, as in the kit.
+    """
+    drawn = {metal: db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[metal]))).merged()
+             for metal, _ in METALS}
+    mcon = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["mcon"]))).merged()
+    pins, claimed = {}, {metal: db.Region() for metal, _ in METALS}
     for metal, label_layer in METALS:
-        drawn = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[metal]))).merged()
         labels = db.Texts(cell.begin_shapes_rec(layout.layer(*LAYERS[label_layer])))
-        claimed = db.Region()
         for text in labels.each():
-            piece = drawn.interacting(db.Texts(text))
+            piece = drawn[metal].interacting(db.Texts(text))
             if piece.is_empty():
                 raise LefError(f"label {text.string} on {metal} lies on no drawn {metal}")
-            pins.setdefault(text.string, []).append((metal, piece))
-            claimed += piece
-        rest = drawn - claimed
+            pieces = {metal: piece}
+            if text.string not in POWER:
+                pieces = _net_of(drawn, mcon, metal, piece)
+            for layer, region in pieces.items():
+                if not region.is_empty():
+                    pins.setdefault(text.string, []).append((layer, region))
+                    claimed[layer] += region
+    obstructions = {}
+    for metal, _ in METALS:
+        rest = drawn[metal] - claimed[metal]
         if not rest.is_empty():
             obstructions[metal] = rest
     return pins, obstructions
+
+
+def _net_of(drawn, mcon, metal, piece):
+    """li1 and met1 joined to piece through mcon, grown until nothing new is reached."""
+    net = {"li1": db.Region(), "met1": db.Region()}
+    net[metal] = piece
+    while True:
+        cuts = mcon.interacting(net["li1"]) + mcon.interacting(net["met1"])
+        grown = {layer: drawn[layer].interacting(cuts) + net[layer] for layer in net}
+        grown = {layer: region.merged() for layer, region in grown.items()}
+        if all((grown[layer] ^ net[layer]).is_empty() for layer in net):
+            return net
+        net = grown
 
 
 def macro(gds, stick, template):

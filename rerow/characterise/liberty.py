@@ -78,9 +78,11 @@ def header(lines, name, corner, transitions):
 
 def templates(lines):
     """One delay and one power template; every table carries its own cell's index."""
-    for group, name in (("lu_table_template", "del_5x5"), ("power_lut_template", "pwr_5x5")):
+    # OpenSTA's power model reads only input_transition_time in a power template
+    for group, name, transition in (("lu_table_template", "del_5x5", "input_net_transition"),
+                                    ("power_lut_template", "pwr_5x5", "input_transition_time")):
         lines.append(f'    {group} ("{name}") {{')
-        lines.append("        variable_1 : input_net_transition;")
+        lines.append(f"        variable_1 : {transition};")
         lines.append("        variable_2 : total_output_net_capacitance;")
         lines.append(f'        index_1 ("{", ".join(str(index) for index in range(1, GRID + 1))}");')
         lines.append(f'        index_2 ("{", ".join(str(index) for index in range(1, GRID + 1))}");')
