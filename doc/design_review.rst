@@ -51,8 +51,8 @@ First review of the plan
        nwell.2a and the routed DRC fails.
      - high
      - re12_tap is one site wide and carries rails and wells, so the central block fills with
-       it until re12_fill exists.
-     - signoff routed on the central block (pending, block not built yet).
+       it until re12_fill exists (``FILL_CELLS = re12_tap`` in platform/re12/config.mk).
+     - signoff routed on add4: Magic and KLayout DRC clean on the filled block.
    * - 5
      - Writers wrote into the committed paths, so ``rebuilt`` compared each file with itself.
      - medium
@@ -75,7 +75,10 @@ First review of the plan
        reach.
      - medium
      - ``tap.max_spacing`` is 28 um in ``templates/re12.toml`` and the loader refuses more.
-     - pytest loader case at 28.01 um; signoff routed on each block (pending).
+       platform/re12/tapcell.tcl passes half of it (14 um) to ``tapcell``, which staggers taps
+       between rows, and puts a tap at each row end, so tap origins run 27.6 um apart at most.
+     - pytest loader case at 28.01 um; signoff routed on add4 (Magic's DRC, which holds the
+       latch-up reach).
    * - 8
      - The Ci-outer variant of re12_fa_1 could be simulated only as a listed cell with Liberty
        and a place in the routed block.
@@ -202,8 +205,8 @@ Review of the revised plan
 The plan was revised for dense source cells, rail stubs, pins on the grid, the ORFS platform and
 the characterisation grids. A reviewer who had no part in it got the requirements and the whole
 plan, worked re12_inv_1 through it in a scratch copy, and read the kit's decks and the ORFS and
-OpenROAD sources. Findings 17 and 18 belong to the cells and 24 to the characteriser. The others (ORFS buffer
-removal, tie cells in synthesis) come with the block.
+OpenROAD sources. Findings 17 and 18 belong to the cells, 24 to the characteriser, and 25
+and 26 to the block.
 
 .. list-table::
    :header-rows: 1
@@ -244,6 +247,25 @@ removal, tie cells in synthesis) come with the block.
        core. The central cells take 350 per corner (re12_fa_1 300, 12 per table point).
      - the counts printed by the characterise stage of ``make check``, and
        ``test_central_cells_stay_within_their_share_of_transients`` in tests/test_characterise.py.
+   * - 25
+     - ORFS global placement runs remove_buffers and buffer_ports by default. The re12_clkbuf_8
+       on carry in would be removed, port buffers added, and a block's planned cells would no
+       longer be the ones routed.
+     - high
+     - blocks/add4/config.mk sets ``DONT_BUFFER_PORTS = 1`` and ``GPL_TIMING_DRIVEN = 0``, and
+       platform/re12/no_resizer.tcl replaces the resizer's repair steps, which would otherwise
+       stop because re12 has no data buffer yet.
+     - tests/test_block.py compares the count of each master in the routed netlist with the
+       planned netlist.
+   * - 26
+     - ORFS synthesis maps tie cells through TIEHI_CELL_AND_PORT and TIELO_CELL_AND_PORT, and the
+       floorplan runs repair_tie_fanout, but re12_tiehilo is not drawn yet.
+     - medium
+     - add4 enters through ``SYNTH_NETLIST_FILES``, which skips synthesis, and sets
+       ``SKIP_REPAIR_TIE_FANOUT = 1``. The tie variables are left unset, with the reason in
+       platform/re12/config.mk.
+     - the block stage of ``make check``, which runs add4 through ORFS's own make.
+
 
 Review of the central-cell changes
 ----------------------------------

@@ -81,8 +81,8 @@ MACRO re12_clkbuf_8
       RECT 4.515 2.200 4.685 3.995 ;
       RECT 0.000 3.995 5.060 4.165 ;
     LAYER met1 ;
-      RECT 0.345 0.615 0.575 3.145 ;
-      RECT 0.575 1.695 1.525 1.965 ;
+      RECT 0.315 0.615 1.525 1.020 ;
+      RECT 0.315 2.695 1.525 3.145 ;
   END
 END re12_clkbuf_8
 END LIBRARY

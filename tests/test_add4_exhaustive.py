@@ -191,7 +191,6 @@ def test_compiler_warning_fails(tmp_path):
 
 
 # routed block
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="the routed add4 netlist is not built on this branch yet")
 def test_routed_netlist_adds(tmp_path):
     netlist = os.environ.get("ADD4_NETLIST")
     assert netlist, "ADD4_NETLIST is not set; the Makefile sets it, so run this through make"

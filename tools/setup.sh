@@ -7,6 +7,7 @@ cd "$root"
 
 # environment
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 
 # The image's tools live in /usr/local/bin, which a bare environment may lack. Relative entries
 # are dropped, because bash makes up a PATH with "." in it when none is set.
@@ -49,6 +50,10 @@ done
 if (( ${#absent[@]} )); then
     echo "setup: not found on PATH: ${absent[*]}" >&2
     echo "setup: these come with the machine image and are not installed here; PATH is $PATH" >&2
+    exit 1
+fi
+if [[ ! -f $FLOW_HOME/Makefile ]]; then
+    echo "setup: no OpenROAD-flow-scripts under FLOW_HOME=$FLOW_HOME" >&2
     exit 1
 fi
 if [[ ! -d $PDK_ROOT/sky130A/libs.tech ]]; then

@@ -60,9 +60,10 @@ straps = [
     # mid: column 2 crosses the channel on li1 and runs on to the mid gate pads
     {"net": "mid", "layer": "li1", "rects": [n_drain(0), p_drain(0), n_drain(2), p_drain(2), crossing(2),
                                              (1.295, 1.075, 2.575, 1.245)]},
-    # column 0 crosses over the A pad on met1
-    {"net": "mid", "layer": "met1", "rects": [(0.345, 0.38, 0.575, 1.97), (0.345, 1.045, 1.525, 1.275)],
-     "vias": [(0.46, 0.525), (0.46, 1.825), (1.38, 1.16)]},
+    # column 0 joins column 2 on met1 over the diffusion in each band, so nothing of mid crosses the
+    # channel beside the A pad and a router can land on A from met1
+    {"net": "mid", "layer": "met1", "rects": [(0.315, 0.38, 1.525, 0.61), (0.315, 1.74, 1.525, 1.97)],
+     "vias": [(0.46, 0.495), (1.38, 0.495), (0.46, 1.855), (1.38, 1.855)]},
 
     # X: columns 6 and 8 cross on li1 and carry the pin bar
     {"net": "X", "layer": "li1", "rects": [n_drain(4), p_drain(4), n_drain(6), p_drain(6), n_drain(8), p_drain(8),

@@ -11,7 +11,7 @@ Every figure on this page is read from the Liberty files at tt (1.80 V, 25 C) an
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 8.67 | 8.55 |  |
+| A | input | 8.61 | 8.48 |  |
 | X | output |  |  | 900.00 |
 
 Power pins: VGND, VNB, VPB, VPWR.
@@ -28,7 +28,7 @@ Delays are taken from 50% of the input to 50% of the output, transitions from 20
 
 | arc | sense | delay rise tt | delay fall tt | transition rise tt | transition fall tt | delay rise ss | delay fall ss | transition rise ss | transition fall ss |
 |---|---|---|---|---|---|---|---|---|---|
-| A to X | positive_unate | 82.8 | 91.3 | 32.3 | 27.6 | 114.4 | 122.3 | 43.8 | 40.8 |
+| A to X | positive_unate | 82.7 | 91.1 | 32.2 | 27.6 | 114.2 | 122.1 | 43.8 | 40.8 |
 
 ## Leakage
 
@@ -44,7 +44,7 @@ Internal energy per edge, drawn from the supplies less leakage and less the ener
 
 | pin | related pin | rise tt (fJ) | fall tt (fJ) | rise ss (fJ) | fall ss (fJ) |
 |---|---|---|---|---|---|
-| X | A | 39.56 | 65.87 | 32.94 | 53.05 |
+| X | A | 39.68 | 65.53 | 33.03 | 52.78 |
 
 ## Layout
 
