@@ -8,8 +8,8 @@ from pathlib import Path
 import klayout.db as db
 
 from rerow import pcells
-from rerow.layout import merge_layers
-from rerow.retarget.pins import covered, grid_points
+from rerow.layout import merge_layers, net_pieces
+from rerow.retarget.pins import covered, grid_points, open_from_met1
 from rerow.retarget.redraw import draw_template
 from rerow.rules import LAYERS, rule
 from rerow.template import ROOT, TemplateError, named
@@ -107,16 +107,33 @@ def _close_npc(layout, top):
 
 
 def _check_pins(layout, top, template, stick):
-    """Each signal pin of a source cell must already reach the template's access points."""
-    li1 = db.Region(top.shapes(layout.layer(*LAYERS["li1"]))).merged()
+    """Each signal pin of a source cell must already reach the template's access points.
+
+    A router lands on an li1 pin from met1, so an li1 point counts only where a met1 pad fits
+    there clear of met1 of other nets. Where the pin's own net has met1, each access column
+    that met1 crosses counts once more, because a via from a met2 track can land on it there.
+    """
+    drawn = {metal: db.Region(top.shapes(layout.layer(*LAYERS[metal]))).merged() for metal in ("li1", "met1")}
+    mcon = db.Region(top.shapes(layout.layer(*LAYERS["mcon"]))).merged()
     points = grid_points(template, round(stick["sites"] * template.site_width * 1000))
     for net, (x, y) in stick["pins"].items():
         point = db.Box(round(x * 1000) - 1, round(y * 1000) - 1, round(x * 1000) + 1, round(y * 1000) + 1)
-        piece = li1.interacting(db.Region(point))
-        reached = len(covered(piece, points))
+        piece = drawn["li1"].interacting(db.Region(point))
+        own = net_pieces(drawn, mcon, "li1", piece)
+        blockage = drawn["met1"] - own["met1"]
+        columns = {x for x, _ in points if _crosses(own["met1"], x)}
+        reached = len(open_from_met1(covered(piece, points), blockage)) + len(columns)
         if reached < template.min_access_points:
             raise SystemExit(f"draw: pin {net} of {stick['name']} reaches {reached} access points, "
                              f"{template.min_access_points} needed")
+
+
+def _crosses(met1, x):
+    """met1 spans the mcon width about column x somewhere."""
+    half = round(rule("ct.1") * 1000) // 2
+    strip = db.Region(db.Box(x - half, -10**7, x + half, 10**7))
+    return any(piece.bbox().left <= x - half and piece.bbox().right >= x + half
+               for piece in (met1 & strip).each())
 
 
 def main(argv=None):

@@ -30,3 +30,18 @@ def merge_layers(layout, cell):
         if not region.is_empty():
             cell.shapes(index).clear()
             cell.shapes(index).insert(region.merged())
+
+
+def net_pieces(drawn, mcon, metal, piece):
+    """The li1 and met1 joined to piece through mcon, grown until nothing new is reached.
+
+    drawn maps "li1" and "met1" to merged regions; piece lies on drawn[metal].
+    """
+    net = {"li1": db.Region(), "met1": db.Region()}
+    net[metal] = piece
+    while True:
+        cuts = mcon.interacting(net["li1"]) + mcon.interacting(net["met1"])
+        grown = {layer: (drawn[layer].interacting(cuts) + net[layer]).merged() for layer in net}
+        if all((grown[layer] ^ net[layer]).is_empty() for layer in net):
+            return net
+        net = grown

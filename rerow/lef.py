@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from rerow.draw import load_stick
-from rerow.layout import open_cell
+from rerow.layout import net_pieces, open_cell
 from rerow.rules import LAYERS
 from rerow.template import TemplateError, named
 
@@ -51,7 +51,7 @@ def pin_shapes(layout, cell):
                 raise LefError(f"label {text.string} on {metal} lies on no drawn {metal}")
             pieces = {metal: piece}
             if text.string not in POWER:
-                pieces = _net_of(drawn, mcon, metal, piece)
+                pieces = net_pieces(drawn, mcon, metal, piece)
             for layer, region in pieces.items():
                 if not region.is_empty():
                     pins.setdefault(text.string, []).append((layer, region))
@@ -62,19 +62,6 @@ def pin_shapes(layout, cell):
         if not rest.is_empty():
             obstructions[metal] = rest
     return pins, obstructions
-
-
-def _net_of(drawn, mcon, metal, piece):
-    """li1 and met1 joined to piece through mcon, grown until nothing new is reached."""
-    net = {"li1": db.Region(), "met1": db.Region()}
-    net[metal] = piece
-    while True:
-        cuts = mcon.interacting(net["li1"]) + mcon.interacting(net["met1"])
-        grown = {layer: drawn[layer].interacting(cuts) + net[layer] for layer in net}
-        grown = {layer: region.merged() for layer, region in grown.items()}
-        if all((grown[layer] ^ net[layer]).is_empty() for layer in net):
-            return net
-        net = grown
 
 
 def macro(gds, stick, template):

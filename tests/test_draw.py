@@ -10,6 +10,7 @@ from rerow.pcells import GateContact, Stack, draw_tap
 from rerow.retarget import retarget
 from rerow.retarget.read import RetargetError
 from rerow.rules import LAYERS, rule
+from rerow.template import ROOT
 
 
 def inverter(**changes):
@@ -143,3 +144,37 @@ def test_neighbouring_gate_contacts_share_one_npc(source, pitch, merged):
 def test_fa_1_has_no_npc_gap_under_npc_2(source):
     layout, top = draw(load_stick("fa_1"), source)
     assert npc_gaps(layout, top).is_empty()
+
+
+# pins under met1 of other nets
+
+def test_pin_under_met1_of_another_net_is_refused(source):
+    stick = load_stick("clkbuf_8_a_under_met1", ROOT / "tests" / "cases" / "draw")
+    with pytest.raises(SystemExit, match="pin A of clkbuf_8 reaches 0 access points"):
+        draw(stick, source)
+
+
+@pytest.mark.parametrize("bottom, reached", [(1.445, True), (1.44, False)])
+def test_met1_of_another_net_above_the_pin_row(source, bottom, reached):
+    # a pad long in x over the mcon at y = 1.19 um reaches up to 1.305 um, and m1.2 asks 0.14 um
+    stick = inverter(name="inv_met1_above")
+    stick["straps"].append({"net": "VPWR", "layer": "met1", "rects": [(0.1, bottom, 1.3, bottom + 0.16)]})
+    if reached:
+        draw(stick, source)
+    else:
+        with pytest.raises(SystemExit, match="pin A of inv_met1_above reaches 0 access points"):
+            draw(stick, source)
+
+
+def test_met1_of_the_pin_net_counts_its_columns(source):
+    # A's own met1 crosses the columns at 0.23 and 0.69 um, so a pad cut back to one li1 point still passes
+    stick = inverter(name="inv_own_met1")
+    pad = next(strap for strap in stick["straps"] if strap["net"] == "A")
+    pad["rects"] = [(0.145, 1.075, 0.315, 1.275)]
+    with pytest.raises(SystemExit, match="reaches 1 access points"):
+        draw(stick, source)
+    pad["rects"] = [(0.145, 1.075, 0.775, 1.275)]
+    stick["straps"].append({"net": "A", "layer": "met1", "rects": [(0.115, 1.045, 0.805, 1.335)],
+                            "vias": [(0.46, 1.19)]})
+    pad["rects"] = [(0.145, 1.075, 0.545, 1.275)]
+    draw(stick, source)

@@ -22,6 +22,21 @@ def covered(piece, points):
     return [p for p in points if (db.Region(landing(*p)) - piece).is_empty()]
 
 
+def pads(x, y):
+    """The two least met1 pads over an mcon at a grid point, one long in x and one long in y."""
+    half = dbu(rule("ct.1")) // 2
+    side, end = dbu(rule("m1.4")), dbu(rule("m1.5"))
+    return (db.Box(x - half - end, y - half - side, x + half + end, y + half + side),
+            db.Box(x - half - side, y - half - end, x + half + side, y + half + end))
+
+
+def open_from_met1(points, blockage):
+    """The points where a met1 pad fits at m1.2 from met1 of other nets."""
+    reach = dbu(rule("m1.2")) - 1
+    return [p for p in points
+            if any(blockage.interacting(db.Region(pad).sized(reach)).is_empty() for pad in pads(*p))]
+
+
 def widen(geometry, template):
     """Return a list of (pin, points before, points after); raise when a pin cannot reach enough."""
     li1 = geometry.region("li1").merged()
