@@ -10,7 +10,7 @@ rerow retargets SKY130 standard cells to taller rows. We draw each cell once wit
 | Magic, Netgen | DRC, extraction and LVS, run by signoff |
 | KLayout | klayout.db for drawing and retargeting, the klayout program for streaming block GDS |
 | ngspice | characterisation and our own benches |
-| OpenROAD, Yosys, OpenSTA, Icarus Verilog | routed blocks, block timing and the exhaustive adder test |
+| OpenROAD, OpenROAD-flow-scripts in $FLOW_HOME (default /opt/orfs/flow), Yosys, OpenSTA, Icarus Verilog | routed blocks, block timing and the exhaustive adder test |
 | sky130A in $PDK_ROOT | the process kit (models, rule decks and sky130_fd_sc_hd) |
 
 The last line signoff prints is its verdict, and only SIGNOFF PASS is signed off.
@@ -34,7 +34,8 @@ and run the tests with
 | library | `make library` | any cell or variant fails to draw, retarget or abstract |
 | topology | `make topology` | a retargeted cell differs from its source in nets, device order or scaled widths, or either breaks its stick file's intent |
 | rules | `make rules` | a poly contact lies closer than licon.9 (0.11 um) to psdm, which neither of signoff's decks checks |
-| pytest | `make test` | a test fails, or no test is collected |
+| block | `make block` | ORFS cannot take blocks/add4 on the re12 platform to its final ODB, GDS, netlist and SPEF |
+| pytest | `make test` | a test fails, or no test is collected; the routed add4 netlist is tested here (cell counts and all 512 input vectors in Icarus) |
 | signoff-re8 | `signoff run signoff/re8.toml --only drc,lvs,abutment,lef,original` | the exit status is not 0, or the last line is not SIGNOFF PASS, PARTIAL or OPEN |
 | signoff-variants | `signoff run signoff/variants.toml --only drc,lvs` | the same, for the study layouts (re12_fa_1_ciouter) |
 | variant-netlists | `make variant-netlists` | `signoff extract` cannot write the study layouts' netlists, which the Ci placement bench reads |
@@ -79,6 +80,12 @@ re12_fa_1_ciouter is a study layout, not a library cell. It has the CI device on
 
 Two points about the energy tables matter to a power tool. Where an input edge switches both outputs of re12_fa_1, the whole energy of that edge is given to each output pin, as signoff's arcs check counts it, so a tool that adds both pins counts such an edge twice. Each SUM table holds the mean over its two side states. signoff's check holds that mean to the range of the states (35.5 to 98.8 fJ at tt at its grid point, against a mean of 67.4 fJ), which it meets, but the mean is not within a factor of 1.35 of the costlier state alone.
 
+## Blocks
+
+re12 plugs into OpenROAD-flow-scripts as a platform of its own, platform/re12/. It reads the kit's hd technology LEF, our re12site and cell LEFs, our GDS and the typical Liberty, places taps with re12_tap at most 28 um apart in every row and fills the gaps with re12_tap until re12_fill exists. Tie cells are left out until re12_tiehilo exists, and the resizer's repair steps are replaced by a note, because re12 has no data buffer yet (platform/re12/no_resizer.tcl gives the reason).
+
+The central block add4 (blocks/add4/) is a 4-bit ripple adder of re12_fa_1 whose carry in is driven by re12_clkbuf_8 and whose carry out leaves through two re12_inv_1. Its structural netlist enters through SYNTH_NETLIST_FILES, so ORFS does not synthesise it, and its config.mk sets DONT_BUFFER_PORTS=1 and GPL_TIMING_DRIVEN=0 so that the planned cells are the ones routed. `make block` runs ORFS's own make with a fixed seed and writes build/blocks/add4/results/re12/add4/base/6_final.{odb,gds,v,spef}. signoff's routed check takes the ODB and GDS, the count test compares the routed netlist's masters with the plan, and `make exhaustive` runs all 512 input vectors through the routed netlist in Icarus with our Verilog models.
+
 ## Benches
 
 Our own benches live in benches/ and run as command benches of signoff/re12.toml at tt and ss, on the netlists that `signoff extract` writes, kit cells included. `kit_inv_1`, `kit_clkbuf_8` and `kit_fa_1` set each central cell beside its kit twin, and `ci_placement` compares CI to COUT of the two adder layouts in a rippling chain. `make liberty-crosscheck` compares one kit delay from our bench code with the kit's own Liberty through OpenSTA, and the pytest suite runs it.
@@ -95,7 +102,9 @@ Our own benches live in benches/ and run as command benches of signoff/re12.toml
 | lef/, lib/, verilog/, doc/datasheets/ | committed LEF, Liberty (tt and ss), Verilog models with specify blocks and one datasheet per cell, copied from build/ by `make views` and held to the rebuilt files by signoff |
 | signoff/ | signoff configurations (re8, re12, variants) and pending |
 | tests/ | pytest tests, with tests/cases/ for inputs we write, tests/fixtures/ for files from elsewhere and tests/faults/ for planted-fault patches |
-| doc/ | design notes and the design review |
+| platform/re12/ | the re12 platform for OpenROAD-flow-scripts (config.mk, tracks, power grid, taps) |
+| blocks/add4/ | the central block: structural Verilog, SDC, ORFS config and its Icarus testbench |
+| doc/ | design notes, the design review, widths, kit comparison and datasheets |
 | tools/ | set-up and CI helpers |
 
 Everything a build writes goes to build/. GDS, DEF, SPEF, extraction output and logs are never committed.
