@@ -115,3 +115,9 @@ check:
 
 clean:
 	rm -rf $(BUILD)
+
+# carry path of the routed add4 block: OpenSTA with its SPEF against ngspice on its extracted GDS
+ADD4_RESULTS ?= $(BUILD)/blocks/add4/results/re12/add4/base
+.PHONY: block-timing
+block-timing:
+	$(PYTHON) -m blocks.add4.timing.timing --results $(ADD4_RESULTS) --folder $(BUILD)/block_timing

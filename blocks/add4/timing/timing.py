@@ -64,7 +64,8 @@ def run_sta(liberty, netlist, spef, sdc, design, start, end, log):
     Path(log).parent.mkdir(parents=True, exist_ok=True)
     Path(log).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        last = (result.stderr.strip().splitlines() or ["no message"])[-1]
+        said = [line for line in (result.stdout + result.stderr).splitlines() if line.startswith(("sta.tcl:", "Error"))]
+        last = (said or ["no message"])[-1]
         raise TimingError(f"sta exited {result.returncode}: {last} (see {log})")
     return result.stdout
 
