@@ -188,22 +188,25 @@ def test_sta_printout_that_does_not_parse_fails(tmp_path, change):
 
 
 # ngspice on a layout
-def path2_layout(library, folder, tap=True):
+def path2_layout(library, folder, tap=True, supply_labels=True, gap=0):
     """The two-cell path as a layout: clock buffer, inverter and tap abutted, X joined to A on met1."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("path2")
-    cells = [("re12_clkbuf_8", 0), ("re12_inv_1", 5060)] + ([("re12_tap", 6440)] if tap else [])
+    cells = [("re12_clkbuf_8", 0), ("re12_inv_1", 5060 + gap)] + ([("re12_tap", 6440 + gap)] if tap else [])
     for name, x in cells:
         source = db.Layout()
         source.read(str(library[name]))
         cell = layout.create_cell(name)
         cell.copy_tree(source.top_cell())
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, 0)))
-    for x in (3910, 5290):
+    for x in (3910, 5290 + gap):
         top.shapes(layout.layer(67, 44)).insert(db.Box(x - 85, 1785, x + 85, 1955))
-    top.shapes(layout.layer(68, 20)).insert(db.Box(3750, 1700, 5450, 2040))
-    for text, layer, x, y in (("ci", 67, 230, 1870), ("co", 67, 6210, 1870), ("VPWR", 68, 3000, 4080), ("VGND", 68, 3000, 0)):
+    top.shapes(layout.layer(68, 20)).insert(db.Box(3750, 1700, 5450 + gap, 2040))
+    labels = [("ci", 67, 230, 1870), ("co", 67, 6210 + gap, 1870)]
+    if supply_labels:
+        labels += [("VPWR", 68, 3000, 4080), ("VGND", 68, 3000, 0)]
+    for text, layer, x, y in labels:
         top.shapes(layout.layer(layer, 16)).insert(db.Box(x - 50, y - 50, x + 50, y + 50))
         top.shapes(layout.layer(layer, 16)).insert(db.Text(text, db.Trans(x, y)))
     path = folder / "path2.gds"
@@ -218,6 +221,19 @@ def test_two_cell_layout_agrees_with_sta(tmp_path, library):
     assert simulated["delays"]["rise"]["out"] == "fall"
     lines, passed = timing.compare(found, simulated)
     assert passed, lines
+
+
+def test_supplies_named_by_the_cells_rails(tmp_path, library):
+    netlist = timing.extract(path2_layout(library, tmp_path, supply_labels=False), "path2", tmp_path / "extracted")
+    _, _, supplies = timing.flat_body(netlist)
+    assert supplies["VPWR"].endswith(".VPWR") and supplies["VGND"].endswith(".VGND")
+
+
+def test_split_supply_fails(tmp_path, library):
+    # the inverter and tap sit 2 sites off the buffer, so their rails are their own
+    netlist = timing.extract(path2_layout(library, tmp_path, supply_labels=False, gap=920), "path2", tmp_path / "extracted")
+    with pytest.raises(TimingError, match="2 nodes named"):
+        timing.flat_body(netlist)
 
 
 def test_layout_without_taps_fails(tmp_path, library):

@@ -198,20 +198,34 @@ def flat_body(netlist):
     if not devices["nfet"] or not devices["pfet"]:
         raise TimingError(f"{netlist}: no transistors")
 
+    supplies = {name: supply_node(nodes, name, netlist) for name in ("VPWR", "VGND")}
+
     # a body on any other node means a well or substrate without its tap
     for kind, supply in (("nfet", "VGND"), ("pfet", "VPWR")):
-        loose = sorted({fields[4] for fields in devices[kind]} - {supply})
+        loose = sorted({fields[4] for fields in devices[kind]} - {supplies[supply]})
         if loose:
             raise TimingError(f"{netlist}: {kind} bodies on {', '.join(loose[:3])}, not {supply}")
-    return "\n".join(lines), nodes
+    return "\n".join(lines), nodes, supplies
+
+
+def supply_node(nodes, name, netlist):
+    """The one node that carries a supply's label.
+
+    A block without supply ports takes the name from one of its cells' rail labels, which
+    flatten prefixes with the instance (re12_tap_0.VPWR). Two such nodes mean a split supply.
+    """
+    found = sorted(node for node in nodes if node == name or node.endswith(f".{name}"))
+    if len(found) != 1:
+        raise TimingError(f"{netlist}: {len(found)} nodes named {name} ({', '.join(found[:4]) or 'none'}), one is needed")
+    return found[0]
 
 
 # ngspice
-def testbench(body, nodes, corner, state, start, end, slew, loads, period):
+def testbench(body, nodes, supplies, corner, state, start, end, slew, loads, period):
     """The deck body: models, layout, supplies, side inputs, the ramp and the loads."""
     _, section, vdd, temperature = CORNERS[corner]
     models = model_section(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODELS, section)
-    lines = [models, f".temp {temperature}", body, f"vsupply VPWR 0 {vdd}", "vground VGND 0 0"]
+    lines = [models, f".temp {temperature}", body, f"vsupply {supplies['VPWR']} 0 {vdd}", f"vground {supplies['VGND']} 0 0"]
 
     # side inputs: every bit of each bus named in the state
     for bus, level in state.items():
@@ -258,7 +272,7 @@ def path_delays(time_points, vin, vout, vdd):
 
 def run_ngspice(netlist, corner, sta, states, folder):
     """ngspice on the extracted path in each side state, and the slower state for each edge."""
-    body, nodes = flat_body(netlist)
+    body, nodes, supplies = flat_body(netlist)
     start, end, slew = sta["from"], sta["to"], sta["slew"]
     vdd = CORNERS[corner][2]
     # ten times the STA delay leaves room for a slow layout without a long transient. The period is
@@ -268,7 +282,7 @@ def run_ngspice(netlist, corner, sta, states, folder):
     stop = 1e-9 + 2 * period
     by_state = {}
     for index, (name, state) in enumerate(states.items()):
-        deck = testbench(body, nodes, corner, state, start, end, slew, sta["loads"], period)
+        deck = testbench(body, nodes, supplies, corner, state, start, end, slew, sta["loads"], period)
         try:
             waves = simulate(folder, f"{corner}_state{index}", f"carry path {start} to {end}, {corner}, {name}",
                              deck, stop, min(slew, period) / 50, [start, end], minutes=20)
