@@ -232,7 +232,7 @@ def test_supplies_named_by_the_cells_rails(tmp_path, library):
 def test_split_supply_fails(tmp_path, library):
     # the inverter and tap sit 2 sites off the buffer, so their rails are their own
     netlist = timing.extract(path2_layout(library, tmp_path, supply_labels=False, gap=920), "path2", tmp_path / "extracted")
-    with pytest.raises(TimingError, match="2 nodes named"):
+    with pytest.raises(TimingError, match="2 nodes named VPWR or VDD"):
         timing.flat_body(netlist)
 
 

@@ -26,6 +26,8 @@ CORNERS = {
 }
 EDGES = ("rise", "fall")
 ARROWS = {"^": "rise", "v": "fall"}
+# the cells' supply pins, and the block nets that ORFS joins them to
+SUPPLIES = {"VPWR": ("VPWR", "VDD"), "VGND": ("VGND", "VSS")}
 
 # ngspice/STA must lie within 1/FACTOR to FACTOR on every edge. Our Liberty comes from ngspice on
 # the same cells with the same models, so the cells agree to a few percent. The rest is the wiring
@@ -198,7 +200,7 @@ def flat_body(netlist):
     if not devices["nfet"] or not devices["pfet"]:
         raise TimingError(f"{netlist}: no transistors")
 
-    supplies = {name: supply_node(nodes, name, netlist) for name in ("VPWR", "VGND")}
+    supplies = {name: supply_node(nodes, names, netlist) for name, names in SUPPLIES.items()}
 
     # a body on any other node means a well or substrate without its tap
     for kind, supply in (("nfet", "VGND"), ("pfet", "VPWR")):
@@ -208,15 +210,17 @@ def flat_body(netlist):
     return "\n".join(lines), nodes, supplies
 
 
-def supply_node(nodes, name, netlist):
+def supply_node(nodes, names, netlist):
     """The one node that carries a supply's label.
 
-    A block without supply ports takes the name from one of its cells' rail labels, which
-    flatten prefixes with the instance (re12_tap_0.VPWR). Two such nodes mean a split supply.
+    A block with supply ports names the node after its own net (VDD). One without them takes the
+    name from one of its cells' rail labels, which flatten prefixes with the instance
+    (re12_tap_0.VPWR). Two such nodes mean a split supply.
     """
-    found = sorted(node for node in nodes if node == name or node.endswith(f".{name}"))
+    found = sorted(node for node in nodes for name in names if node == name or node.endswith(f".{name}"))
     if len(found) != 1:
-        raise TimingError(f"{netlist}: {len(found)} nodes named {name} ({', '.join(found[:4]) or 'none'}), one is needed")
+        raise TimingError(f"{netlist}: {len(found)} nodes named {' or '.join(names)} "
+                          f"({', '.join(found[:4]) or 'none'}), one is needed")
     return found[0]
 
 
@@ -275,17 +279,17 @@ def run_ngspice(netlist, corner, sta, states, folder):
     body, nodes, supplies = flat_body(netlist)
     start, end, slew = sta["from"], sta["to"], sta["slew"]
     vdd = CORNERS[corner][2]
-    # ten times the STA delay leaves room for a slow layout without a long transient. The period is
+    # five times the STA delay leaves room for a slow layout without a long transient. The period is
     # whole tenths of a ns, because simulate() writes the stop time to four digits and then holds
     # the run to the exact value.
-    period = max(2e-9, math.ceil(100 * max(edge["delay"] for edge in sta["delays"].values()) / 1e-9) * 1e-10)
+    period = max(2e-9, math.ceil(50 * max(edge["delay"] for edge in sta["delays"].values()) / 1e-9) * 1e-10)
     stop = 1e-9 + 2 * period
     by_state = {}
     for index, (name, state) in enumerate(states.items()):
         deck = testbench(body, nodes, supplies, corner, state, start, end, slew, sta["loads"], period)
         try:
             waves = simulate(folder, f"{corner}_state{index}", f"carry path {start} to {end}, {corner}, {name}",
-                             deck, stop, min(slew, period) / 50, [start, end], minutes=20)
+                             deck, stop, slew / 20, [start, end], minutes=20)
         except BenchError as error:
             raise TimingError(str(error)) from None
         by_state[name] = path_delays(waves["time"], waves[f"v({start})"], waves[f"v({end})"], vdd)
