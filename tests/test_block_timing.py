@@ -141,7 +141,7 @@ def test_sta_reports_the_two_cell_path(tmp_path):
     assert found["loads"]["co"] == pytest.approx(1e-14)
     assert found["delays"]["rise"]["out"] == "fall" and found["delays"]["fall"]["out"] == "rise"
     assert found["delays"]["rise"]["instances"] == ["carry_buffer", "carry_out"]
-    # the hand SPEF puts 6.7 ps of wire on the path, against 120 to 170 ps of cells
+    # the hand SPEF adds about 1 ps of wire delay to 120 to 170 ps of cells
     assert 100e-12 < found["delays"]["rise"]["delay"] < found["delays"]["fall"]["delay"] < 200e-12
 
 
