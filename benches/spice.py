@@ -94,6 +94,11 @@ def environment_path(name):
 
 
 # ngspice
+def tran_line(step, stop):
+    """The tran command with its times in full, so the run reaches the stop time checked below."""
+    return f"tran {step!r} {stop!r} 0 {step!r}"
+
+
 def simulate(folder, name, title, body, stop, step, probes, minutes=10):
     """Run one transient and return its waveforms; any sign of a failed run raises."""
     folder = Path(folder)
@@ -108,7 +113,7 @@ def simulate(folder, name, title, body, stop, step, probes, minutes=10):
         f"* {title}\n{body}\n"
         ".control\n"
         "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
-        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}\n"
+        f"{tran_line(step, stop)}\n"
         f"wrdata {waves} {vectors}\n"
         "quit\n.endc\n.end\n"
     )

@@ -80,20 +80,20 @@ Results
 ======  ============  ========  ============  =====  =================
 corner  ci edge       STA (ps)  ngspice (ps)  ratio  slower side state
 ======  ============  ========  ============  =====  =================
-tt      rise to rise  796.0     840.3         1.056  a=0000 b=1111
-tt      fall to fall  1171.0    1177.5        1.006  a=1111 b=0000
-ss      rise to rise  1188.0    1253.6        1.055  a=0000 b=1111
-ss      fall to fall  1672.5    1690.9        1.011  a=1111 b=0000
+tt      rise to rise  795.9     840.3         1.056  a=0000 b=1111
+tt      fall to fall  1170.8    1177.5        1.006  a=1111 b=0000
+ss      rise to rise  1187.9    1253.6        1.055  a=0000 b=1111
+ss      fall to fall  1672.3    1690.9        1.011  a=1111 b=0000
 ======  ============  ========  ============  =====  =================
 
 The other side state is faster by 6.1 ps (tt rise), 56.6 ps (tt fall), 11.9 ps (ss rise) and
 56.8 ps (ss fall). With the ngspice rise and fall swapped the ratios would be 0.718 and 1.479 at
 tt, and 0.750 and 1.423 at ss, so the swap fails as it should.
 
-These figures come from one run of ``taskset -c 0,1 make block-timing`` on commit 566d3ff of the
-block-timing branch, on the add4 block that the platform branch's commit f309221 routed. It took
-21 s: 0.1 s of OpenSTA per corner, 0.8 s of Magic, and 8.5 s (tt) and 11.0 s (ss) of ngspice for
-two transients each.
+These figures come from one run of ``make block-timing`` on main, after the commit that merged
+the block-timing work, on the add4 block that ``make block`` had routed from the same sources
+(re12_clkbuf_8 with its mid net joined on met1 over the bands). It took 19 s: 7.8 s (tt) and
+10.2 s (ss) of ngspice for two transients each, and well under a second each of OpenSTA and Magic.
 
 Tests
 -----

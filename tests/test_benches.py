@@ -640,3 +640,11 @@ def test_liberty_crosscheck_runs():
     )
     assert result.returncode == 0, result.stdout + result.stderr
     assert "liberty cross-check: PASS" in result.stdout
+
+
+def test_tran_line_keeps_every_digit_of_the_stop_time():
+    # a stop of 12.3446 ns written to four digits was 12.34 ns, short of the time the run is held to
+    from benches.spice import tran_line
+    words = tran_line(1e-11, 1.23446e-08).split()
+    assert words[0] == "tran"
+    assert float(words[2]) == 1.23446e-08 and float(words[1]) == 1e-11 and float(words[4]) == 1e-11
