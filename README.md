@@ -35,6 +35,7 @@ and run the tests with
 | topology | `make topology` | a retargeted cell differs from its source in nets, device order or scaled widths, or either breaks its stick file's intent |
 | rules | `make rules` | a poly contact lies closer than licon.9 (0.11 um) to psdm, which neither of signoff's decks checks |
 | block | `make block` | ORFS cannot take blocks/add4 on the re12 platform to its final ODB, GDS, netlist and SPEF |
+| block-timing | `make block-timing` | OpenSTA with our Liberty and the SPEF and ngspice on the path extracted from the routed GDS disagree on the ci to co delay by more than the band of doc/block_timing.rst (0.833 to 1.2), or a file or report is missing |
 | pytest | `make test` | a test fails, or no test is collected; the routed add4 netlist is tested here (cell counts and all 512 input vectors in Icarus) |
 | signoff-re8 | `signoff run signoff/re8.toml --only drc,lvs,abutment,lef,original` | the exit status is not 0, or the last line is not SIGNOFF PASS, PARTIAL or OPEN |
 | signoff-variants | `signoff run signoff/variants.toml --only drc,lvs` | the same, for the study layouts (re12_fa_1_ciouter) |
@@ -84,7 +85,7 @@ Two points about the energy tables matter to a power tool. Where an input edge s
 
 re12 plugs into OpenROAD-flow-scripts as a platform of its own, platform/re12/. It reads the kit's hd technology LEF, our re12site and cell LEFs, our GDS and the typical Liberty, places taps with re12_tap at most 28 um apart in every row and fills the gaps with re12_tap until re12_fill exists. Tie cells are left out until re12_tiehilo exists, and the resizer's repair steps are replaced by a note, because re12 has no data buffer yet (platform/re12/no_resizer.tcl gives the reason).
 
-The central block add4 (blocks/add4/) is a 4-bit ripple adder of re12_fa_1 whose carry in is driven by re12_clkbuf_8 and whose carry out leaves through two re12_inv_1. Its structural netlist enters through SYNTH_NETLIST_FILES, so ORFS does not synthesise it, and its config.mk sets DONT_BUFFER_PORTS=1 and GPL_TIMING_DRIVEN=0 so that the planned cells are the ones routed. `make block` runs ORFS's own make with a fixed seed and writes build/blocks/add4/results/re12/add4/base/6_final.{odb,gds,v,spef}. signoff's routed check takes the ODB and GDS, the count test compares the routed netlist's masters with the plan, and `make exhaustive` runs all 512 input vectors through the routed netlist in Icarus with our Verilog models.
+The central block add4 (blocks/add4/) is a 4-bit ripple adder of re12_fa_1 whose carry in is driven by re12_clkbuf_8 and whose carry out leaves through two re12_inv_1. Its structural netlist enters through SYNTH_NETLIST_FILES, so ORFS does not synthesise it, and its config.mk sets DONT_BUFFER_PORTS=1 and GPL_TIMING_DRIVEN=0 so that the planned cells are the ones routed. `make block` runs ORFS's own make with a fixed seed and writes build/blocks/add4/results/re12/add4/base/6_final.{odb,gds,v,spef}. signoff's routed check takes the ODB and GDS, the count test compares the routed netlist's masters with the plan, and `make exhaustive` runs all 512 input vectors through the routed netlist in Icarus with our Verilog models. `make block-timing` times the path from carry in to carry out with OpenSTA and with ngspice on the extracted layout, and doc/block_timing.rst gives the figures.
 
 ## Benches
 
