@@ -2,49 +2,7 @@
 
 import math
 
-
-class MeasureError(RuntimeError):
-    pass
-
-
-# wrdata output
-def read_wrdata(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, keyed by vector name."""
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
-    if not lines:
-        raise MeasureError(f"{path}: empty")
-
-    header = [name.lower() for name in lines[0].split()]
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: the first line is not a header that starts with time")
-    missing = [name for name in names if name.lower() not in header]
-    if missing:
-        raise MeasureError(f"{path}: no column {', '.join(missing)}")
-
-    columns = [[] for _ in header]
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, the header has {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: not finite: {line.strip()}")
-        for column, value in zip(columns, values):
-            column.append(value)
-
-    time = columns[0]
-    if len(time) < 2:
-        raise MeasureError(f"{path}: fewer than two time points")
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time does not increase")
-    by_name = dict(zip(header, columns))
-    return {"time": time, **{name: by_name[name.lower()] for name in names}}
+from rerow.characterise.measure import MeasureError
 
 
 # threshold crossings

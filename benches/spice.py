@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from benches.measure import MeasureError, read_wrdata
+from rerow.characterise.measure import MeasureError, read_wrdata
 
 SUPPLY_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"

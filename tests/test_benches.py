@@ -13,9 +13,9 @@ from benches.kit_compare import Arc, lef_area
 from benches.liberty_crosscheck import FACTOR, judge, read_dcalc
 from benches.measure import (
     MeasureError, arc_delays, arcs_measured, crossings, figure_line, first_crossing, imbalance, mean, ratio,
-    read_wrdata,
 )
 from benches.spice import BenchError, instance, simulate, subcircuits
+from rerow.characterise.measure import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "benches"

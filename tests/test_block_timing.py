@@ -10,6 +10,73 @@ from blocks.add4.timing import timing
 from blocks.add4.timing.timing import FACTOR, TimingError
 
 CASES = Path(__file__).resolve().parent / "cases" / "timing"
+
+# a hand-written SPEF of the two-cell path; the test writes it, because no SPEF is committed
+PATH2_SPEF = """*SPEF "ieee 1481-1999"
+*DESIGN "path2"
+*DATE "none"
+*VENDOR "rerow tests"
+*PROGRAM "written by hand"
+*VERSION "1"
+*DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 ci
+*2 co
+*3 ci_buffered
+*4 carry_buffer
+*5 carry_out
+
+*PORTS
+ci I
+co O
+
+*D_NET *1 0.0005
+*CONN
+*P ci I
+*I *4:A I *D re12_clkbuf_8
+*CAP
+1 ci 0.00025
+2 *4:A 0.00025
+*RES
+1 ci *4:A 20
+*END
+
+*D_NET *3 0.001
+*CONN
+*I *4:X O *D re12_clkbuf_8
+*I *5:A I *D re12_inv_1
+*CAP
+1 *4:X 0.0005
+2 *5:A 0.0005
+*RES
+1 *4:X *5:A 40
+*END
+
+*D_NET *2 0.0005
+*CONN
+*I *5:Y O *D re12_inv_1
+*P co O
+*CAP
+1 *5:Y 0.00025
+2 co 0.00025
+*RES
+1 *5:Y co 20
+*END
+"""
+
+
+def path2_spef(folder):
+    path = folder / "path2.spef"
+    path.write_text(PATH2_SPEF)
+    return path
 ROOT = Path(__file__).resolve().parent.parent
 PATH2 = ("re12_clkbuf_8", "re12_inv_1")
 
@@ -129,7 +196,7 @@ def test_states_with_other_output_edges_fail():
 # OpenSTA
 def sta(tmp_path, **changes):
     files = {"liberty": ROOT / "lib" / "re12__tt_025C_1v80.lib", "netlist": CASES / "path2.v",
-             "spef": CASES / "path2.spef", "sdc": CASES / "path2.sdc", "design": "path2", "start": "ci", "end": "co"}
+             "spef": path2_spef(tmp_path), "sdc": CASES / "path2.sdc", "design": "path2", "start": "ci", "end": "co"}
     files.update(changes)
     return timing.run_sta(files["liberty"], files["netlist"], files["spef"], files["sdc"], files["design"],
                           files["start"], files["end"], tmp_path / "sta.log")
@@ -153,14 +220,14 @@ def test_sta_fails_on_a_missing_spef(tmp_path):
 def test_sta_fails_on_a_spef_that_annotates_nothing(tmp_path):
     # the net names of another design: read_spef only warns
     foreign = tmp_path / "foreign.spef"
-    foreign.write_text((CASES / "path2.spef").read_text().replace("*3 ci_buffered", "*3 carry"))
+    foreign.write_text(PATH2_SPEF.replace("*3 ci_buffered", "*3 carry"))
     with pytest.raises(TimingError, match="not annotated"):
         sta(tmp_path, spef=foreign)
 
 
 def test_sta_fails_on_a_spef_cut_short(tmp_path):
     cut = tmp_path / "cut.spef"
-    cut.write_text((CASES / "path2.spef").read_text()[:400])
+    cut.write_text(PATH2_SPEF[:400])
     with pytest.raises(TimingError):
         sta(tmp_path, spef=cut)
 
