@@ -48,21 +48,23 @@ Every stage runs even when an earlier one has failed, so one log shows them all.
 
 ### Stage times
 
-A clean clone, run as `taskset -c 0,1 bash .ci/run` with an empty HOME (so on two cores), took 220 s in all on the commit that added the characteriser and the timed views. The architecture's budget for the whole run is 50 minutes on two cores.
+A clean clone, run as `taskset -c 0,1 bash .ci/run` with an empty HOME (so on two cores), took 306 s in all on the commit that added the routed add4 block and its timing check. The architecture's budget for the whole run is 50 minutes on two cores, with 8 minutes for routing and streaming a block.
 
 | stage | wall time |
 |---|---|
-| setup (a fresh .venv) | 10 s |
-| library | 6 s |
+| setup (a fresh .venv) | 9 s |
+| library | 5 s |
 | topology | 2 s |
 | rules | 0 s |
+| block (ORFS, add4) | 42 s |
+| block-timing | 20 s |
 | pytest | 46 s |
 | signoff-re8 | 17 s |
 | signoff-variants | 7 s |
-| variant-netlists | 3 s |
-| characterise (extraction included, two workers, about 2.8 core-minutes) | 83 s |
+| variant-netlists | 1 s |
+| characterise (extraction included, two workers, about 3 core-minutes) | 91 s |
 | views | 2 s |
-| signoff-re12 (faults and benches included) | 44 s |
+| signoff-re12 (routed, faults and benches included) | 64 s |
 
 ## Cells
 
