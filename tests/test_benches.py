@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from waveforms import piecewise
+
 from benches import ci_placement, kit_compare, liberty_crosscheck
 from benches.kit_compare import Arc, lef_area
 from benches.liberty_crosscheck import FACTOR, judge, read_dcalc
@@ -25,22 +27,6 @@ NS = 1e-9
 
 
 # synthetic waveforms
-def sample(points, times):
-    """A piecewise-linear waveform through (time, value) points, sampled at times."""
-    values = []
-    for moment in times:
-        if moment <= points[0][0]:
-            values.append(points[0][1])
-            continue
-        for (t0, v0), (t1, v1) in zip(points, points[1:]):
-            if t0 <= moment <= t1:
-                values.append(v0 + (v1 - v0) * (moment - t0) / (t1 - t0))
-                break
-        else:
-            values.append(points[-1][1])
-    return values
-
-
 TIMES = [index * 7 * PS for index in range(int(5 * NS / (7 * PS)) + 1)]
 INPUT = [(1.0 * NS, 0), (1.1 * NS, VDD), (3.0 * NS, VDD), (3.1 * NS, 0)]
 
@@ -54,15 +40,15 @@ def inverter(fall_delay, rise_delay, low=0.0, high=VDD):
     """Output of an inverter whose 50% points lag the input's by the given delays."""
     points = [(0, high)] + edge(1.05 * NS + fall_delay, False, low=low, high=high)
     points += edge(3.05 * NS + rise_delay, True, low=low, high=high) + [(5 * NS, high)]
-    return sample(points, TIMES)
+    return piecewise(points, TIMES)
 
 
 def buffer(rise_delay, fall_delay):
     points = [(0, 0)] + edge(1.05 * NS + rise_delay, True) + edge(3.05 * NS + fall_delay, False) + [(5 * NS, 0)]
-    return sample(points, TIMES)
+    return piecewise(points, TIMES)
 
 
-VIN = sample(INPUT, TIMES)
+VIN = piecewise(INPUT, TIMES)
 
 
 # crossings
@@ -135,7 +121,7 @@ def test_settling_just_past_the_limit():
 
 
 def test_input_must_rise_then_fall():
-    twice = sample(INPUT + [(3.5 * NS, 0), (3.6 * NS, VDD)], TIMES)
+    twice = piecewise(INPUT + [(3.5 * NS, 0), (3.6 * NS, VDD)], TIMES)
     with pytest.raises(MeasureError, match="rise once"):
         arc_delays(TIMES, twice, inverter(20 * PS, 30 * PS), VDD, inverting=True)
     falling_first = [VDD - value for value in VIN]

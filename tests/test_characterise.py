@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from waveforms import piecewise
+
 from rerow.characterise import cellfile, liberty, measure, simulate
 from rerow.characterise.__main__ import CORNERS, MODELS, jobs_of, run_job, tables, CharacteriseError
 from rerow.characterise.cellfile import CellFileError
@@ -23,22 +25,6 @@ NS = 1e-9
 
 
 # synthetic waveforms
-def linear(points, times):
-    """A piecewise-linear waveform through (time, value) points, sampled at times."""
-    values = []
-    for moment in times:
-        if moment <= points[0][0]:
-            values.append(points[0][1])
-            continue
-        for (t0, v0), (t1, v1) in zip(points, points[1:]):
-            if t0 <= moment <= t1:
-                values.append(v0 + (v1 - v0) * (moment - t0) / (t1 - t0))
-                break
-        else:
-            values.append(points[-1][1])
-    return values
-
-
 def waveforms(cell, point, delays, slew=40 * PS, reach=1.0):
     """Inputs as the deck drives them and outputs that cross 50% a given delay after their input.
 
@@ -51,7 +37,7 @@ def waveforms(cell, point, delays, slew=40 * PS, reach=1.0):
     data = {"time": times}
     for pin in cell.inputs:
         levels = [float(value) for value in simulate.pwl(cell, pin, point, VDD).split()]
-        data[f"v({pin.lower()})"] = linear(list(zip(levels[0::2], levels[1::2])), times)
+        data[f"v({pin.lower()})"] = piecewise(list(zip(levels[0::2], levels[1::2])), times)
         data[f"i(v{pin.lower()})"] = [0.0] * len(times)
     for name, _ in simulate.SUPPLIES:
         data[f"i(v{name.lower()})"] = [0.0] * len(times)
@@ -69,7 +55,7 @@ def waveforms(cell, point, delays, slew=40 * PS, reach=1.0):
                 points += [(middle - full / 2, level), (middle - full / 2 + full * reach, target)]
                 level = target
         points.append((point.stop, level))
-        data[f"v({output.lower()})"] = linear(points, times)
+        data[f"v({output.lower()})"] = piecewise(points, times)
     return data
 
 
@@ -90,7 +76,7 @@ def adder():
 # crossings and slews
 def test_crossing_of_a_ramp():
     times = [index * 10 * PS for index in range(201)]
-    values = linear([(0.5 * NS, 0), (1.5 * NS, VDD)], times)
+    values = piecewise([(0.5 * NS, 0), (1.5 * NS, VDD)], times)
     assert measure.crossing(times, values, VDD / 2, "rise", 0, 2 * NS) == pytest.approx(1.0 * NS)
     assert measure.slew(times, values, VDD, "rise", 0, 2 * NS) == pytest.approx(0.6 * NS)
 
@@ -105,21 +91,21 @@ def test_slew_of_an_exponential():
 
 def test_crossing_keeps_its_direction():
     times = [index * 10 * PS for index in range(301)]
-    values = linear([(0.5 * NS, VDD), (0.6 * NS, 0), (2.0 * NS, 0), (2.1 * NS, VDD)], times)
+    values = piecewise([(0.5 * NS, VDD), (0.6 * NS, 0), (2.0 * NS, 0), (2.1 * NS, VDD)], times)
     assert measure.crossing(times, values, VDD / 2, "rise", 0, 3 * NS) == pytest.approx(2.05 * NS)
     assert measure.crossing(times, values, VDD / 2, "fall", 0, 3 * NS) == pytest.approx(0.55 * NS)
 
 
 def test_crossing_that_never_happens_fails():
     times = [index * 10 * PS for index in range(101)]
-    values = linear([(0.2 * NS, 0), (0.8 * NS, 0.4 * VDD)], times)
+    values = piecewise([(0.2 * NS, 0), (0.8 * NS, 0.4 * VDD)], times)
     with pytest.raises(MeasureError, match="no rise"):
         measure.crossing(times, values, VDD / 2, "rise", 0, 1 * NS)
 
 
 def test_crossing_just_past_its_window_fails():
     times = [index * PS for index in range(1001)]
-    values = linear([(0.4 * NS, 0), (0.6 * NS, VDD)], times)
+    values = piecewise([(0.4 * NS, 0), (0.6 * NS, VDD)], times)
     assert measure.crossing(times, values, VDD / 2, "rise", 0, 0.501 * NS) == pytest.approx(0.5 * NS)
     with pytest.raises(MeasureError):
         measure.crossing(times, values, VDD / 2, "rise", 0, 0.499 * NS)
@@ -127,7 +113,7 @@ def test_crossing_just_past_its_window_fails():
 
 def test_crossing_is_not_extrapolated_past_the_stop():
     times = [index * PS for index in range(501)]
-    values = linear([(0.3 * NS, 0), (1.3 * NS, VDD)], times)
+    values = piecewise([(0.3 * NS, 0), (1.3 * NS, VDD)], times)
     assert values[-1] == pytest.approx(0.2 * VDD)
     with pytest.raises(MeasureError):
         measure.crossing(times, values, VDD / 2, "rise", 0, 1 * NS)
@@ -135,7 +121,7 @@ def test_crossing_is_not_extrapolated_past_the_stop():
 
 def test_slew_needs_both_thresholds():
     times = [index * PS for index in range(1001)]
-    values = linear([(0.2 * NS, 0), (0.7 * NS, 0.79 * VDD)], times)
+    values = piecewise([(0.2 * NS, 0), (0.7 * NS, 0.79 * VDD)], times)
     with pytest.raises(MeasureError, match="no rise"):
         measure.slew(times, values, VDD, "rise", 0, 1 * NS)
 

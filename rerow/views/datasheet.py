@@ -8,7 +8,7 @@ from pathlib import Path
 from rerow.views import liberty
 from rerow.views.liberty import LibertyError
 from rerow.views.picture import PictureError, render, size
-from rerow.views.verilog import LOAD_PF, SLEW_NS
+from rerow.views.verilog import LOAD_PF, SLEW_NS, ViewError, entry
 
 GENERATOR = "python3 -m rerow.views.datasheet"
 UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1nW"}
@@ -32,16 +32,6 @@ def corner_label(library):
     """tt (1.80 V, 25 C) from the library name and its nominal conditions."""
     name = library.name.split("__", 1)[-1]
     return f"{name.split('_')[0]} ({library.number('nom_voltage'):.2f} V, {library.number('nom_temperature'):g} C)"
-
-
-def stated(group, kind, templates):
-    """A two-index table at the entry nearest the stated point: (value, index_1, index_2)."""
-    table = liberty.table(group.one(kind), templates)
-    if not table.index_2:
-        raise DatasheetError(f"line {table.line}: {kind} has no load index")
-    row = liberty.nearest(table.index_1, SLEW_NS)
-    column = liberty.nearest(table.index_2, LOAD_PF)
-    return table.values[row][column], table.index_1[row], table.index_2[column]
 
 
 def energy(group, kind, templates):
@@ -105,7 +95,7 @@ def timing_section(cells, libraries, labels):
             for timing in liberty.arcs(pin):
                 figures = []
                 for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                    value, slew, load = stated(timing, kind, templates)
+                    value, slew, load = entry(timing, kind, templates)
                     points.append((number, slew, load))
                     figures.append(ps(value))
                 if number == 0:
@@ -270,7 +260,7 @@ def main(argv=None):
             picture.unlink()
             shown = None
         text = page(arguments.cell, libraries, [str(path) for path in arguments.liberty], str(arguments.gds), shown)
-    except (DatasheetError, LibertyError, PictureError) as error:
+    except (DatasheetError, LibertyError, PictureError, ViewError) as error:
         print(f"datasheet: {arguments.cell}: {error}", file=sys.stderr)
         return 1
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
