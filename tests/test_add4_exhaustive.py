@@ -1,6 +1,5 @@
 # Exhaustive Icarus test of the add4 block
 
-import importlib.util
 import os
 import re
 import shutil
@@ -9,15 +8,13 @@ from pathlib import Path
 
 import pytest
 
+from blocks.add4.test import exhaustive
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "add4"
-PLANNED = CASES / "add4_planned.v"
+PLANNED = ROOT / "blocks" / "add4" / "add4.v"
 PLANNED_POWER = CASES / "add4_planned_power.v"
-RUNNER = ROOT / "blocks" / "add4" / "test" / "exhaustive.py"
 
-specification = importlib.util.spec_from_file_location("add4_exhaustive", RUNNER)
-exhaustive = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(exhaustive)
 
 
 def patched(original, patch, folder):
@@ -165,7 +162,7 @@ def test_missing_iverilog_fails(tmp_path, monkeypatch):
 
 
 def test_unparsed_statement_fails(tmp_path):
-    netlist = edited(PLANNED, "  wire co_bar;", "  wire co_bar;\n  always @(a) ;", tmp_path)
+    netlist = edited(PLANNED, "  wire carry_bar;", "  wire carry_bar;\n  always @(a) ;", tmp_path)
     assert "unparsed statement" in failure(netlist, tmp_path)
 
 
@@ -180,13 +177,13 @@ def test_narrow_port_fails(tmp_path):
 
 
 def test_positional_connection_fails(tmp_path):
-    netlist = edited(PLANNED, "re12_inv_1 carry_out_inverter1 (.A(co_bar), .Y(co));",
-                     "re12_inv_1 carry_out_inverter1 (co_bar, co);", tmp_path)
+    netlist = edited(PLANNED, "re12_inv_1 carry_out_second (.A(carry_bar), .Y(co));",
+                     "re12_inv_1 carry_out_second (carry_bar, co);", tmp_path)
     assert "only named connections" in failure(netlist, tmp_path)
 
 
 def test_compiler_warning_fails(tmp_path):
-    netlist = edited(PLANNED, "  wire co_bar;\n", "", tmp_path)
+    netlist = edited(PLANNED, "  wire carry_bar;\n", "", tmp_path)
     assert "iverilog warned" in failure(netlist, tmp_path)
 
 

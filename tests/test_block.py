@@ -1,10 +1,11 @@
 """The routed add4 keeps the planned netlist, master by master."""
 
-import re
 from collections import Counter
 from pathlib import Path
 
 import pytest
+
+from blocks.add4.test import exhaustive
 
 ROOT = Path(__file__).resolve().parents[1]
 PLANNED = ROOT / "blocks/add4/add4.v"
@@ -12,8 +13,6 @@ ROUTED = ROOT / "build/blocks/add4/results/re12/add4/base/6_final.v"
 
 # taps and fillers are placed by the flow, not planned
 PHYSICAL = {"re12_tap"}
-DECLARATIONS = {"input", "output", "inout", "wire", "assign"}
-INSTANCE = re.compile(r"^([A-Za-z_]\w*)\s+(\\\S+|[A-Za-z_]\w*)\s*\((.*)\)$", re.S)
 
 
 class NetlistError(RuntimeError):
@@ -21,28 +20,19 @@ class NetlistError(RuntimeError):
 
 
 def master_counts(path):
-    """Count each master instantiated in the one module of a structural netlist."""
+    """Count each master instantiated in module add4 of a structural netlist."""
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
         raise NetlistError(f"cannot read {path}: {error}") from error
-    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
-    match = re.search(r"\bmodule\s+\w+\s*\([^;]*\)\s*;(.*)\bendmodule\b", text, re.S)
-    if not match:
-        raise NetlistError(f"{path} holds no complete module")
-    counts = Counter()
-    for statement in match.group(1).split(";"):
-        statement = " ".join(statement.split())
-        if not statement or statement.split()[0] in DECLARATIONS:
-            continue
-        instance = INSTANCE.match(statement)
-        if not instance:
-            raise NetlistError(f"{path}: cannot read the statement '{statement[:80]}'")
-        counts[instance.group(1)] += 1
-    if not counts:
+    try:
+        _, instances = exhaustive.parse(text, "add4")
+    except exhaustive.ExhaustiveError as error:
+        raise NetlistError(f"{path}: {error}") from None
+    if not instances:
         raise NetlistError(f"{path} instantiates no cell")
-    return counts
+    return Counter(master for master, _, _ in instances)
 
 
 def differences(planned, routed):
@@ -136,7 +126,7 @@ def test_truncated_netlist_fails(tmp_path):
 
 
 def test_garbled_statement_fails(tmp_path):
-    with pytest.raises(NetlistError, match="cannot read the statement"):
+    with pytest.raises(NetlistError, match="unparsed statement"):
         master_counts(write(tmp_path, PLAN.replace("re12_inv_1 first (", "re12_inv_1 first [")))
 
 

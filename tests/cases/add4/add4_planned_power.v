@@ -1,4 +1,4 @@
-// add4 as planned, with every cell's power pins wired to the block's VPWR and VGND ports
+// add4 with every cell's power pins wired to the block's VPWR and VGND ports, an input for the power-pin checks
 module add4 (a, b, ci, s, co, VPWR, VGND);
   input [3:0] a;
   input [3:0] b;

@@ -1,4 +1,4 @@
-# The planned add4 written back the way ORFS writes a final netlist, with and without power pins
+# The block's add4 netlist written back the way ORFS writes a final netlist, with and without power pins
 set root $::env(ROOT)
 set output $::env(OUTPUT)
 
@@ -8,7 +8,7 @@ foreach cell {inv_1 clkbuf_8 fa_1 tap} {
   read_lef $root/lef/re12_$cell.lef
 }
 read_liberty $root/lib/re12__tt_025C_1v80.lib
-read_verilog $root/tests/cases/add4/add4_planned.v
+read_verilog $root/blocks/add4/add4.v
 link_design add4
 
 # well ties, as tapcell would add them
