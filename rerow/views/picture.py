@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
+from rerow.layout import open_cell
 from rerow.rules import LAYERS
 
 LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
@@ -25,15 +26,8 @@ def layer_properties():
 
 def size(gds):
     """Width and height of the cell boundary in um."""
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise PictureError(f"{gds}: {error}") from None
-    top = layout.top_cells()
-    if len(top) != 1:
-        raise PictureError(f"{gds} has {len(top)} top cells")
-    boundary = db.Region(top[0].begin_shapes_rec(layout.layer(*LAYERS["boundary"])))
+    layout, top = open_cell(gds, PictureError)
+    boundary = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["boundary"])))
     if boundary.is_empty():
         raise PictureError(f"{gds} has no boundary on {LAYERS['boundary'][0]}/{LAYERS['boundary'][1]}")
     box = boundary.bbox()
