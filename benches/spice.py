@@ -2,15 +2,12 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
 from rerow.characterise.measure import MeasureError, read_wrdata
+from rerow.characterise.simulate import SimulationError, ngspice
 
 SUPPLY_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-
-
 class BenchError(RuntimeError):
     pass
 
@@ -107,7 +104,6 @@ def simulate(folder, name, title, body, stop, step, probes, minutes=10):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     (folder / waves).unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     vectors = " ".join(f"v({probe})" for probe in probes)
     deck.write_text(
         f"* {title}\n{body}\n"
@@ -119,16 +115,9 @@ def simulate(folder, name, title, body, stop, step, probes, minutes=10):
     )
 
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name, "-o", log.name],
-            cwd=folder, capture_output=True, text=True, timeout=60 * minutes,
-        )
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran past {minutes} minutes on {deck}") from None
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode} on {deck}, see {log}")
+        ngspice(folder, deck.name, log.name, minutes)
+    except SimulationError as error:
+        raise BenchError(str(error)) from None
     errors = [line for line in log.read_text().splitlines() if re.search(r"\berror\b", line, re.I)]
     if errors:
         raise BenchError(f"ngspice reported an error on {deck}: {errors[0].strip()}")

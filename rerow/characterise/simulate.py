@@ -191,22 +191,26 @@ def run(folder, text, minutes=30):
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("point*.txt"):
         old.unlink()
-    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(text)
-    log = folder / "deck.log"
+    ngspice(folder, "deck.sp", "deck.log", minutes)
+    return read_log(folder / "deck.log")
+
+
+def ngspice(folder, deck, log, minutes):
+    """One batch run in its own folder, on one thread; a missing tool, a time-out or a failed exit fails."""
+    (Path(folder) / ".spiceinit").write_text(SPICEINIT)
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
     try:
         result = subprocess.run(
-            ["ngspice", "-b", "deck.sp", "-o", "deck.log"],
+            ["ngspice", "-b", deck, "-o", log],
             cwd=folder, capture_output=True, text=True, timeout=60 * minutes, env=environment,
         )
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice ran past {minutes} minutes in {folder}") from None
+        raise SimulationError(f"ngspice ran past {minutes} minutes on {Path(folder) / deck}") from None
     if result.returncode != 0:
-        raise SimulationError(f"ngspice exited {result.returncode} in {folder}, see {log}")
-    return read_log(log)
+        raise SimulationError(f"ngspice exited {result.returncode} on {Path(folder) / deck}, see {Path(folder) / log}")
 
 
 def read_log(path):

@@ -279,9 +279,8 @@ def run_ngspice(netlist, corner, sta, states, folder):
     body, nodes, supplies = flat_body(netlist)
     start, end, slew = sta["from"], sta["to"], sta["slew"]
     vdd = CORNERS[corner][2]
-    # five times the STA delay leaves room for a slow layout without a long transient. The period is
-    # whole tenths of a ns, because simulate() writes the stop time to four digits and then holds
-    # the run to the exact value.
+    # five times the STA delay, in whole tenths of a ns, leaves room for a slow layout without a
+    # long transient
     period = max(2e-9, math.ceil(50 * max(edge["delay"] for edge in sta["delays"].values()) / 1e-9) * 1e-10)
     stop = 1e-9 + 2 * period
     by_state = {}
