@@ -39,15 +39,10 @@ export PRE_CTS_TCL ?= $(PLATFORM_DIR)/no_resizer.tcl
 export SKIP_CTS_REPAIR_TIMING ?= 1
 export SKIP_INCREMENTAL_REPAIR ?= 1
 
-# Stage reports
-# ORFS's stage reports end in report_power, and OpenSTA's internal power model reads its tables only
-# on input_transition_time. Our power templates name input_net_transition, so report_power stops
-# the run with STA-0226 until the characteriser writes the other name.
-# The static IR drop analysis of the final report reads the same tables, so it is off for the same
-# reason.
-export SKIP_REPORT_METRICS ?= 1
-export PWR_NETS_VOLTAGES ?=
-export GND_NETS_VOLTAGES ?=
+# Static IR drop of the final report, on the supplies that pdn.tcl makes
+export PWR_NETS_VOLTAGES ?= VDD 1.8
+export GND_NETS_VOLTAGES ?= VSS 0.0
+export IR_DROP_LAYER ?= met1
 
 # Antenna repair
 # We have no diode cell and our LEFs carry no antenna areas, so both repair passes are off.
