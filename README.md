@@ -48,23 +48,23 @@ Every stage runs even when an earlier one has failed, so one log shows them all.
 
 ### Stage times
 
-A clean clone, run as `taskset -c 0,1 bash .ci/run` with an empty HOME (so on two cores), took 306 s in all on the commit that added the routed add4 block and its timing check. The architecture's budget for the whole run is 50 minutes on two cores, with 8 minutes for routing and streaming a block.
+A clean clone, run as `taskset -c 0,1 bash .ci/run` with an empty HOME (so on two cores), took 294 s in all on the commit that put the stage reports and the IR drop analysis back into the block flow. The architecture's budget for the whole run is 50 minutes on two cores, with 8 minutes for routing and streaming a block.
 
 | stage | wall time |
 |---|---|
-| setup (a fresh .venv) | 9 s |
-| library | 5 s |
-| topology | 2 s |
-| rules | 0 s |
+| setup (a fresh .venv) | 10 s |
+| library | 7 s |
+| topology | 1 s |
+| rules | 1 s |
 | block (ORFS, add4) | 42 s |
-| block-timing | 20 s |
-| pytest | 46 s |
-| signoff-re8 | 17 s |
+| block-timing | 19 s |
+| pytest | 60 s |
+| signoff-re8 | 19 s |
 | signoff-variants | 7 s |
 | variant-netlists | 1 s |
-| characterise (extraction included, two workers, about 3 core-minutes) | 91 s |
+| characterise (extraction included, two workers, about 3 core-minutes) | 74 s |
 | views | 2 s |
-| signoff-re12 (routed, faults and benches included) | 64 s |
+| signoff-re12 (routed, faults and benches included) | 51 s |
 
 ## Cells
 
