@@ -130,6 +130,29 @@ def macro(gds, stick, template):
     return lines
 
 
+def read_size(path, name):
+    """Width and height of one macro in a LEF file, in um."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise LefError(f"{path}: {error.strerror}") from None
+    inside = False
+    for line in lines:
+        fields = line.split()
+        if fields[:2] == ["MACRO", name]:
+            inside = True
+        elif inside and fields[:2] == ["END", name]:
+            break
+        elif inside and fields and fields[0] == "SIZE":
+            try:
+                if fields[2] != "BY":
+                    raise ValueError
+                return float(fields[1]), float(fields[3])
+            except (IndexError, ValueError):
+                raise LefError(f"{path}: SIZE of {name} is not read: {line.strip()}") from None
+    raise LefError(f"{path}: no SIZE for {name}")
+
+
 def header():
     return ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;']
 
