@@ -40,8 +40,9 @@ First review of the plan
    * - 3
      - On a 2-core CI machine the first budget of 32 minutes grows to 72 to 106 minutes.
      - high
-     - Stages are budgeted in core-minutes, at most 45 minutes on 2 cores, and each CI stage
-       prints its wall time. The characteriser grids and batching come with the characteriser.
+     - Stages are budgeted in core-minutes, at most 50 minutes on 2 cores (the review asked
+       for 45, and the plan's CI budget table later settled on 50), and each CI stage prints its
+       wall time. The characteriser grids and batching come with the characteriser.
      - stage times in every CI log and in the README's stage table. The characteriser took 80 s
        of wall time (about 2.7 core-minutes) for the four central cells at both corners under
        ``taskset -c 0,1``, and a whole clean-clone run of ``.ci/run`` on two cores took the time
@@ -84,7 +85,8 @@ First review of the plan
        and a place in the routed block.
      - medium
      - The variant gets its own configuration, signoff/variants.toml, held to DRC and LVS.
-     - Ci placement spec row at tt and ss (pending, re12_fa_1 not drawn yet).
+     - the ``ci_placement`` command bench of signoff/re12.toml at tt and ss, whose binding row
+       asks the variant to be at least 1 ps slower from CI to COUT.
    * - 9
      - In a 3.33 um row a 0.34 um pitch does not divide the height, and pin columns drift on a
        0.48 um site, with no step that moves shapes in x.
@@ -205,8 +207,9 @@ Review of the revised plan
 The plan was revised for dense source cells, rail stubs, pins on the grid, the ORFS platform and
 the characterisation grids. A reviewer who had no part in it got the requirements and the whole
 plan, worked re12_inv_1 through it in a scratch copy, and read the kit's decks and the ORFS and
-OpenROAD sources. Findings 17 and 18 belong to the cells, 24 to the characteriser, and 25
-and 26 to the block.
+OpenROAD sources. Findings 17 and 18 belong to the cells and are kept here. Findings 24 to 26
+belong to the characteriser and the block, and are kept after the review of the central-cell
+changes (19 to 23), because they were taken up when those parts were built.
 
 .. list-table::
    :header-rows: 1
@@ -236,35 +239,6 @@ and 26 to the block.
        0.11 um to psdm, and ``rerow.licon9`` checks every built cell.
      - ``make rules`` on every re8 and re12 cell (its own stage of ``make check``), and
        tests/test_licon9.py with cases at 0.105 um and 0.11 um.
-   * - 24
-     - The characterisation budget of 30 core-minutes did not hold for the whole core. SUM of
-       re12_fa_1 is non-unate in every input, so 24 to 36 transients per table point, 14 to 21
-       core-minutes for that cell alone at two corners, and 40 to 53 core-minutes for the core.
-     - medium
-     - Multi-output cells use one load index so that each transient serves both outputs, a
-       transient carries a falling and a rising edge, and the characteriser prints its transient
-       count per cell and corner. The budget is a count, 4,000 transients per corner for the whole
-       core. The central cells take 350 per corner (re12_fa_1 300, 12 per table point).
-     - the counts printed by the characterise stage of ``make check``, and
-       ``test_central_cells_stay_within_their_share_of_transients`` in tests/test_characterise.py.
-   * - 25
-     - ORFS global placement runs remove_buffers and buffer_ports by default. The re12_clkbuf_8
-       on carry in would be removed, port buffers added, and a block's planned cells would no
-       longer be the ones routed.
-     - high
-     - blocks/add4/config.mk sets ``DONT_BUFFER_PORTS = 1`` and ``GPL_TIMING_DRIVEN = 0``, and
-       platform/re12/no_resizer.tcl replaces the resizer's repair steps, which would otherwise
-       stop because re12 has no data buffer yet.
-     - tests/test_block.py compares the count of each master in the routed netlist with the
-       planned netlist.
-   * - 26
-     - ORFS synthesis maps tie cells through TIEHI_CELL_AND_PORT and TIELO_CELL_AND_PORT, and the
-       floorplan runs repair_tie_fanout, but re12_tiehilo is not drawn yet.
-     - medium
-     - add4 enters through ``SYNTH_NETLIST_FILES``, which skips synthesis, and sets
-       ``SKIP_REPAIR_TIE_FANOUT = 1``. The tie variables are left unset, with the reason in
-       platform/re12/config.mk.
-     - the block stage of ``make check``, which runs add4 through ORFS's own make.
 
 
 Review of the central-cell changes
@@ -327,3 +301,49 @@ project and reported the faults below. Each was fixed with the test named beside
      - ``make variant-netlists`` extracts it again from a fresh layout, and ``make check`` runs it
        as its own stage before the re12 run.
      - the variant-netlists stage of ``make check``.
+
+
+Review of the revised plan: characteriser and block
+---------------------------------------------------
+
+These findings come from the same review of the revised plan as 17 and 18. Finding 24 belongs to
+the characteriser, and 25 and 26 to the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 24
+     - The characterisation budget of 30 core-minutes did not hold for the whole core. SUM of
+       re12_fa_1 is non-unate in every input, so 24 to 36 transients per table point, 14 to 21
+       core-minutes for that cell alone at two corners, and 40 to 53 core-minutes for the core.
+     - medium
+     - Multi-output cells use one load index so that each transient serves both outputs, a
+       transient carries a falling and a rising edge, and the characteriser prints its transient
+       count per cell and corner. The budget is a count, 4,000 transients per corner for the whole
+       core. The central cells take 350 per corner (re12_fa_1 300, 12 per table point).
+     - the counts printed by the characterise stage of ``make check``, and
+       ``test_central_cells_stay_within_their_share_of_transients`` in tests/test_characterise.py.
+   * - 25
+     - ORFS global placement runs remove_buffers and buffer_ports by default. The re12_clkbuf_8
+       on carry in would be removed, port buffers added, and a block's planned cells would no
+       longer be the ones routed.
+     - high
+     - blocks/add4/config.mk sets ``DONT_BUFFER_PORTS = 1`` and ``GPL_TIMING_DRIVEN = 0``, and
+       platform/re12/no_resizer.tcl replaces the resizer's repair steps, which would otherwise
+       stop because re12 has no data buffer yet.
+     - tests/test_block.py compares the count of each master in the routed netlist with the
+       planned netlist.
+   * - 26
+     - ORFS synthesis maps tie cells through TIEHI_CELL_AND_PORT and TIELO_CELL_AND_PORT, and the
+       floorplan runs repair_tie_fanout, but re12_tiehilo is not drawn yet.
+     - medium
+     - add4 enters through ``SYNTH_NETLIST_FILES``, which skips synthesis, and sets
+       ``SKIP_REPAIR_TIE_FANOUT = 1``. The tie variables are left unset, with the reason in
+       platform/re12/config.mk.
+     - the block stage of ``make check``, which runs add4 through ORFS's own make.
