@@ -124,8 +124,8 @@ re12_clkbuf_8
 Three rows of the ``kit_clkbuf_8`` bench are binding. At the stated point, at tt and ss, the A to X
 delay of re12_clkbuf_8 must be no larger than the kit's on each edge (``ratio_rise`` and
 ``ratio_fall`` at most 1), and the difference of rise and fall over their mean must be at most
-10%. In the run above re12_clkbuf_8 is 30 to 39% faster than the kit's cell at the stated point, and its rise and fall are
-6.6% apart at tt and 4.9% at ss. Note that the kit's own clkbuf_8 misses that balance at tt, where
+10%. In the run above re12_clkbuf_8 is 30 to 39% faster than the kit's cell at the stated
+point, and its rise and fall are 6.6% apart at tt and 4.9% at ss. Note that the kit's own clkbuf_8 misses that balance at tt, where
 its rise and fall are 13% apart.
 
 Cross-check with the kit's Liberty
