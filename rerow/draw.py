@@ -1,7 +1,6 @@
 """Draw a source cell from its stick description into the re8 template."""
 
 import argparse
-import runpy
 import sys
 from pathlib import Path
 
@@ -12,22 +11,12 @@ from rerow.layout import merge_layers, net_pieces
 from rerow.retarget.pins import covered, grid_points, open_from_met1
 from rerow.retarget.redraw import draw_template
 from rerow.rules import LAYERS, rule
-from rerow.template import ROOT, TemplateError, named
+from rerow.stick import StickError, load_stick
+from rerow.template import TemplateError, named
 
 DBU = 0.001
 GATE_LENGTH = 0.15
 STRAP_LAYERS = ("poly", "li1", "met1")
-
-
-def load_stick(name, folder=None):
-    path = Path(folder or ROOT / "cells" / "src") / f"{name}.py"
-    if not path.is_file():
-        raise SystemExit(f"draw: no stick description {path}")
-    stick = runpy.run_path(str(path))
-    for key in ("name", "sites", "ports", "stacks", "gate_contacts", "straps", "pins"):
-        if key not in stick:
-            raise SystemExit(f"draw: {path} has no '{key}'")
-    return stick
 
 
 def place(layout, top, library, pcell, params, x=0.0, y=0.0):
@@ -142,10 +131,10 @@ def main(argv=None):
     parser.add_argument("-o", "--output", required=True)
     parser.add_argument("--template", default="re8")
     args = parser.parse_args(argv)
-    stick = load_stick(args.cell)
     try:
+        stick = load_stick(args.cell)
         template = named(args.template)
-    except TemplateError as error:
+    except (StickError, TemplateError) as error:
         raise SystemExit(f"draw: {error}")
     layout, _ = draw(stick, template)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)

@@ -6,9 +6,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from rerow.draw import load_stick
 from rerow.layout import net_pieces, open_cell
 from rerow.rules import LAYERS
+from rerow.stick import StickError, load_stick
 from rerow.template import TemplateError, named
 
 POWER = {"VPWR": "POWER", "VPB": "POWER", "VGND": "GROUND", "VNB": "GROUND"}
@@ -186,7 +186,7 @@ def main(argv=None):
                 raise LefError(f"{args.gds}: expected a name LIBRARY_CELL.gds")
             cell = stem.split("_", 1)[1]
             body = macro(args.gds, load_stick(cell), template)
-    except (LefError, TemplateError) as error:
+    except (LefError, StickError, TemplateError) as error:
         raise SystemExit(f"lef: {error}")
     text = "\n".join(["# written by rerow.lef from the cell's layout; edit the source, not this file"]
                      + header() + body + ["END LIBRARY", ""])

@@ -6,9 +6,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from rerow.draw import draw, load_stick
+from rerow.draw import draw
 from rerow.retarget import retarget, write
 from rerow.rules import LAYERS
+from rerow.stick import load_stick
 from rerow.template import named
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -6,11 +6,12 @@ import klayout.db as db
 import pytest
 
 import rerow.retarget as retarget_package
-from rerow.draw import draw, load_stick
+from rerow.draw import draw
 from rerow.retarget import retarget, write
 from rerow.retarget.compact import CompactError, compact, corridors
 from rerow.retarget.read import Geometry, RetargetError
 from rerow.rules import LAYERS, dbu, rule
+from rerow.stick import load_stick
 
 SITE = 460
 HEIGHT = 4080

@@ -6,13 +6,14 @@ import math
 import klayout.db as db
 import pytest
 
-from rerow.draw import draw, load_stick
+from rerow.draw import draw
 from rerow.pcells import contact_positions
 from rerow.retarget import retarget, write
 from rerow.retarget.contacts import column_range, covered_runs
 from rerow.retarget.read import Geometry, RetargetError
 from rerow.retarget.recognise import Column
 from rerow.rules import LAYERS, dbu, rule
+from rerow.stick import load_stick
 
 SIZE, SPACE = rule("licon.1"), rule("licon.2")
 

@@ -5,11 +5,12 @@ import copy
 import klayout.db as db
 import pytest
 
-from rerow.draw import GATE_LENGTH, draw, load_stick
+from rerow.draw import GATE_LENGTH, draw
 from rerow.pcells import GateContact, Stack, draw_tap
 from rerow.retarget import retarget
 from rerow.retarget.read import RetargetError
 from rerow.rules import LAYERS, rule
+from rerow.stick import load_stick
 from rerow.template import ROOT
 
 

@@ -5,9 +5,10 @@ import sys
 
 import pytest
 
-from rerow.draw import draw, load_stick
+from rerow.draw import draw
 from rerow.retarget import retarget, write
-from rerow.retarget.topology import IntentError, check_layouts, intent_violations, load_intent
+from rerow.retarget.topology import check_layouts, intent_violations
+from rerow.stick import IntentError, load_intent, load_stick
 from rerow.template import ROOT
 
 CASES = ROOT / "tests" / "cases" / "intent"

@@ -9,7 +9,6 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from rerow.draw import load_stick
 from rerow.lef import LefError, macro
 from rerow.retarget import retarget, write
 from rerow.retarget.read import read
@@ -18,6 +17,7 @@ from rerow.retarget.replace import band_ratio, width_rule
 from rerow.retarget.stretch import YMap, stretch
 from rerow.retarget.topology import TopologyError, compare, extract
 from rerow.rules import LAYERS
+from rerow.stick import load_stick
 from rerow.template import ROOT
 
 POWER = {"VPWR", "VGND", "VPB", "VNB"}

@@ -1,8 +1,6 @@
 """Topology check: the target cell has the source's nets, device order and scaled widths."""
 
 import argparse
-import re
-import runpy
 import sys
 from pathlib import Path
 
@@ -11,20 +9,12 @@ import klayout.db as db
 from rerow.layout import open_cell
 from rerow.retarget.replace import band_ratio, width_rule
 from rerow.rules import LAYERS
+from rerow.stick import DEFINITION, StickError, load_intent
 from rerow.template import TemplateError, named
 
 
 class TopologyError(RuntimeError):
     pass
-
-
-class IntentError(TopologyError):
-    pass
-
-
-DEVICES = ("nfet", "pfet")
-RULES = ("drain", "not_drain")
-DEFINITION = re.compile(r"gate of (\w+)$")
 
 
 def extract(path):
@@ -133,52 +123,6 @@ def compare(source_path, target_path, source, target):
 
 # intent
 
-def load_intent(path):
-    """The intent of a stick file: named nets and the drain rules that hold in every layout of it."""
-    path = Path(path)
-    if not path.is_file():
-        raise IntentError(f"intent file {path} not found")
-    try:
-        values = runpy.run_path(str(path))
-    except Exception as error:
-        raise IntentError(f"{path} cannot be read: {error}") from None
-    if "intent" not in values:
-        raise IntentError(f"{path} has no intent")
-    return check_intent(values["intent"], path)
-
-
-def check_intent(intent, origin="intent"):
-    if not isinstance(intent, dict) or not intent:
-        raise IntentError(f"{origin}: intent must be a dict with 'define' and drain rules")
-    unknown = set(intent) - {"define", *RULES}
-    if unknown:
-        raise IntentError(f"{origin}: unknown intent keys {sorted(unknown)}")
-
-    define = intent.get("define", {})
-    if not isinstance(define, dict):
-        raise IntentError(f"{origin}: 'define' must map a name to 'gate of NET'")
-    for name, meaning in define.items():
-        if not isinstance(name, str) or not isinstance(meaning, str) or not DEFINITION.match(meaning):
-            raise IntentError(f"{origin}: definition {name!r}: {meaning!r} is not 'gate of NET'")
-
-    rules = []
-    for key in RULES:
-        entries = intent.get(key, [])
-        if not isinstance(entries, (list, tuple)):
-            raise IntentError(f"{origin}: '{key}' must be a list of (device, gate, net)")
-        for entry in entries:
-            if (not isinstance(entry, (list, tuple)) or len(entry) != 3
-                    or not all(isinstance(part, str) for part in entry)):
-                raise IntentError(f"{origin}: {key} entry {entry!r} is not (device, gate, net)")
-            if entry[0] not in DEVICES:
-                raise IntentError(f"{origin}: {key} entry {entry!r} names device {entry[0]!r}, "
-                                  f"not one of {', '.join(DEVICES)}")
-            rules.append((key, *entry))
-    if not rules:
-        raise IntentError(f"{origin}: intent has no drain rule")
-    return {"define": dict(define), "rules": rules}
-
-
 def _resolve(devices, define):
     """Bind each defined name to an extracted net name; return the bindings and any violation."""
     bound = {}
@@ -243,7 +187,7 @@ def main(argv=None):
         problems = compare(args.source, args.target, named(args.source_template), named(args.target_template))
         if intent:
             problems += check_layouts(args.source, args.target, intent)
-    except (TopologyError, TemplateError, RuntimeError) as error:
+    except (TopologyError, StickError, TemplateError, RuntimeError) as error:
         print(f"topology: {error}", file=sys.stderr)
         return 2
     name = Path(args.target).stem
