@@ -8,8 +8,7 @@ import klayout.db as db
 
 from rerow import pcells
 from rerow.layout import merge_layers, net_pieces
-from rerow.retarget.pins import covered, grid_points, open_from_met1
-from rerow.retarget.redraw import draw_template
+from rerow.row import covered, draw_template, grid_points, open_from_met1
 from rerow.rules import LAYERS, rule
 from rerow.stick import StickError, load_stick
 from rerow.template import TemplateError, named

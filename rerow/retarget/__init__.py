@@ -11,9 +11,10 @@ from rerow.retarget.contacts import rearray
 from rerow.retarget.pins import widen
 from rerow.retarget.read import RetargetError, read
 from rerow.retarget.recognise import recognise
-from rerow.retarget.redraw import REDRAWN, cut_rails, draw_template, join_stubs, rail_stubs, short_stub
+from rerow.retarget.redraw import cut_rails, join_stubs, rail_stubs, short_stub
 from rerow.retarget.replace import replace
 from rerow.retarget.stretch import YMap, stretch
+from rerow.row import OWNED_LAYERS, draw_template
 from rerow.rules import LAYERS
 
 __all__ = ["RetargetError", "retarget", "write"]
@@ -36,7 +37,7 @@ def retarget(path, source, target):
     replace(moved, found, ymap, source, target)
     rearray(moved, found, ymap)
 
-    for layer in REDRAWN:
+    for layer in OWNED_LAYERS:
         if layer != "met1":
             moved.regions.pop(layer, None)
     moved.texts.pop("nwell_label", None)

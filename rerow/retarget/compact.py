@@ -13,9 +13,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from rerow.retarget.pins import POWER, covered, grid_points
 from rerow.retarget.read import RetargetError
-from rerow.retarget.redraw import REDRAWN, rail_bars
+from rerow.row import OWNED_LAYERS, POWER, covered, grid_points, rail_bars
 from rerow.rules import GRID, dbu, rule
 
 
@@ -59,7 +58,7 @@ AREA = (("li1", "li.6"), ("met1", "m1.6"))
 SIDE = (("diff", "difftap.3"), ("tap", "difftap.3"), ("poly", "poly.2"), ("licon", "licon.2"),
         ("npc", "npc.2"), ("li1", "li.3"), ("mcon", "ct.2"), ("met1", "m1.2"))
 
-TEMPLATE_LAYERS = tuple(layer for layer in REDRAWN if layer != "met1" and not layer.endswith("_label"))
+TEMPLATE_LAYERS = tuple(layer for layer in OWNED_LAYERS if layer != "met1" and not layer.endswith("_label"))
 
 
 def compact(geometry, template):

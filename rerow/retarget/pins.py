@@ -3,38 +3,8 @@
 import klayout.db as db
 
 from rerow.retarget.read import RetargetError
+from rerow.row import POWER, covered, grid_points, landing
 from rerow.rules import dbu, rule
-
-POWER = {"VPWR", "VGND", "VPB", "VNB"}
-
-
-def landing(x, y):
-    """The mcon square a router would drop at a grid point."""
-    half = dbu(rule("ct.1")) // 2
-    return db.Box(x - half, y - half, x + half, y + half)
-
-
-def grid_points(template, width):
-    return [(dbu(x), dbu(y)) for x in template.access_columns(width / 1000) for y in template.access_rows()]
-
-
-def covered(piece, points):
-    return [p for p in points if (db.Region(landing(*p)) - piece).is_empty()]
-
-
-def pads(x, y):
-    """The two least met1 pads over an mcon at a grid point, one long in x and one long in y."""
-    half = dbu(rule("ct.1")) // 2
-    side, end = dbu(rule("m1.4")), dbu(rule("m1.5"))
-    return (db.Box(x - half - end, y - half - side, x + half + end, y + half + side),
-            db.Box(x - half - side, y - half - end, x + half + side, y + half + end))
-
-
-def open_from_met1(points, blockage):
-    """The points where a met1 pad fits at m1.2 from met1 of other nets."""
-    reach = dbu(rule("m1.2")) - 1
-    return [p for p in points
-            if any(blockage.interacting(db.Region(pad).sized(reach)).is_empty() for pad in pads(*p))]
 
 
 def widen(geometry, template):
