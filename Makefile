@@ -41,12 +41,12 @@ $(BUILD)/re8/gds/re8_%.gds: cells/src/%.py rerow/*.py rerow/retarget/redraw.py t
 $(BUILD)/re12/gds/re12_%.gds: $(BUILD)/re8/gds/re8_%.gds rerow/*.py rerow/retarget/*.py templates/re8.toml templates/re12.toml
 	$(PYTHON) -m rerow.retarget $< -o $@
 
-$(BUILD)/re12/topology/re12_%.ok: $(BUILD)/re8/gds/re8_%.gds $(BUILD)/re12/gds/re12_%.gds cells/src/%.py rerow/retarget/topology.py
-	$(PYTHON) -m rerow.retarget.topology $(wordlist 1,2,$^) -o $@ $$(grep -qs '^intent = ' cells/src/$*.py && echo --intent cells/src/$*.py)
+$(BUILD)/re12/topology/re12_%.ok: $(BUILD)/re8/gds/re8_%.gds $(BUILD)/re12/gds/re12_%.gds cells/src/%.py rerow/checks/topology.py rerow/stick.py
+	$(PYTHON) -m rerow.checks.topology $(wordlist 1,2,$^) -o $@ $$(grep -qs '^intent = ' cells/src/$*.py && echo --intent cells/src/$*.py)
 
 # licon.9 (poly licon to psdm) on every cell; neither signoff deck checks it
 rules: $(RE8_GDS) $(RE12_GDS)
-	$(PYTHON) -m rerow.licon9 $^
+	$(PYTHON) -m rerow.checks.licon9 $^
 
 $(BUILD)/re8/lef/re8_%.lef: $(BUILD)/re8/gds/re8_%.gds rerow/lef.py templates/re8.toml
 	$(PYTHON) -m rerow.lef --template re8 $< -o $@

@@ -134,7 +134,7 @@ def test_pin_label_off_li1_fails_after_the_write(library, source, target, edit_l
                  id="lef"),
     pytest.param(["rerow.retarget", "{re8}", "--target-template", "nokit", "-o", "{out}/re12_inv_1.gds"],
                  id="retarget"),
-    pytest.param(["rerow.retarget.topology", "{re8}", "{re12}", "--target-template", "nokit"],
+    pytest.param(["rerow.checks.topology", "{re8}", "{re12}", "--target-template", "nokit"],
                  id="topology"),
 ])
 def test_unknown_template_fails_with_a_message(library, tmp_path, command):

@@ -5,9 +5,9 @@ import sys
 
 import pytest
 
+from rerow.checks.topology import check_layouts, intent_violations
 from rerow.draw import draw
 from rerow.retarget import retarget, write
-from rerow.retarget.topology import check_layouts, intent_violations
 from rerow.stick import IntentError, load_intent, load_stick
 from rerow.template import ROOT
 
@@ -32,7 +32,7 @@ def ciouter(tmp_path_factory, source, target):
 
 
 def topology(*arguments):
-    return subprocess.run([sys.executable, "-m", "rerow.retarget.topology", *map(str, arguments)],
+    return subprocess.run([sys.executable, "-m", "rerow.checks.topology", *map(str, arguments)],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from rerow.licon9 import CheckError, check
+from rerow.checks.licon9 import CheckError, check
 from rerow.rules import LAYERS
 from rerow.template import ROOT
 
@@ -132,7 +132,7 @@ def test_garbled_layout_fails(tmp_path):
 # command line
 
 def run(*arguments):
-    return subprocess.run([sys.executable, "-m", "rerow.licon9", *map(str, arguments)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "rerow.checks.licon9", *map(str, arguments)], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)
 
 

@@ -9,13 +9,13 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from rerow.checks.topology import TopologyError, compare, extract
 from rerow.lef import LefError, macro
 from rerow.retarget import retarget, write
 from rerow.retarget.read import read
 from rerow.retarget.redraw import cut_rails, join_stubs, rail_stubs, short_stub
 from rerow.retarget.replace import band_ratio, width_rule
 from rerow.retarget.stretch import YMap, stretch
-from rerow.retarget.topology import TopologyError, compare, extract
 from rerow.row import implant_intervals
 from rerow.rules import LAYERS
 from rerow.stick import load_stick

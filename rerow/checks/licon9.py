@@ -73,7 +73,7 @@ def check(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="rerow.licon9", description="check licon.9 (poly licon to psdm)")
+    parser = argparse.ArgumentParser(prog="rerow.checks.licon9", description="check licon.9 (poly licon to psdm)")
     parser.add_argument("layouts", nargs="+", metavar="GDS")
     args = parser.parse_args(argv)
     failed = 0

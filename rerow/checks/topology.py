@@ -174,7 +174,7 @@ def check_layouts(source_path, target_path, intent):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="rerow.retarget.topology")
+    parser = argparse.ArgumentParser(prog="rerow.checks.topology")
     parser.add_argument("source")
     parser.add_argument("target")
     parser.add_argument("-o", "--output", help="stamp written when the check passes")
