@@ -35,7 +35,7 @@ topology: $(TOPOLOGY)
 lef: $(RE8_LEF) $(RE12_LEF)
 variants: $(VARIANT_VIEWS)
 
-$(BUILD)/re8/gds/re8_%.gds: cells/src/%.py rerow/*.py rerow/retarget/redraw.py templates/re8.toml
+$(BUILD)/re8/gds/re8_%.gds: cells/src/%.py rerow/*.py templates/re8.toml
 	$(PYTHON) -m rerow.draw $* -o $@
 
 $(BUILD)/re12/gds/re12_%.gds: $(BUILD)/re8/gds/re8_%.gds rerow/*.py rerow/retarget/*.py templates/re8.toml templates/re12.toml
@@ -48,13 +48,13 @@ $(BUILD)/re12/topology/re12_%.ok: $(BUILD)/re8/gds/re8_%.gds $(BUILD)/re12/gds/r
 rules: $(RE8_GDS) $(RE12_GDS)
 	$(PYTHON) -m rerow.checks.licon9 $^
 
-$(BUILD)/re8/lef/re8_%.lef: $(BUILD)/re8/gds/re8_%.gds rerow/lef.py templates/re8.toml
+$(BUILD)/re8/lef/re8_%.lef: $(BUILD)/re8/gds/re8_%.gds rerow/lef.py rerow/stick.py templates/re8.toml
 	$(PYTHON) -m rerow.lef --template re8 $< -o $@
 
-$(BUILD)/re12/lef/re12_%.lef: $(BUILD)/re12/gds/re12_%.gds rerow/lef.py templates/re12.toml
+$(BUILD)/re12/lef/re12_%.lef: $(BUILD)/re12/gds/re12_%.gds rerow/lef.py rerow/stick.py templates/re12.toml
 	$(PYTHON) -m rerow.lef $< -o $@
 
-$(BUILD)/variants/lef/re12_%.lef: $(BUILD)/re12/gds/re12_%.gds rerow/lef.py templates/re12.toml
+$(BUILD)/variants/lef/re12_%.lef: $(BUILD)/re12/gds/re12_%.gds rerow/lef.py rerow/stick.py templates/re12.toml
 	$(PYTHON) -m rerow.lef $< -o $@
 
 $(BUILD)/re12/lef/re12site.lef: rerow/lef.py templates/re12.toml
