@@ -8,7 +8,7 @@ import klayout.db as db
 
 from rerow import pcells
 from rerow.layout import merge_layers, net_pieces
-from rerow.row import covered, draw_template, grid_points, open_from_met1
+from rerow.row import RowError, covered, draw_template, grid_points, open_from_met1
 from rerow.rules import LAYERS, rule
 from rerow.stick import StickError, load_stick
 from rerow.template import TemplateError, named
@@ -18,16 +18,29 @@ GATE_LENGTH = 0.15
 STRAP_LAYERS = ("poly", "li1", "met1")
 
 
+class DrawError(ValueError):
+    pass
+
+
 def place(layout, top, library, pcell, params, x=0.0, y=0.0):
     declaration = library.layout().pcell_declaration(pcell)
     variant = layout.add_pcell_variant(library, declaration.id(), params)
+
+    # KLayout does not pass on an error raised in a PCell; it leaves the message as a text on
+    # the error layer of the variant, so we look there before placing it
+    failure = next(layout.cell(variant).shapes(layout.error_layer()).each(), None)
+    if failure is not None:
+        message = failure.text_string.splitlines()[0].removesuffix(" in PCellDeclaration.produce")
+        message = message.split(": ", 1)[-1]
+        where = f" at ({x:.3f}, {y:.3f}) um" if x or y else ""
+        raise DrawError(f"{pcell} of {top.name}{where} is refused: {message}")
     top.insert(db.DCellInstArray(variant, db.DTrans(x, y)))
 
 
 def draw(stick, template):
     if stick["stacks"] and stick.get("taps"):
-        raise SystemExit(f"draw: {stick['name']} has taps and transistors; a tap's implant spans the "
-                         f"whole cell, so taps live in tap cells only")
+        raise DrawError(f"{stick['name']} has taps and transistors; a tap's implant spans the "
+                        f"whole cell, so taps live in tap cells only")
     library = pcells.library()
     layout = db.Layout()
     layout.dbu = DBU
@@ -55,8 +68,8 @@ def draw(stick, template):
 
     for strap in stick["straps"]:
         if strap["layer"] not in STRAP_LAYERS:
-            raise SystemExit(f"draw: strap of {strap['net']} is on {strap['layer']}, "
-                             f"not one of {', '.join(STRAP_LAYERS)}")
+            raise DrawError(f"strap of {strap['net']} is on {strap['layer']}, "
+                            f"not one of {', '.join(STRAP_LAYERS)}")
         rects = [",".join(f"{v:.3f}" for v in rect) for rect in strap["rects"]]
         vias = [",".join(f"{v:.3f}" for v in point) for point in strap.get("vias", [])]
         place(layout, top, library, "strap", {"layer": strap["layer"], "rects": rects, "vias": vias})
@@ -112,8 +125,8 @@ def _check_pins(layout, top, template, stick):
         columns = {x for x, _ in points if _crosses(own["met1"], x)}
         reached = len(open_from_met1(covered(piece, points), blockage)) + len(columns)
         if reached < template.min_access_points:
-            raise SystemExit(f"draw: pin {net} of {stick['name']} reaches {reached} access points, "
-                             f"{template.min_access_points} needed")
+            raise DrawError(f"pin {net} of {stick['name']} reaches {reached} access points, "
+                            f"{template.min_access_points} needed")
 
 
 def _crosses(met1, x):
@@ -133,9 +146,9 @@ def main(argv=None):
     try:
         stick = load_stick(args.cell)
         template = named(args.template)
-    except (StickError, TemplateError) as error:
+        layout, _ = draw(stick, template)
+    except (DrawError, RowError, StickError, TemplateError) as error:
         raise SystemExit(f"draw: {error}")
-    layout, _ = draw(stick, template)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.output)
 

@@ -5,7 +5,7 @@ import copy
 import klayout.db as db
 import pytest
 
-from rerow.draw import GATE_LENGTH, draw
+from rerow.draw import GATE_LENGTH, DrawError, draw
 from rerow.pcells import GateContact, Stack, draw_tap
 from rerow.retarget import retarget
 from rerow.retarget.read import RetargetError
@@ -22,7 +22,7 @@ def inverter(**changes):
 
 def test_taps_beside_transistors_are_refused_by_draw(source):
     stick = inverter(name="inv_tapped", taps=[{"well": "ptap", "net": "VGND", "x": 0.23, "y0": 0.315, "y1": 0.85}])
-    with pytest.raises(SystemExit, match="taps and transistors"):
+    with pytest.raises(DrawError, match="taps and transistors"):
         draw(stick, source)
 
 
@@ -31,7 +31,7 @@ def test_pin_short_of_two_access_points_is_refused_by_draw(source):
     stick = inverter(name="inv_short_pin")
     pad = next(strap for strap in stick["straps"] if strap["net"] == "A")
     pad["rects"] = [(0.145, 1.075, 0.625, 1.275)]
-    with pytest.raises(SystemExit, match="pin A of inv_short_pin reaches 1 access points, 2 needed"):
+    with pytest.raises(DrawError, match="pin A of inv_short_pin reaches 1 access points, 2 needed"):
         draw(stick, source)
 
 
@@ -43,7 +43,21 @@ def test_short_pin_is_refused_beside_a_neighbours_pad(source, neighbour):
     pad = next(strap for strap in stick["straps"] if strap["net"] == "A")
     pad["rects"] = [(0.145, 1.075, 0.625, 1.275)]
     stick["straps"].append({"net": "B", "layer": "li1", "rects": [neighbour]})
-    with pytest.raises(SystemExit, match="pin A of inv_short_pin reaches 1 access points, 2 needed"):
+    with pytest.raises(DrawError, match="pin A of inv_short_pin reaches 1 access points, 2 needed"):
+        draw(stick, source)
+
+
+def test_strap_off_the_strap_layers_is_refused_by_draw(source):
+    stick = inverter(name="inv_met2")
+    stick["straps"][0]["layer"] = "met2"
+    with pytest.raises(DrawError, match="strap of VGND is on met2, not one of poly, li1, met1"):
+        draw(stick, source)
+
+
+def test_error_inside_a_pcell_is_refused_by_draw(source):
+    stick = copy.deepcopy(load_stick("tap"))
+    stick["taps"][0]["y1"] = 0.72
+    with pytest.raises(DrawError, match=r"tap of re8_tap is refused: ptap from 0.315 to 0.72 um holds no licon"):
         draw(stick, source)
 
 
@@ -151,7 +165,7 @@ def test_fa_1_has_no_npc_gap_under_npc_2(source):
 
 def test_pin_under_met1_of_another_net_is_refused(source):
     stick = load_stick("clkbuf_8_a_under_met1", ROOT / "tests" / "cases" / "draw")
-    with pytest.raises(SystemExit, match="pin A of clkbuf_8 reaches 0 access points"):
+    with pytest.raises(DrawError, match="pin A of clkbuf_8 reaches 0 access points"):
         draw(stick, source)
 
 
@@ -163,7 +177,7 @@ def test_met1_of_another_net_above_the_pin_row(source, bottom, reached):
     if reached:
         draw(stick, source)
     else:
-        with pytest.raises(SystemExit, match="pin A of inv_met1_above reaches 0 access points"):
+        with pytest.raises(DrawError, match="pin A of inv_met1_above reaches 0 access points"):
             draw(stick, source)
 
 
@@ -172,7 +186,7 @@ def test_met1_of_the_pin_net_counts_its_columns(source):
     stick = inverter(name="inv_own_met1")
     pad = next(strap for strap in stick["straps"] if strap["net"] == "A")
     pad["rects"] = [(0.145, 1.075, 0.315, 1.275)]
-    with pytest.raises(SystemExit, match="reaches 1 access points"):
+    with pytest.raises(DrawError, match="reaches 1 access points"):
         draw(stick, source)
     pad["rects"] = [(0.145, 1.075, 0.775, 1.275)]
     stick["straps"].append({"net": "A", "layer": "met1", "rects": [(0.115, 1.045, 0.805, 1.335)],
