@@ -60,6 +60,9 @@ def draw(stick, template):
         }
         place(layout, top, library, "stack", params, x=stack["x"])
 
+    for x, y, gap in _breaks(stick, template):
+        place(layout, top, library, "diffusion_break", {"gap": gap}, x=x, y=y)
+
     for contact in stick["gate_contacts"]:
         stack = stick["stacks"][contact["stack"]]
         gate_x = stack["x"] + (contact["gate"] + 0.5) * template.site_width
@@ -92,6 +95,19 @@ def draw(stick, template):
     merge_layers(layout, top)
     _check_pins(layout, top, template, stick)
     return layout, top
+
+
+def _breaks(stick, template):
+    """Start and width of the gap between each two neighbouring islands of one band, at its rail-side edge."""
+    for band in ("nfet", "pfet"):
+        low, high = template.band(band)
+        islands = sorted((stack for stack in stick["stacks"] if stack["device"].startswith(band)),
+                         key=lambda stack: stack["x"])
+        for first, second in zip(islands, islands[1:]):
+            _, right = pcells.stack_span(len(first["gates"]), template.site_width)
+            left, _ = pcells.stack_span(len(second["gates"]), template.site_width)
+            start = first["x"] + right
+            yield start, low if band == "nfet" else high, round(second["x"] + left - start, 3)
 
 
 def _close_npc(layout, top):

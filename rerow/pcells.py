@@ -58,6 +58,12 @@ def stack_extent(device, width, edge):
     return edge - width, edge
 
 
+def stack_span(gates, pitch):
+    """Left and right diffusion edge of a stack whose column 0 is at x = 0."""
+    size = rule("licon.1")
+    return -size / 2 - rule("licon.5a"), gates * pitch + size / 2 + rule("licon.5a")
+
+
 def draw_stack(layout, cell, device, gates, width, length, pitch, edge, poly_to, contacts):
     diff = layout.layer(*LAYERS["diff"])
     poly = layout.layer(*LAYERS["poly"])
@@ -65,8 +71,7 @@ def draw_stack(layout, cell, device, gates, width, length, pitch, edge, poly_to,
     size = rule("licon.1")
     y0, y1 = stack_extent(device, width, edge)
 
-    left = -size / 2 - rule("licon.5a")
-    right = gates * pitch + size / 2 + rule("licon.5a")
+    left, right = stack_span(gates, pitch)
     cell.shapes(diff).insert(box(left, y0, right, y1))
 
     endcap = rule("poly.8")
@@ -95,8 +100,9 @@ class DiffusionBreak(db.PCellDeclarationHelper):
         self.param("gap", self.TypeDouble, "Gap (um)", default=rule("difftap.3"))
 
     def produce_impl(self):
-        if self.gap < rule("difftap.3") - 1e-9:
-            raise ValueError(f"diffusion break {self.gap} um is under difftap.3")
+        least = rule("difftap.3")
+        if self.gap < least - 1e-9:
+            raise ValueError(f"diffusion break {self.gap:.3f} um is under difftap.3, {least:.3f} um")
 
 
 class Strap(db.PCellDeclarationHelper):

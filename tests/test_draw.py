@@ -105,6 +105,22 @@ def test_tap_too_short_for_a_licon_is_refused():
         tap_shapes("ptap", 0.315, 0.72, 0.0)
 
 
+# diffusion breaks
+
+@pytest.mark.parametrize("shift", [0.0, 0.005])
+def test_islands_closer_than_difftap_3_are_refused(source, shift):
+    # in fa_1 the nfet of the SUM inverter and that of the sum stage are exactly difftap.3 apart
+    stick = copy.deepcopy(load_stick("fa_1"))
+    stick["name"] = "fa_1_close"
+    stick["stacks"][2]["x"] -= shift
+    if not shift:
+        draw(stick, source)
+        return
+    with pytest.raises(DrawError, match=r"diffusion_break of re8_fa_1_close at \(0.985, 0.235\) um is refused: "
+                                        r"diffusion break 0.265 um is under difftap.3, 0.270 um"):
+        draw(stick, source)
+
+
 # gate contact length
 
 def test_default_gate_length_is_the_pcells_and_the_kits_least():
