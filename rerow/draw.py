@@ -98,7 +98,10 @@ def draw(stick, template):
 
 
 def _breaks(stick, template):
-    """Start and width of the gap between each two neighbouring islands of one band, at its rail-side edge."""
+    """(x, y, width) of the gap between each two neighbouring islands of one band.
+
+    x is the right diffusion edge of the left island and y the band's edge on the rail side.
+    """
     for band in ("nfet", "pfet"):
         low, high = template.band(band)
         islands = sorted((stack for stack in stick["stacks"] if stack["device"].startswith(band)),
