@@ -1,7 +1,6 @@
 """Draw a source cell from its stick description into the re8 template."""
 
 import argparse
-import runpy
 import sys
 from pathlib import Path
 
@@ -9,37 +8,39 @@ import klayout.db as db
 
 from rerow import pcells
 from rerow.layout import merge_layers, net_pieces
-from rerow.retarget.pins import covered, grid_points, open_from_met1
-from rerow.retarget.redraw import draw_template
+from rerow.row import RowError, covered, draw_template, grid_points, open_from_met1
 from rerow.rules import LAYERS, rule
-from rerow.template import ROOT, TemplateError, named
+from rerow.stick import StickError, load_stick
+from rerow.template import TemplateError, named
 
 DBU = 0.001
 GATE_LENGTH = 0.15
 STRAP_LAYERS = ("poly", "li1", "met1")
 
 
-def load_stick(name, folder=None):
-    path = Path(folder or ROOT / "cells" / "src") / f"{name}.py"
-    if not path.is_file():
-        raise SystemExit(f"draw: no stick description {path}")
-    stick = runpy.run_path(str(path))
-    for key in ("name", "sites", "ports", "stacks", "gate_contacts", "straps", "pins"):
-        if key not in stick:
-            raise SystemExit(f"draw: {path} has no '{key}'")
-    return stick
+class DrawError(ValueError):
+    pass
 
 
 def place(layout, top, library, pcell, params, x=0.0, y=0.0):
     declaration = library.layout().pcell_declaration(pcell)
     variant = layout.add_pcell_variant(library, declaration.id(), params)
+
+    # KLayout does not pass on an error raised in a PCell; it leaves the message as a text on
+    # the error layer of the variant, so we look there before placing it
+    failure = next(layout.cell(variant).shapes(layout.error_layer()).each(), None)
+    if failure is not None:
+        message = failure.text_string.splitlines()[0].removesuffix(" in PCellDeclaration.produce")
+        message = message.split(": ", 1)[-1]
+        where = f" at ({x:.3f}, {y:.3f}) um" if x or y else ""
+        raise DrawError(f"{pcell} of {top.name}{where} is refused: {message}")
     top.insert(db.DCellInstArray(variant, db.DTrans(x, y)))
 
 
 def draw(stick, template):
     if stick["stacks"] and stick.get("taps"):
-        raise SystemExit(f"draw: {stick['name']} has taps and transistors; a tap's implant spans the "
-                         f"whole cell, so taps live in tap cells only")
+        raise DrawError(f"{stick['name']} has taps and transistors; a tap's implant spans the "
+                        f"whole cell, so taps live in tap cells only")
     library = pcells.library()
     layout = db.Layout()
     layout.dbu = DBU
@@ -59,6 +60,9 @@ def draw(stick, template):
         }
         place(layout, top, library, "stack", params, x=stack["x"])
 
+    for x, y, gap in _breaks(stick, template):
+        place(layout, top, library, "diffusion_break", {"gap": gap}, x=x, y=y)
+
     for contact in stick["gate_contacts"]:
         stack = stick["stacks"][contact["stack"]]
         gate_x = stack["x"] + (contact["gate"] + 0.5) * template.site_width
@@ -67,8 +71,8 @@ def draw(stick, template):
 
     for strap in stick["straps"]:
         if strap["layer"] not in STRAP_LAYERS:
-            raise SystemExit(f"draw: strap of {strap['net']} is on {strap['layer']}, "
-                             f"not one of {', '.join(STRAP_LAYERS)}")
+            raise DrawError(f"strap of {strap['net']} is on {strap['layer']}, "
+                            f"not one of {', '.join(STRAP_LAYERS)}")
         rects = [",".join(f"{v:.3f}" for v in rect) for rect in strap["rects"]]
         vias = [",".join(f"{v:.3f}" for v in point) for point in strap.get("vias", [])]
         place(layout, top, library, "strap", {"layer": strap["layer"], "rects": rects, "vias": vias})
@@ -91,6 +95,22 @@ def draw(stick, template):
     merge_layers(layout, top)
     _check_pins(layout, top, template, stick)
     return layout, top
+
+
+def _breaks(stick, template):
+    """(x, y, width) of the gap between each two neighbouring islands of one band.
+
+    x is the right diffusion edge of the left island and y the band's edge on the rail side.
+    """
+    for band in ("nfet", "pfet"):
+        low, high = template.band(band)
+        islands = sorted((stack for stack in stick["stacks"] if stack["device"].startswith(band)),
+                         key=lambda stack: stack["x"])
+        for first, second in zip(islands, islands[1:]):
+            _, right = pcells.stack_span(len(first["gates"]), template.site_width)
+            left, _ = pcells.stack_span(len(second["gates"]), template.site_width)
+            start = first["x"] + right
+            yield start, low if band == "nfet" else high, round(second["x"] + left - start, 3)
 
 
 def _close_npc(layout, top):
@@ -124,8 +144,8 @@ def _check_pins(layout, top, template, stick):
         columns = {x for x, _ in points if _crosses(own["met1"], x)}
         reached = len(open_from_met1(covered(piece, points), blockage)) + len(columns)
         if reached < template.min_access_points:
-            raise SystemExit(f"draw: pin {net} of {stick['name']} reaches {reached} access points, "
-                             f"{template.min_access_points} needed")
+            raise DrawError(f"pin {net} of {stick['name']} reaches {reached} access points, "
+                            f"{template.min_access_points} needed")
 
 
 def _crosses(met1, x):
@@ -142,12 +162,12 @@ def main(argv=None):
     parser.add_argument("-o", "--output", required=True)
     parser.add_argument("--template", default="re8")
     args = parser.parse_args(argv)
-    stick = load_stick(args.cell)
     try:
+        stick = load_stick(args.cell)
         template = named(args.template)
-    except TemplateError as error:
+        layout, _ = draw(stick, template)
+    except (DrawError, RowError, StickError, TemplateError) as error:
         raise SystemExit(f"draw: {error}")
-    layout, _ = draw(stick, template)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.output)
 
