@@ -16,7 +16,7 @@ from rerow.retarget.read import read
 from rerow.retarget.redraw import cut_rails, join_stubs, rail_stubs, short_stub
 from rerow.retarget.replace import band_ratio, width_rule
 from rerow.retarget.stretch import YMap, stretch
-from rerow.row import implant_intervals
+from rerow.row import RowError, implant_intervals
 from rerow.rules import LAYERS
 from rerow.stick import load_stick
 from rerow.template import ROOT
@@ -99,7 +99,7 @@ def test_each_tap_has_its_own_implant(library):
                                                ("ntap", (2.215, 3.755), (2.21, 3.755))])
 def test_tap_implant_keeps_clear_of_the_same_logic_implant(target, well, limit, past):
     implant_intervals(target, [(well, *limit)])
-    with pytest.raises(ValueError, match="psd.1" if well == "ptap" else "nsd.1"):
+    with pytest.raises(RowError, match="psd.1" if well == "ptap" else "nsd.1"):
         implant_intervals(target, [(well, *past)])
 
 

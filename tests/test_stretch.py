@@ -8,7 +8,7 @@ import pytest
 
 from rerow.retarget.read import read
 from rerow.retarget.replace import band_ratio, width_rule
-from rerow.retarget.stretch import YMap, stretch
+from rerow.retarget.stretch import MapError, YMap, stretch
 
 
 @pytest.fixture(scope="module")
@@ -68,14 +68,14 @@ def test_channel_pad_covers_its_landing_in_the_target(ymap):
 
 def test_channel_without_a_target_track_is_refused(source, target):
     narrow = dataclasses.replace(target, nfet_band=(0.36, 1.88), pfet_band=(2.20, 3.52))
-    with pytest.raises(ValueError, match="no re12 track in the gate contact channel"):
+    with pytest.raises(MapError, match="no re12 track in the gate contact channel"):
         YMap(source, narrow)
 
 
 @pytest.mark.parametrize("band, field", [((0.36, 1.005), "nfet_band"), ((2.20, 3.525), "pfet_band")])
 def test_squeezed_segment_is_refused(source, target, band, field):
     squeezed = dataclasses.replace(target, **{field: band})
-    with pytest.raises(ValueError, match="below 1"):
+    with pytest.raises(MapError, match="below 1"):
         YMap(source, squeezed)
 
 

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from rerow.retarget import RetargetError, retarget, write
+from rerow.row import RowError
 from rerow.template import TemplateError, named
 
 
@@ -21,7 +22,7 @@ def main(argv=None):
         stem = Path(args.source).stem
         name = target.name + stem[len(source.name):] if stem.startswith(source.name + "_") else stem
         write(geometry, taps, target, args.output, name)
-    except (RetargetError, TemplateError, ValueError) as error:
+    except (RetargetError, RowError, TemplateError) as error:
         print(f"retarget: {error}", file=sys.stderr)
         return 1
     for pin, before, after in pins:

@@ -4,11 +4,15 @@ import math
 
 import klayout.db as db
 
-from rerow.retarget.read import Geometry
+from rerow.retarget.read import Geometry, RetargetError
 from rerow.rules import GRID, dbu
 
 RIGID = ("licon", "mcon")
 STRETCHED = ("diff", "tap", "poly", "npc", "li1", "met1", "li1_pin", "met1_pin")
+
+
+class MapError(RetargetError):
+    pass
 
 
 def channel_tracks(source, target):
@@ -25,7 +29,7 @@ def channel_tracks(source, target):
             linear = new_low + (track - low) * (new_high - new_low) / (high - low)
             inside = [t for t in target.tracks() if new_low < t < new_high]
             if not inside:
-                raise ValueError(f"no {target.name} track in the gate contact channel for {track} um")
+                raise MapError(f"no {target.name} track in the gate contact channel for {track} um")
             pairs.append((track, min(inside, key=lambda t: (abs(t - linear), t))))
     return pairs
 
@@ -49,9 +53,9 @@ class YMap:
         ]
         for (x0, y0), (x1, y1) in zip(self.points, self.points[1:]):
             if x1 <= x0:
-                raise ValueError(f"source breakpoints not rising at {x0} um")
+                raise MapError(f"source breakpoints not rising at {x0} um")
             if (y1 - y0) < (x1 - x0) - 1e-9:
-                raise ValueError(f"map slope {(y1 - y0) / (x1 - x0):.3f} below 1 between {x0} and {x1} um")
+                raise MapError(f"map slope {(y1 - y0) / (x1 - x0):.3f} below 1 between {x0} and {x1} um")
 
     def slopes(self):
         return [(y1 - y0) / (x1 - x0) for (x0, y0), (x1, y1) in zip(self.points, self.points[1:])]
