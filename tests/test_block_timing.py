@@ -7,7 +7,11 @@ import klayout.db as db
 import pytest
 
 from blocks.add4.timing import timing
-from blocks.add4.timing.timing import FACTOR, TimingError
+from blocks.add4.timing.bench import run_ngspice, slower
+from blocks.add4.timing.common import TimingError
+from blocks.add4.timing.compare import FACTOR, check, compare, table, write_report
+from blocks.add4.timing.extraction import extract, flat_body
+from blocks.add4.timing.sta import read_sta, run_sta
 
 CASES = Path(__file__).resolve().parent / "cases" / "timing"
 
@@ -77,6 +81,8 @@ def path2_spef(folder):
     path = folder / "path2.spef"
     path.write_text(PATH2_SPEF)
     return path
+
+
 ROOT = Path(__file__).resolve().parent.parent
 PATH2 = ("re12_clkbuf_8", "re12_inv_1")
 
@@ -90,19 +96,19 @@ def report(tool, rise, fall, rise_out="rise", fall_out="fall"):
 
 def write_pair(folder, sta, spice, corners=("tt", "ss")):
     for corner in corners:
-        timing.write_report(sta, folder / f"sta_{corner}.json", corner)
-        timing.write_report(spice, folder / f"ngspice_{corner}.json", corner)
+        write_report(sta, folder / f"sta_{corner}.json", corner)
+        write_report(spice, folder / f"ngspice_{corner}.json", corner)
 
 
 # comparison
 def test_known_delays_pass():
-    lines, passed = timing.compare(report("sta", 760e-12, 1140e-12), report("ngspice", 800e-12, 1100e-12))
+    lines, passed = compare(report("sta", 760e-12, 1140e-12), report("ngspice", 800e-12, 1100e-12))
     assert passed, lines
 
 
 @pytest.mark.parametrize("scale", [2.0, 0.5])
 def test_factor_of_two_fails(scale):
-    _, passed = timing.compare(report("sta", 760e-12, 1140e-12), report("ngspice", 760e-12 * scale, 1140e-12 * scale))
+    _, passed = compare(report("sta", 760e-12, 1140e-12), report("ngspice", 760e-12 * scale, 1140e-12 * scale))
     assert not passed
 
 
@@ -110,24 +116,24 @@ def test_factor_of_two_fails(scale):
     (FACTOR * 0.999, True), (FACTOR * 1.001, False), (1 / FACTOR * 1.001, True), (1 / FACTOR * 0.999, False),
 ])
 def test_band_edges(scale, expected):
-    _, passed = timing.compare(report("sta", 500e-12, 1000e-12), report("ngspice", 500e-12 * scale, 1000e-12))
+    _, passed = compare(report("sta", 500e-12, 1000e-12), report("ngspice", 500e-12 * scale, 1000e-12))
     assert passed is expected
-    _, passed = timing.compare(report("sta", 500e-12, 1000e-12), report("ngspice", 500e-12, 1000e-12 * scale))
+    _, passed = compare(report("sta", 500e-12, 1000e-12), report("ngspice", 500e-12, 1000e-12 * scale))
     assert passed is expected
 
 
 def test_swapped_delays_fail():
-    _, passed = timing.compare(report("sta", 760e-12, 1140e-12), report("ngspice", 1140e-12, 760e-12))
+    _, passed = compare(report("sta", 760e-12, 1140e-12), report("ngspice", 1140e-12, 760e-12))
     assert not passed
 
 
 def test_swapped_output_edges_fail():
-    _, passed = timing.compare(report("sta", 760e-12, 1140e-12), report("ngspice", 760e-12, 1140e-12, "fall", "rise"))
+    _, passed = compare(report("sta", 760e-12, 1140e-12), report("ngspice", 760e-12, 1140e-12, "fall", "rise"))
     assert not passed
 
 
 def test_edges_too_alike_for_a_swap_fail():
-    lines, passed = timing.compare(report("sta", 1000e-12, 1100e-12), report("ngspice", 1000e-12, 1100e-12))
+    lines, passed = compare(report("sta", 1000e-12, 1100e-12), report("ngspice", 1000e-12, 1100e-12))
     assert not passed
     assert "too alike" in lines[-1]
 
@@ -136,15 +142,15 @@ def test_other_input_transition_is_refused():
     spice = report("ngspice", 760e-12, 1140e-12)
     spice["slew"] = 2e-10
     with pytest.raises(TimingError, match="input transition"):
-        timing.compare(report("sta", 760e-12, 1140e-12), spice)
+        compare(report("sta", 760e-12, 1140e-12), spice)
 
 
 # reports
 def test_reports_in_a_folder_pass(tmp_path):
     write_pair(tmp_path, report("sta", 760e-12, 1140e-12), report("ngspice", 800e-12, 1100e-12))
-    lines, passed = timing.check(tmp_path)
+    lines, passed = check(tmp_path)
     assert passed, lines
-    assert "760.0" in timing.table(tmp_path)
+    assert "760.0" in table(tmp_path)
 
 
 @pytest.mark.parametrize("name", ["sta_tt.json", "ngspice_ss.json"])
@@ -152,7 +158,7 @@ def test_missing_report_fails(tmp_path, name):
     write_pair(tmp_path, report("sta", 760e-12, 1140e-12), report("ngspice", 800e-12, 1100e-12))
     (tmp_path / name).unlink()
     with pytest.raises(TimingError, match=name):
-        timing.check(tmp_path)
+        check(tmp_path)
     assert timing.main(["--only", "compare", "--folder", str(tmp_path)]) == 1
 
 
@@ -169,7 +175,7 @@ def test_garbled_report_fails(tmp_path, garble):
     path = tmp_path / "sta_tt.json"
     path.write_text(garble(path.read_text()))
     with pytest.raises(TimingError):
-        timing.check(tmp_path)
+        check(tmp_path)
 
 
 def test_results_folder_without_the_routed_files_fails(tmp_path):
@@ -182,15 +188,15 @@ def test_results_folder_without_the_routed_files_fails(tmp_path):
 def test_slower_state_is_kept(order):
     delays = {"one": {"rise": {"out": "rise", "delay": 5e-10}, "fall": {"out": "fall", "delay": 9e-10}},
               "two": {"rise": {"out": "rise", "delay": 6e-10}, "fall": {"out": "fall", "delay": 8e-10}}}
-    picked = timing.slower({name: delays[name] for name in order})
+    picked = slower({name: delays[name] for name in order})
     assert (picked["rise"]["state"], picked["rise"]["delay"]) == ("two", 6e-10)
     assert (picked["fall"]["state"], picked["fall"]["delay"]) == ("one", 9e-10)
 
 
 def test_states_with_other_output_edges_fail():
     with pytest.raises(TimingError, match="side state"):
-        timing.slower({"one": {"rise": {"out": "rise", "delay": 5e-10}, "fall": {"out": "fall", "delay": 9e-10}},
-                       "two": {"rise": {"out": "fall", "delay": 6e-10}, "fall": {"out": "fall", "delay": 8e-10}}})
+        slower({"one": {"rise": {"out": "rise", "delay": 5e-10}, "fall": {"out": "fall", "delay": 9e-10}},
+                "two": {"rise": {"out": "fall", "delay": 6e-10}, "fall": {"out": "fall", "delay": 8e-10}}})
 
 
 # OpenSTA
@@ -198,12 +204,12 @@ def sta(tmp_path, **changes):
     files = {"liberty": ROOT / "lib" / "re12__tt_025C_1v80.lib", "netlist": CASES / "path2.v",
              "spef": path2_spef(tmp_path), "sdc": CASES / "path2.sdc", "design": "path2", "start": "ci", "end": "co"}
     files.update(changes)
-    return timing.run_sta(files["liberty"], files["netlist"], files["spef"], files["sdc"], files["design"],
-                          files["start"], files["end"], tmp_path / "sta.log")
+    return run_sta(files["liberty"], files["netlist"], files["spef"], files["sdc"], files["design"],
+                   files["start"], files["end"], tmp_path / "sta.log")
 
 
 def test_sta_reports_the_two_cell_path(tmp_path):
-    found = timing.read_sta(sta(tmp_path), "ci", "co", PATH2)
+    found = read_sta(sta(tmp_path), "ci", "co", PATH2)
     assert found["slew"] == pytest.approx(1e-10)
     assert found["loads"]["co"] == pytest.approx(1e-14)
     assert found["delays"]["rise"]["out"] == "fall" and found["delays"]["fall"]["out"] == "rise"
@@ -240,7 +246,7 @@ def test_sta_fails_on_a_path_that_is_not_there(tmp_path, start, end):
 
 def test_sta_path_through_other_cells_fails(tmp_path):
     with pytest.raises(TimingError, match="passes re12_clkbuf_8, re12_inv_1"):
-        timing.read_sta(sta(tmp_path), "ci", "co", timing.ADD4_PATH)
+        read_sta(sta(tmp_path), "ci", "co", timing.ADD4_PATH)
 
 
 @pytest.mark.parametrize("change", [
@@ -251,7 +257,7 @@ def test_sta_path_through_other_cells_fails(tmp_path):
 ])
 def test_sta_printout_that_does_not_parse_fails(tmp_path, change):
     with pytest.raises(TimingError):
-        timing.read_sta(change(sta(tmp_path)), "ci", "co", PATH2)
+        read_sta(change(sta(tmp_path)), "ci", "co", PATH2)
 
 
 # ngspice on a layout
@@ -282,38 +288,38 @@ def path2_layout(library, folder, tap=True, supply_labels=True, gap=0):
 
 
 def test_two_cell_layout_agrees_with_sta(tmp_path, library):
-    found = timing.read_sta(sta(tmp_path), "ci", "co", PATH2)
-    netlist = timing.extract(path2_layout(library, tmp_path), "path2", tmp_path / "extracted")
-    simulated = timing.run_ngspice(netlist, "tt", found, {"no side input": {}}, tmp_path / "ngspice")
+    found = read_sta(sta(tmp_path), "ci", "co", PATH2)
+    netlist = extract(path2_layout(library, tmp_path), "path2", tmp_path / "extracted")
+    simulated = run_ngspice(netlist, "tt", found, {"no side input": {}}, tmp_path / "ngspice")
     assert simulated["delays"]["rise"]["out"] == "fall"
-    lines, passed = timing.compare(found, simulated)
+    lines, passed = compare(found, simulated)
     assert passed, lines
 
 
 def test_supplies_named_by_the_cells_rails(tmp_path, library):
-    netlist = timing.extract(path2_layout(library, tmp_path, supply_labels=False), "path2", tmp_path / "extracted")
-    _, _, supplies = timing.flat_body(netlist)
+    netlist = extract(path2_layout(library, tmp_path, supply_labels=False), "path2", tmp_path / "extracted")
+    _, _, supplies = flat_body(netlist)
     assert supplies["VPWR"].endswith(".VPWR") and supplies["VGND"].endswith(".VGND")
 
 
 def test_split_supply_fails(tmp_path, library):
     # the inverter and tap sit 2 sites off the buffer, so their rails are their own
-    netlist = timing.extract(path2_layout(library, tmp_path, supply_labels=False, gap=920), "path2", tmp_path / "extracted")
+    netlist = extract(path2_layout(library, tmp_path, supply_labels=False, gap=920), "path2", tmp_path / "extracted")
     with pytest.raises(TimingError, match="2 nodes named VPWR or VDD"):
-        timing.flat_body(netlist)
+        flat_body(netlist)
 
 
 def test_layout_without_taps_fails(tmp_path, library):
-    netlist = timing.extract(path2_layout(library, tmp_path, tap=False), "path2", tmp_path / "extracted")
+    netlist = extract(path2_layout(library, tmp_path, tap=False), "path2", tmp_path / "extracted")
     with pytest.raises(TimingError, match="bodies"):
-        timing.flat_body(netlist)
+        flat_body(netlist)
 
 
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(TimingError, match="does not exist"):
-        timing.extract(tmp_path / "none.gds", "path2", tmp_path / "extracted")
+        extract(tmp_path / "none.gds", "path2", tmp_path / "extracted")
 
 
 def test_gds_without_the_top_cell_fails(tmp_path, library):
     with pytest.raises(TimingError, match="no cell add4"):
-        timing.extract(path2_layout(library, tmp_path), "add4", tmp_path / "extracted")
+        extract(path2_layout(library, tmp_path), "add4", tmp_path / "extracted")
