@@ -16,7 +16,6 @@ PLANNED = ROOT / "blocks" / "add4" / "add4.v"
 PLANNED_POWER = CASES / "add4_planned_power.v"
 
 
-
 def patched(original, patch, folder):
     """A copy of original with one of our patches applied."""
     lines = patch.read_text().splitlines()
@@ -188,9 +187,20 @@ def test_compiler_warning_fails(tmp_path):
 
 
 # routed block
+def routed_netlist():
+    """ADD4_NETLIST or the netlist that `make block` writes; a missing file fails the test."""
+    try:
+        return exhaustive.routed_netlist(os.environ.get("ADD4_NETLIST"))
+    except exhaustive.ExhaustiveError as error:
+        missing = str(error)
+    pytest.fail(missing, pytrace=False)
+
+
 def test_routed_netlist_adds(tmp_path):
-    netlist = os.environ.get("ADD4_NETLIST")
-    assert netlist, "ADD4_NETLIST is not set; the Makefile sets it, so run this through make"
-    netlist = ROOT / netlist
-    assert netlist.is_file(), f"routed add4 netlist {netlist} does not exist; run the block flow first"
-    assert exhaustive.run(netlist, tmp_path)[0] == 512
+    assert exhaustive.run(routed_netlist(), tmp_path)[0] == 512
+
+
+def test_missing_routed_netlist_names_make_block(tmp_path, monkeypatch):
+    monkeypatch.setenv("ADD4_NETLIST", str(tmp_path / "absent" / "6_final.v"))
+    with pytest.raises(pytest.fail.Exception, match="run `make block` first"):
+        routed_netlist()

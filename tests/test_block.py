@@ -9,7 +9,6 @@ from blocks.add4.test import exhaustive
 
 ROOT = Path(__file__).resolve().parents[1]
 PLANNED = ROOT / "blocks/add4/add4.v"
-ROUTED = ROOT / "build/blocks/add4/results/re12/add4/base/6_final.v"
 
 # taps and fillers are placed by the flow, not planned
 PHYSICAL = {"re12_tap"}
@@ -44,10 +43,17 @@ def differences(planned, routed):
 
 # Routed block
 
+def routed_netlist():
+    """The netlist that `make block` writes; a missing file fails the test."""
+    try:
+        return exhaustive.routed_netlist()
+    except exhaustive.ExhaustiveError as error:
+        missing = str(error)
+    pytest.fail(missing, pytrace=False)
+
+
 def test_routed_add4_keeps_every_planned_master():
-    if not ROUTED.is_file():
-        pytest.fail(f"no routed netlist at {ROUTED.relative_to(ROOT)}; run `make block` first")
-    found = differences(master_counts(PLANNED), master_counts(ROUTED))
+    found = differences(master_counts(PLANNED), master_counts(routed_netlist()))
     assert not found, "masters differ from the plan (master, planned, routed): " + str(found)
 
 

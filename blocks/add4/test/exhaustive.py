@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 TESTBENCH = Path(__file__).resolve().parent / "add4_tb.v"
 MODELS = ROOT / "verilog"
+ROUTED = ROOT / "build" / "blocks" / "add4" / "results" / "re12" / "add4" / "base" / "6_final.v"
 VECTORS = 512
 TIME_LIMIT = 120
 
@@ -23,7 +24,7 @@ KEYWORDS = {"always", "initial", "module", "endmodule", "reg", "integer", "param
 SUMMARY = re.compile(r"add4_tb: checked (\d+) vectors, (\d+) failed, (\d+) power pins wrong$")
 
 
-class ExhaustiveError(Exception):
+class ExhaustiveError(RuntimeError):
     pass
 
 
@@ -232,6 +233,14 @@ def include(ports, plan, top):
 
 
 # run
+def routed_netlist(path=None):
+    """The routed add4 netlist at path (relative to the repository) or where `make block` writes it."""
+    netlist = ROOT / (path or ROUTED)
+    if not netlist.is_file():
+        raise ExhaustiveError(f"no routed add4 netlist at {netlist}; run `make block` first")
+    return netlist
+
+
 def run(netlist, folder, top="add4", models=MODELS, testbench=TESTBENCH):
     """Compile and simulate; returns the vector count and a line on power, or raises ExhaustiveError."""
     netlist, folder = Path(netlist), Path(folder)
