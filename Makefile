@@ -1,4 +1,4 @@
-# rerow: draw the re8 source cells, retarget them to re12 and write the views
+# rerow: draw the re8 source cells, retarget them to re12, characterise them and write every view
 PYTHON ?= .venv/bin/python
 CELLS ?= inv_1 tap clkbuf_8 fa_1
 # study layouts: built and checked with the library, but never among its cells or committed views
@@ -13,7 +13,9 @@ TOPOLOGY := $(CELLS:%=$(BUILD)/re12/topology/re12_%.ok) $(VARIANTS:%=$(BUILD)/re
 VARIANT_VIEWS := $(VARIANTS:%=$(BUILD)/re8/gds/re8_%.gds) $(VARIANTS:%=$(BUILD)/re8/lef/re8_%.lef) \
                  $(VARIANTS:%=$(BUILD)/re12/gds/re12_%.gds) $(VARIANTS:%=$(BUILD)/variants/lef/re12_%.lef)
 VARIANT_NETLISTS := $(VARIANTS:%=$(BUILD)/extracted/re12_%.spice)
+EXTRACTED := $(CELLS:%=$(BUILD)/extracted/re12_%.spice)
 LIBERTY := $(BUILD)/re12/lib/re12__tt_025C_1v80.lib $(BUILD)/re12/lib/re12__ss_100C_1v60.lib
+CHARACTERISER := $(wildcard rerow/characterise/*.py rerow/spice/*.py) rerow/lef.py
 
 # the views below are read off the committed Liberty, so a rebuild gives the same bytes as long as
 # lib/ is unchanged; the Liberty itself is held to a fresh characterisation by signoff's rebuilt check
@@ -23,11 +25,13 @@ LIBERTY_SS := $(LIBERTY_DIR)/re12__ss_100C_1v60.lib
 RE12_VERILOG := $(CELLS:%=$(BUILD)/re12/verilog/re12_%.v)
 DATASHEETS := $(CELLS:%=$(BUILD)/re12/doc/re12_%.md)
 
-.PHONY: all library block draw retarget topology rules lef variants variant-netlists verilog datasheets views extract liberty liberty-crosscheck exhaustive test check clean
+.PHONY: all library layouts block draw retarget topology rules lef variants variant-netlists verilog datasheets views extract liberty liberty-crosscheck exhaustive test check clean
 
 all: library
 
-library: draw retarget lef variants
+# every view a block needs, at both corners
+library: layouts liberty verilog datasheets
+layouts: draw retarget lef variants
 
 draw: $(RE8_GDS)
 retarget: $(RE12_GDS)
@@ -41,23 +45,23 @@ $(BUILD)/re8/gds/re8_%.gds: cells/src/%.py rerow/*.py templates/re8.toml
 $(BUILD)/re12/gds/re12_%.gds: $(BUILD)/re8/gds/re8_%.gds rerow/*.py rerow/retarget/*.py templates/re8.toml templates/re12.toml
 	$(PYTHON) -m rerow.retarget $< -o $@
 
-$(BUILD)/re12/topology/re12_%.ok: $(BUILD)/re8/gds/re8_%.gds $(BUILD)/re12/gds/re12_%.gds cells/src/%.py rerow/checks/topology.py rerow/stick.py
+$(BUILD)/re12/topology/re12_%.ok: $(BUILD)/re8/gds/re8_%.gds $(BUILD)/re12/gds/re12_%.gds cells/src/%.py rerow/*.py rerow/checks/topology.py rerow/retarget/replace.py
 	$(PYTHON) -m rerow.checks.topology $(wordlist 1,2,$^) -o $@ $$(grep -qs '^intent = ' cells/src/$*.py && echo --intent cells/src/$*.py)
 
 # licon.9 (poly licon to psdm) on every cell; neither signoff deck checks it
 rules: $(RE8_GDS) $(RE12_GDS)
 	$(PYTHON) -m rerow.checks.licon9 $^
 
-$(BUILD)/re8/lef/re8_%.lef: $(BUILD)/re8/gds/re8_%.gds rerow/lef.py rerow/stick.py templates/re8.toml
+$(BUILD)/re8/lef/re8_%.lef: $(BUILD)/re8/gds/re8_%.gds rerow/*.py templates/re8.toml
 	$(PYTHON) -m rerow.lef --template re8 $< -o $@
 
-$(BUILD)/re12/lef/re12_%.lef: $(BUILD)/re12/gds/re12_%.gds rerow/lef.py rerow/stick.py templates/re12.toml
+$(BUILD)/re12/lef/re12_%.lef: $(BUILD)/re12/gds/re12_%.gds rerow/*.py templates/re12.toml
 	$(PYTHON) -m rerow.lef $< -o $@
 
-$(BUILD)/variants/lef/re12_%.lef: $(BUILD)/re12/gds/re12_%.gds rerow/lef.py rerow/stick.py templates/re12.toml
+$(BUILD)/variants/lef/re12_%.lef: $(BUILD)/re12/gds/re12_%.gds rerow/*.py templates/re12.toml
 	$(PYTHON) -m rerow.lef $< -o $@
 
-$(BUILD)/re12/lef/re12site.lef: rerow/lef.py templates/re12.toml
+$(BUILD)/re12/lef/re12site.lef: rerow/*.py templates/re12.toml
 	$(PYTHON) -m rerow.lef --site -o $@
 
 # add4 through ORFS's own make, from the structural netlist to the final ODB, GDS, netlist and SPEF.
@@ -96,13 +100,17 @@ views: lef liberty
 	cp $(DATASHEETS) doc/datasheets/
 	for picture in $(DATASHEETS:.md=.png); do [ ! -f $$picture ] || cp $$picture doc/datasheets/; done
 
-extract: library
+extract: $(EXTRACTED)
+liberty: $(LIBERTY)
+
+# one signoff call for all cells, because each call costs about two seconds whatever it extracts
+$(EXTRACTED) &: $(RE12_GDS) $(CELLS:%=cells/re12/re12_%.spice) signoff/re12.toml signoff/re12.limits.toml
 	@command -v signoff > /dev/null || { echo "extract: signoff is not on PATH" >&2; exit 127; }
 	signoff extract signoff/re12.toml
 
 # tt and ss Liberty from our own ngspice runs on the extracted cells; JOBS sets the worker count
 # (default: the cores this process may run on)
-liberty: extract
+$(LIBERTY) &: $(EXTRACTED) $(RE12_LEF) $(CELLS:%=cells/re12/re12_%.toml) $(CHARACTERISER)
 	$(PYTHON) -m rerow.characterise $(if $(JOBS),-j $(JOBS)) -o $(BUILD)/re12/lib
 
 # the Ci placement bench reads these by path, so they are remade from every new layout
@@ -120,7 +128,8 @@ $(BUILD)/extracted/sky130_fd_sc_hd__%.spice:
 liberty-crosscheck: $(BUILD)/extracted/sky130_fd_sc_hd__inv_1.spice
 	$(PYTHON) -m benches.liberty_crosscheck $<
 
-# the routed add4 netlist; the exhaustive target and tests/test_add4_exhaustive.py both read it
+# the routed add4 netlist; blocks/add4/test/exhaustive.py holds the same default path for the tests,
+# which read ADD4_NETLIST where it is set
 ADD4_NETLIST ?= build/blocks/add4/results/re12/add4/base/6_final.v
 export ADD4_NETLIST
 

@@ -25,7 +25,7 @@ First review of the plan
      - high
      - Each tap shape gets the implant of its own tie, at least 0.125 um around it, carried to
        the implant under its rail and cut out of the other logic implant
-       (``implant_intervals`` in ``rerow/retarget/redraw.py``).
+       (``implant_intervals`` in ``rerow/row.py``).
      - pytest tap implant case on the retargeted re8_tap; signoff drc, lvs and abutment on
        re12_tap.
    * - 2
@@ -236,7 +236,7 @@ changes (19 to 23), because they were taken up when those parts were built.
      - medium
      - re12's psdm lower edge moved to 2.05 um, and the y map pins the channel track (re8 1.19 um
        to re12 1.87 um), which puts the cut's top edge at 1.92 um. rules.py holds licon.9 as
-       0.11 um to psdm, and ``rerow.licon9`` checks every built cell.
+       0.11 um to psdm, and ``rerow.checks.licon9`` checks every built cell.
      - ``make rules`` on every re8 and re12 cell (its own stage of ``make check``), and
        tests/test_licon9.py with cases at 0.105 um and 0.11 um.
 

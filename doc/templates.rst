@@ -37,7 +37,7 @@ segment has a slope of exactly 1, the band is still 1.32 um wide, and the gate c
 0.70 um (re8 has 0.605). The psdm edge first followed the band down to 2.00. That left every
 re12 gate contact 0.095 um from psdm, short of licon.9 (0.11 um of poly licon to psdm), which
 neither of signoff's decks checks. psdm now starts at 2.05, 0.13 um above the cuts and 0.15 um
-below the pfet band, and our own check ``rerow.licon9`` holds every cell to the rule.
+below the pfet band, and our own check ``rerow.checks.licon9`` holds every cell to the rule.
 
 The re8 pfet band and the hvtp strip were not in the plan. Every cell of sky130_fd_sc_hd carries
 hvtp from 1.25 um up to its top edge, because its pfets are pfet_01v8_hvt. Our pfets are
