@@ -118,7 +118,7 @@ def test_package_imports_only_downward():
 
 
 PLANTED = [
-    ("draw_imports_retarget", "rerow.draw imports rerow.retarget.redraw"),
+    ("draw_imports_retarget", "rerow.draw imports rerow.retarget.pins"),
     ("lef_imports_draw", "rerow.lef imports rerow.draw"),
     ("rules_imports_row", "rerow.rules imports rerow.row"),
     ("spice_imports_characterise", "rerow.spice.waves imports rerow.characterise.jobs"),
