@@ -27,21 +27,21 @@ and run the tests with
 
     bash tools/setup.sh && make check
 
+`make library` draws every source cell, retargets it, writes its LEF, extracts it with `signoff extract` and characterises it at tt and ss, then writes the Verilog models and the datasheets. Everything goes under build/ (GDS in build/re8/gds and build/re12/gds, LEF in build/re12/lef, Liberty in build/re12/lib, models in build/re12/verilog and datasheets in build/re12/doc). The characteriser prints a line as each cell finishes at each corner. Every step is a file target, so a second `make library` does nothing until a source changes.
+
 `make check` runs these stages in order and prints the wall time of each.
 
 | stage | runs | fails when |
 |---|---|---|
-| library | `make library` | any cell or variant fails to draw, retarget or abstract |
+| library | `make library` | any cell or variant fails to draw, retarget or abstract, or extraction, an ngspice run, a measurement, a characterisation file or a view writer fails |
 | topology | `make topology` | a retargeted cell differs from its source in nets, device order or scaled widths, or either breaks its stick file's intent |
 | rules | `make rules` | a poly contact lies closer than licon.9 (0.11 um) to psdm, which neither of signoff's decks checks |
 | block | `make block` | ORFS cannot take blocks/add4 on the re12 platform to its final ODB, GDS, netlist and SPEF |
 | block-timing | `make block-timing` | OpenSTA with our Liberty and the SPEF and ngspice on the path extracted from the routed GDS disagree on the ci to co delay by more than the band of doc/block_timing.rst (0.833 to 1.2), or a file or report is missing |
 | pytest | `make test` | a test fails, or no test is collected; the routed add4 netlist is tested here (cell counts and all 512 input vectors in Icarus) |
 | signoff-re8 | `signoff run signoff/re8.toml --only drc,lvs,abutment,lef,original` | the exit status is not 0, or the last line is not SIGNOFF PASS, PARTIAL or OPEN |
-| signoff-variants | `signoff run signoff/variants.toml --only drc,lvs` | the same, for the study layouts (re12_fa_1_ciouter) |
+| signoff-variants | `signoff run signoff/variants.toml --only drc,lvs` | the exit status is not 0, or the last line is not SIGNOFF PARTIAL, for the study layouts (re12_fa_1_ciouter) |
 | variant-netlists | `make variant-netlists` | `signoff extract` cannot write the study layouts' netlists, which the Ci placement bench reads |
-| characterise | `make liberty` | extraction, an ngspice run, a measurement or a characterisation file fails; it writes build/re12/lib/ and prints its transient count per cell and corner |
-| views | `make verilog datasheets` | the Verilog models or datasheets cannot be written from the committed Liberty |
 | signoff-re12 | `signoff run signoff/re12.toml` | the exit status is not 0, or the last line is not SIGNOFF PASS or OPEN |
 
 Every stage runs even when an earlier one has failed, so one log shows them all. The full signoff logs are written to build/logs/ and their last 40 lines are printed. CI runs the same command through `.ci/run`, which prints signoff/pending at the end and fails if the file is missing.
@@ -97,20 +97,39 @@ Our own benches live in benches/ and run as command benches of signoff/re12.toml
 
 | path | holds |
 |---|---|
-| rerow/ | the Python package (rules, templates, PCells, draw, retarget with its compactor and topology check, LEF writer, the licon.9 check, the characteriser and the Verilog, datasheet and kit-ratio writers) |
+| rerow/ | the Python package, in the layers below |
 | benches/ | our ngspice benches and the Liberty cross-check |
 | templates/ | re8.toml and re12.toml |
 | cells/src/ | stick descriptions of the source cells |
 | cells/re8/, cells/re12/ | hand-written schematics, Verilog bodies and characterisation files (cells/re12/NAME.toml) |
 | lef/, lib/, verilog/, doc/datasheets/ | committed LEF, Liberty (tt and ss), Verilog models with specify blocks and one datasheet per cell, copied from build/ by `make views` and held to the rebuilt files by signoff |
 | signoff/ | signoff configurations (re8, re12, variants) and pending |
-| tests/ | pytest tests, with tests/cases/ for inputs we write, tests/fixtures/ for files from elsewhere and tests/faults/ for planted-fault patches |
+| tests/ | pytest tests, with tests/cases/ for inputs we write and tests/faults/ for planted-fault patches; files taken from elsewhere would go in tests/fixtures/, and the suite has none yet |
 | platform/re12/ | the re12 platform for OpenROAD-flow-scripts (config.mk, tracks, power grid, taps) |
-| blocks/add4/ | the central block: structural Verilog, SDC, ORFS config and its Icarus testbench |
+| blocks/add4/ | the central block: structural Verilog, SDC, ORFS config, its Icarus testbench and the carry path timing (STA, extraction, ngspice bench and comparison) |
 | doc/ | design notes, the design review, widths, kit comparison and datasheets |
 | tools/ | set-up and CI helpers |
 
 Everything a build writes goes to build/. GDS, DEF, SPEF, extraction output and logs are never committed.
+
+### Package layers
+
+The package is built in layers, and a module imports only from its own layer or a lower one. Where a layer has several parts, the parts do not import each other, so the draw step, the retargeter and the LEF writer stay independent. tests/test_layers.py checks every import of rerow/, benches/ and blocks/ against this table.
+
+| layer | modules | holds |
+|---|---|---|
+| base | rerow.rules, rerow.template, rerow.layout, rerow.stick | the kit's rule values, template files, single-cell GDS reading and stick files with their intent |
+| PCells | rerow.pcells | stacks, diffusion breaks, straps, gate contacts, rails and taps |
+| row | rerow.row | the row template (rails with their labels, wells, implants, areaid and boundary) and the pin access grid |
+| builders | rerow.draw, rerow.retarget, rerow.lef | the source drawing, the retargeter with its compactor, and the LEF writer and reader |
+| own checks | rerow.checks | the topology check and the licon.9 check |
+| ngspice | rerow.spice | the ngspice runner, wrdata reader, crossings, slews, settling and netlist reading |
+| characteriser | rerow.characterise | characterisation files, decks, jobs and tables, and the Liberty writer |
+| views | rerow.views | the Liberty reader, Verilog models, datasheets and kit ratios |
+| benches | benches | our command benches and the Liberty cross-check |
+| blocks | blocks | the blocks' tests and their carry path timing |
+
+A library function raises an error of its own (DrawError, RetargetError, LefError and so on), and only a module's `main()` turns it into an exit status.
 
 ## Open items
 
