@@ -1,0 +1,1 @@
+"""One ngspice layer for the characteriser, the benches and block timing."""

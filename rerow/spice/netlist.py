@@ -1,0 +1,60 @@
+"""Reading SPICE files: the ports of subcircuits and one section of a model library."""
+
+import re
+from pathlib import Path
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+def read(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise NetlistError(f"{path}: {error.strerror}") from None
+
+
+def subckt_ports(path):
+    """Port lists of every .subckt in a netlist file, keyed by name, parameters left out."""
+    text = re.sub(r"\n\+", " ", read(path))
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].lower() != ".subckt":
+            continue
+        if len(fields) < 2:
+            raise NetlistError(f"{path}: a .subckt line without a name")
+        name = fields[1]
+        if name in found:
+            raise NetlistError(f"{path}: .subckt {name} is defined twice")
+        ports = []
+        for field in fields[2:]:
+            if field.lower() == "params:":
+                break
+            if "=" not in field:
+                ports.append(field)
+        found[name] = ports
+    return found
+
+
+def model_section(library, section):
+    """The lines of one .lib section with absolute includes.
+
+    ngspice reads every section's files on a .lib line, which costs about 6 s, so the section is
+    written out instead.
+    """
+    lines = read(library).splitlines()
+    try:
+        start = next(i for i, line in enumerate(lines) if line.split() == [".lib", section])
+        end = next(i for i in range(start, len(lines)) if lines[i].split() == [".endl", section])
+    except StopIteration:
+        raise NetlistError(f"{library}: no complete section {section}") from None
+    text = ""
+    for line in lines[start + 1:end]:
+        fields = line.split()
+        if fields[:1] == [".include"] and len(fields) == 2:
+            included = fields[1].strip('"')
+            line = f".include {Path(library).parent / included}"
+        text += line + "\n"
+    return text
