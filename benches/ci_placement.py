@@ -4,7 +4,9 @@ import sys
 from pathlib import Path
 
 from benches.measure import MeasureError, arc_delays, arcs_measured, figure_line, mean, ratio
-from benches.spice import BenchError, corner, environment_path, instance, netlist_of, ramp, simulate
+from benches.spice import BenchError, corner, environment_path, instance, netlist_of, ramp
+from rerow.spice.netlist import NetlistError
+from rerow.spice.run import SimulationError, transient
 
 INNER = "re12_fa_1"
 OUTER = "re12_fa_1_ciouter"
@@ -51,7 +53,7 @@ def measure(header, netlist, variant, vdd, folder, title):
         probes += [before, after]
         ends[cell] = (before, after)
 
-    data = simulate(folder, "ci_placement", title, "\n".join(body), START + 2 * PERIOD, STEP, probes)
+    data = transient(folder, "ci_placement", title, "\n".join(body), START + 2 * PERIOD, STEP, probes)
     delays = {}
     for cell, (before, after) in ends.items():
         try:
@@ -88,7 +90,7 @@ def main(argv=None):
             environment_path("SIGNOFF_DIR"), f"CI to COUT, {INNER} against {OUTER} at {corner_name}",
         )
         lines = [figure_line(name, value) for name, value in figures(delays).items()]
-    except (BenchError, MeasureError) as error:
+    except (BenchError, MeasureError, NetlistError, SimulationError) as error:
         print(f"ci_placement: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

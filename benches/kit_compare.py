@@ -6,7 +6,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from benches.measure import MeasureError, arc_delays, arcs_measured, figure_line, imbalance, ratio
-from benches.spice import BenchError, corner, environment_path, instance, netlist_of, ramp, simulate
+from benches.spice import BenchError, corner, environment_path, instance, netlist_of, ramp
+from rerow.lef import LefError, read_size
+from rerow.spice.netlist import NetlistError
+from rerow.spice.run import SimulationError, transient
 
 SLEW = 0.1e-9
 LOAD = 50e-15
@@ -85,7 +88,7 @@ def measure(arcs, header, netlists, vdd, folder, name, title):
     body += [f".include {Path(source).resolve()}" for source in includes]
     body += [f"vsupply vdd 0 {vdd:.6g}", ramp("in", vdd, START, SLEW, PERIOD), *circuits]
 
-    data = simulate(folder, name, title, "\n".join(body), START + 2 * PERIOD, STEP, probes)
+    data = transient(folder, name, title, "\n".join(body), START + 2 * PERIOD, STEP, probes)
     results = {}
     for index, arc in enumerate(arcs):
         results[arc.cell] = {}
@@ -117,27 +120,10 @@ def figures(ours, kit, delays):
     return printed
 
 
-def lef_area(lef, cell):
+def area(lef, cell):
     """SIZE of a cell in a LEF file, in um2."""
-    try:
-        lines = Path(lef).read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"{lef}: {error.strerror}") from None
-    inside = False
-    for line in lines:
-        fields = line.split()
-        if fields[:2] == ["MACRO", cell]:
-            inside = True
-        elif inside and fields[:2] == ["END", cell]:
-            break
-        elif inside and fields and fields[0] == "SIZE":
-            try:
-                if fields[2] != "BY":
-                    raise ValueError
-                return float(fields[1]) * float(fields[3])
-            except (IndexError, ValueError):
-                raise BenchError(f"{lef}: SIZE of {cell} is not read: {line.strip()}") from None
-    raise BenchError(f"{lef}: no SIZE for {cell}")
+    width, height = read_size(lef, cell)
+    return width * height
 
 
 def run(pair, header, netlist, folder):
@@ -148,8 +134,8 @@ def run(pair, header, netlist, folder):
         f"{ours.cell} beside {kit.cell} at {corner_name}",
     )
     printed = figures(ours, kit, delays)
-    printed["ours_area_um2"] = lef_area(OUR_LEF.format(cell=ours.cell), ours.cell)
-    printed["kit_area_um2"] = lef_area(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LEF, kit.cell)
+    printed["ours_area_um2"] = area(OUR_LEF.format(cell=ours.cell), ours.cell)
+    printed["kit_area_um2"] = area(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LEF, kit.cell)
     printed["area_ratio"] = printed["ours_area_um2"] / printed["kit_area_um2"]
     return printed
 
@@ -165,7 +151,7 @@ def main(argv=None):
             environment_path("SIGNOFF_DIR"),
         )
         lines = [figure_line(name, value) for name, value in printed.items()]
-    except (BenchError, MeasureError) as error:
+    except (BenchError, LefError, MeasureError, NetlistError, SimulationError) as error:
         print(f"kit_compare {argv[0]}: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

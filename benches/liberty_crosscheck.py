@@ -10,6 +10,8 @@ from pathlib import Path
 from benches.kit_compare import LOAD, PAIRS, SLEW, measure
 from benches.measure import MeasureError
 from benches.spice import BenchError
+from rerow.spice.netlist import NetlistError, model_section
+from rerow.spice.run import SimulationError
 
 CELL = "sky130_fd_sc_hd__inv_1"
 CORNER = "tt"
@@ -32,31 +34,6 @@ def ngspice_delays(netlist, folder):
     arc = next(kit for _, kit in PAIRS.values() if kit.cell == CELL)
     delays = measure((arc,), header, [netlist], VDD, folder, "crosscheck", f"{CELL} at {CORNER} for the Liberty cross-check")
     return delays[CELL]["stated"]
-
-
-def model_section(library, section):
-    """The lines of one .lib section with absolute includes.
-
-    ngspice reads every section's files on a .lib line, which costs about 6 s, so the section is
-    written out instead.
-    """
-    try:
-        lines = Path(library).read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"{library}: {error.strerror}") from None
-    try:
-        start = next(i for i, line in enumerate(lines) if line.split() == [".lib", section])
-        end = next(i for i in range(start, len(lines)) if lines[i].split() == [".endl", section])
-    except StopIteration:
-        raise BenchError(f"{library}: no complete section {section}") from None
-    text = ""
-    for line in lines[start + 1:end]:
-        fields = line.split()
-        if fields[:1] == [".include"] and len(fields) == 2:
-            included = fields[1].strip('"')
-            line = f".include {Path(library).parent / included}"
-        text += line + "\n"
-    return text
 
 
 # OpenSTA
@@ -160,7 +137,7 @@ def main(argv=None):
         liberty = liberty_delays(arguments.folder)
         lines, agree = judge(ngspice, liberty)
         _, swapped_agrees = judge({"rise": ngspice["fall"], "fall": ngspice["rise"]}, liberty)
-    except (BenchError, MeasureError) as error:
+    except (BenchError, MeasureError, NetlistError, SimulationError) as error:
         print(f"liberty cross-check: {error}", file=sys.stderr)
         return 1
 

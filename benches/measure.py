@@ -1,34 +1,13 @@
-"""Delay measurements on sampled waveforms, read from ngspice's wrdata output."""
+"""Arc delays and the figures the benches print, from sampled waveforms."""
 
 import math
+from functools import partial
 
-from rerow.characterise.measure import MeasureError
+from rerow.spice import waves
+from rerow.spice.waves import MeasureError, crossing, crossings
 
-
-# threshold crossings
-def crossings(time, values, level, direction):
-    """Times at which the waveform passes level going up (rise) or down (fall), by linear interpolation."""
-    if direction not in ("rise", "fall"):
-        raise ValueError(f"direction {direction!r}")
-    found = []
-    for index in range(len(time) - 1):
-        before, after = values[index], values[index + 1]
-        if direction == "rise":
-            passed = before < level <= after
-        else:
-            passed = before > level >= after
-        if passed:
-            share = (level - before) / (after - before)
-            found.append(time[index] + share * (time[index + 1] - time[index]))
-    return found
-
-
-def first_crossing(time, values, level, direction, start, end):
-    """The first crossing in [start, end); a crossing that never happens is an error, never a guess."""
-    for moment in crossings(time, values, level, direction):
-        if start <= moment < end:
-            return moment
-    raise MeasureError(f"no {direction} through {level:.4g} V between {start * 1e9:.4g} and {end * 1e9:.4g} ns")
+# an output must come within 10% of its rail before the next input edge
+SETTLE = 0.1
 
 
 # delays of one arc
@@ -54,19 +33,10 @@ def arc_delays(time, vin, vout, vdd, inverting):
             output_direction = "fall" if input_direction == "rise" else "rise"
         else:
             output_direction = input_direction
-        moment = first_crossing(time, vout, half, output_direction, start, end)
-        settle(time, vout, vdd, output_direction, moment, end)
+        moment = crossing(time, vout, half, output_direction, start, end)
+        waves.settle(time, vout, vdd, output_direction, moment, end, SETTLE)
         delays[output_direction] = moment - start
     return delays
-
-
-def settle(time, values, vdd, direction, start, end):
-    """The output reaches within 10% of its rail in [start, end]."""
-    for moment, value in zip(time, values):
-        if start <= moment <= end:
-            if (direction == "rise" and value >= 0.9 * vdd) or (direction == "fall" and value <= 0.1 * vdd):
-                return
-    raise MeasureError(f"the output does not {direction} to within 10% of its rail by {end * 1e9:.4g} ns")
 
 
 # figures from delays
@@ -112,3 +82,7 @@ def figure_line(name, value):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise MeasureError(f"{name} is {value!r}, not a finite number")
     return f"{name} = {value!r}"
+
+
+# still imported from here, without a share, by blocks/add4/timing
+settle = partial(waves.settle, share=SETTLE)

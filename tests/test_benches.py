@@ -11,16 +11,17 @@ import pytest
 from waveforms import piecewise
 
 from benches import ci_placement, kit_compare, liberty_crosscheck
-from benches.kit_compare import Arc, lef_area
+from benches.kit_compare import Arc
 from benches.liberty_crosscheck import FACTOR, judge, read_dcalc
-from benches.measure import (
-    MeasureError, arc_delays, arcs_measured, crossings, figure_line, first_crossing, imbalance, mean, ratio,
-)
-from benches.spice import BenchError, instance, simulate, subcircuits
-from rerow.characterise.measure import read_wrdata
+from benches.measure import MeasureError, arc_delays, arcs_measured, figure_line, imbalance, mean, ratio
+from benches.spice import BenchError, instance, netlist_of
+from rerow.lef import LefError
+from rerow.spice.netlist import NetlistError, subckt_ports
+from rerow.spice.run import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "benches"
+LEF = ROOT / "tests" / "cases" / "lef" / "cells.lef"
 VDD = 1.8
 PS = 1e-12
 NS = 1e-9
@@ -49,33 +50,6 @@ def buffer(rise_delay, fall_delay):
 
 
 VIN = piecewise(INPUT, TIMES)
-
-
-# crossings
-def test_crossing_is_interpolated():
-    times = [0, 1, 2]
-    assert crossings(times, [0, 0.4, 1.2], 0.9, "rise") == pytest.approx([1.625])
-    assert crossings(times, [1.2, 0.4, 0], 0.9, "fall") == pytest.approx([0.375])
-    assert crossings(times, [0, 0.4, 1.2], 0.9, "fall") == []
-
-
-def test_crossing_that_never_happens_fails():
-    times = [0, 1, 2, 3]
-    with pytest.raises(MeasureError, match="no rise"):
-        first_crossing(times, [0, 0.5, 0.85, 0.89], 0.9, "rise", 0, 3)
-
-
-def test_crossing_past_the_data_is_not_extrapolated():
-    # the last two points head for 0.9 at t = 4, which lies beyond the data
-    times = [0, 1, 2, 3]
-    with pytest.raises(MeasureError):
-        first_crossing(times, [0, 0.3, 0.6, 0.75], 0.9, "rise", 0, 10)
-
-
-def test_crossing_outside_its_window_fails():
-    times = [0, 1, 2]
-    with pytest.raises(MeasureError):
-        first_crossing(times, [0, 0.4, 1.2], 0.9, "rise", 0, 1.5)
 
 
 # arcs
@@ -244,100 +218,6 @@ def test_ci_placement_slower_inner_fails():
     assert ci_difference((401.001, 501.001), (400, 500)) < 0
 
 
-# ngspice output
-def test_wrdata_columns():
-    data = read_wrdata(CASES / "ramp.waves", ["v(in)", "v(out)"])
-    assert data["time"] == pytest.approx([0, 1e-10, 2e-10, 3e-10])
-    assert data["v(out)"] == pytest.approx([1.8, 1.8, 0.9, 0])
-
-
-@pytest.mark.parametrize(
-    "name, says",
-    [
-        ("garbled.waves", "not a number"),
-        ("short_row.waves", "2 fields"),
-        ("no_header.waves", "header"),
-        ("backwards.waves", "does not increase"),
-        ("repeated.waves", "does not increase"),
-        ("nan.waves", "not finite"),
-        ("empty.waves", "empty"),
-        ("header_only.waves", "fewer than two"),
-        ("one_row.waves", "fewer than two"),
-        ("missing.waves", "No such file"),
-    ],
-)
-def test_bad_wrdata_fails(name, says):
-    with pytest.raises(MeasureError, match=says):
-        read_wrdata(CASES / name, ["v(in)", "v(out)"])
-
-
-def test_wrdata_without_a_probe_fails():
-    with pytest.raises(MeasureError, match="no column v\\(y\\)"):
-        read_wrdata(CASES / "ramp.waves", ["v(in)", "v(y)"])
-
-
-RC = "vsupply vdd 0 1.8\nvstimulus in 0 pwl(0 0 1n 0 1.1n 1.8)\nr1 in out 1k\nc1 out 0 10f"
-
-
-def test_simulate_reads_its_own_run(tmp_path):
-    data = simulate(tmp_path, "rc", "rc test", RC, 2e-9, 10e-12, ["in", "out"])
-    assert data["time"][-1] == pytest.approx(2e-9)
-    assert data["v(out)"][-1] == pytest.approx(1.8, abs=1e-3)
-    assert (tmp_path / ".spiceinit").read_text().count("num_threads=1") == 1
-
-
-def test_simulate_fails_on_an_ngspice_error(tmp_path):
-    with pytest.raises(BenchError):
-        simulate(tmp_path, "bad", "bad test", RC + "\nxbroken in out nokit_cell", 2e-9, 10e-12, ["in", "out"])
-
-
-def test_simulate_fails_on_a_probe_that_is_not_there(tmp_path):
-    with pytest.raises(BenchError):
-        simulate(tmp_path, "rc", "rc test", RC, 2e-9, 10e-12, ["in", "nowhere"])
-
-
-def fake_ngspice(folder, monkeypatch, status, log, waves=None):
-    """An ngspice on PATH that writes the given log and waveforms and exits with status."""
-    bin = folder / "bin"
-    bin.mkdir()
-    copy = f"cp {waves} rc.waves\n" if waves else ""
-    script = bin / "ngspice"
-    script.write_text(f"#!/bin/sh\nprintf '%s\\n' '{log}' > \"$4\"\n{copy}exit {status}\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin}:/usr/bin:/bin")
-
-
-def test_simulate_fails_on_an_exit_status(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, 1, "done", CASES / "ramp.waves")
-    with pytest.raises(BenchError, match="exited 1"):
-        simulate(tmp_path / "run", "rc", "rc test", RC, 3e-10, 1e-10, ["in", "out"])
-
-
-def test_simulate_fails_on_an_error_in_the_log(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, 0, "Error: no such vector", CASES / "ramp.waves")
-    with pytest.raises(BenchError, match="no such vector"):
-        simulate(tmp_path / "run", "rc", "rc test", RC, 3e-10, 1e-10, ["in", "out"])
-
-
-def test_simulate_fails_without_waveforms(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, 0, "done")
-    with pytest.raises(BenchError, match="No such file"):
-        simulate(tmp_path / "run", "rc", "rc test", RC, 3e-10, 1e-10, ["in", "out"])
-
-
-def test_simulate_fails_on_a_short_transient(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, 0, "done", CASES / "ramp.waves")
-    assert simulate(tmp_path / "run", "rc", "rc test", RC, 3e-10, 1e-10, ["in", "out"])["v(out)"][-1] == 0
-    with pytest.raises(BenchError, match="stopped at"):
-        simulate(tmp_path / "run", "rc", "rc test", RC, 4e-10, 1e-10, ["in", "out"])
-
-
-def test_simulate_fails_without_ngspice(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(BenchError, match="not on PATH"):
-        simulate(tmp_path / "run", "rc", "rc test", RC, 3e-10, 1e-10, ["in", "out"])
-
-
 # netlists and instances
 def test_ports_follow_each_cells_own_order(tmp_path):
     netlist = tmp_path / "cells.spice"
@@ -345,7 +225,7 @@ def test_ports_follow_each_cells_own_order(tmp_path):
         ".subckt nokit_fa_1 A B CIN VGND VNB VPB VPWR COUT SUM\n.ends\n"
         ".subckt ours_fa_1 A B CI COUT SUM\n+ VGND VNB VPB VPWR\n.ends\n"
     )
-    ports = subcircuits(netlist)
+    ports = subckt_ports(netlist)
     assert ports["ours_fa_1"] == ["A", "B", "CI", "COUT", "SUM", "VGND", "VNB", "VPB", "VPWR"]
     line = instance("k", "nokit_fa_1", ports["nokit_fa_1"], {"A": "vdd", "B": "0", "CIN": "in", "COUT": "out", "SUM": "s"})
     assert line == "xk vdd 0 in 0 0 vdd vdd out s nokit_fa_1"
@@ -382,19 +262,24 @@ def test_a_port_the_bench_does_not_know_fails():
         ci_placement.chain("nokit_fa_1", ADDER_PORTS + ["D"], "inner")
 
 
-def test_lef_area():
-    assert lef_area(CASES / "cells.lef", "nokit_inv_1") == pytest.approx(1.38 * 2.72)
-    assert lef_area(CASES / "cells.lef", "nokit_tap_1") == pytest.approx(0.46 * 2.72)
-    with pytest.raises(BenchError, match="not read"):
-        lef_area(CASES / "cells.lef", "nokit_buf_1")
-    with pytest.raises(BenchError, match="not read"):
-        lef_area(CASES / "cells.lef", "nokit_buf_2")
-    with pytest.raises(BenchError, match="no SIZE"):
-        lef_area(CASES / "cells.lef", "nokit_fill_1")
-    with pytest.raises(BenchError, match="no SIZE"):
-        lef_area(CASES / "cells.lef", "nokit_nand2_1")
-    with pytest.raises(BenchError):
-        lef_area(CASES / "missing.lef", "nokit_inv_1")
+def test_netlist_of_finds_the_one_file_that_defines_a_cell(tmp_path):
+    first, second = tmp_path / "first.spice", tmp_path / "second.spice"
+    first.write_text(".subckt ours_inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    second.write_text(".subckt ours_buf_1 A VGND VNB VPB VPWR X\n.ends\n")
+    assert netlist_of("ours_buf_1", [first, second]) == (second, ["A", "VGND", "VNB", "VPB", "VPWR", "X"])
+    with pytest.raises(BenchError, match="no netlist defines ours_fa_1"):
+        netlist_of("ours_fa_1", [first, second])
+    with pytest.raises(BenchError, match="more than one netlist"):
+        netlist_of("ours_inv_1", [first, first])
+    with pytest.raises(NetlistError, match="No such file"):
+        netlist_of("ours_inv_1", [first, tmp_path / "missing.spice"])
+
+
+def test_area_is_the_product_of_the_size():
+    assert kit_compare.area(LEF, "nokit_inv_1") == float("1.380") * float("2.720")
+    assert kit_compare.area(LEF, "nokit_tap_1") == float("0.460") * float("2.720")
+    with pytest.raises(LefError, match="no SIZE for nokit_fill_1"):
+        kit_compare.area(LEF, "nokit_fill_1")
 
 
 # commands
@@ -419,11 +304,11 @@ def test_ci_placement_fails_when_the_variant_file_lacks_it(tmp_path, capsys, mon
 
 
 # commands on synthetic waveforms
-def fake_simulate(waves):
-    """A stand-in for simulate that hands back the given waveform of each probe."""
-    def simulate(folder, name, title, body, stop, step, probes):
+def fake_transient(waves):
+    """A stand-in for transient that hands back the given waveform of each probe."""
+    def transient(folder, name, title, body, stop, step, probes):
         return {"time": TIMES, **{f"v({probe})": waves[probe] for probe in probes}}
-    return simulate
+    return transient
 
 
 @pytest.fixture
@@ -462,7 +347,7 @@ def clkbuf_waves(ours_rise, ours_fall, kit_rise, kit_fall):
 
 def test_clkbuf_rows_are_not_rounded_onto_their_bound(bench_files, monkeypatch, capsys):
     # a ratio of 1.0000048 and an imbalance of 0.10001, which four places print as the bound
-    monkeypatch.setattr(kit_compare, "simulate", fake_simulate(clkbuf_waves(105.0005, 94.9995, 105, 95)))
+    monkeypatch.setattr(kit_compare, "transient", fake_transient(clkbuf_waves(105.0005, 94.9995, 105, 95)))
     assert kit_compare.main(["clkbuf_8"]) == 0
     printed = printed_figures(capsys.readouterr().out)
     assert f"{printed['ratio_rise']:.4f}" == "1.0000"
@@ -473,7 +358,7 @@ def test_clkbuf_rows_are_not_rounded_onto_their_bound(bench_files, monkeypatch, 
 
 
 def test_clkbuf_imbalance_just_inside(bench_files, monkeypatch, capsys):
-    monkeypatch.setattr(kit_compare, "simulate", fake_simulate(clkbuf_waves(104.9995, 95.0005, 105, 95)))
+    monkeypatch.setattr(kit_compare, "transient", fake_transient(clkbuf_waves(104.9995, 95.0005, 105, 95)))
     assert kit_compare.main(["clkbuf_8"]) == 0
     printed = printed_figures(capsys.readouterr().out)
     assert printed["ours_imbalance"] <= ROWS["kit_clkbuf_8_imbalance"]["max"]
@@ -484,11 +369,34 @@ def test_clkbuf_imbalance_just_inside(bench_files, monkeypatch, capsys):
 def test_kit_bench_that_fails_prints_no_arc_count(bench_files, monkeypatch, capsys):
     waves = clkbuf_waves(100, 100, 100, 100)
     waves["dut1_fo4"] = [0.0] * len(TIMES)
-    monkeypatch.setattr(kit_compare, "simulate", fake_simulate(waves))
+    monkeypatch.setattr(kit_compare, "transient", fake_transient(waves))
     assert kit_compare.main(["clkbuf_8"]) == 1
     captured = capsys.readouterr()
     assert "arcs_measured" not in captured.out
     assert "sky130_fd_sc_hd__clkbuf_8 A to X at fo4: no rise" in captured.err
+
+
+def test_kit_bench_without_a_size_fails(bench_files, monkeypatch, capsys):
+    monkeypatch.setattr(kit_compare, "transient", fake_transient(clkbuf_waves(100, 100, 100, 100)))
+    monkeypatch.setattr(kit_compare, "KIT_LEF", str(LEF))
+    assert kit_compare.main(["clkbuf_8"]) == 1
+    captured = capsys.readouterr()
+    assert "no SIZE for sky130_fd_sc_hd__clkbuf_8" in captured.err
+    assert "arcs_measured" not in captured.out
+
+
+def test_kit_bench_whose_run_fails_prints_nothing(bench_files, monkeypatch, capsys):
+    def failed(*arguments):
+        raise SimulationError("ngspice exited 1")
+
+    monkeypatch.setattr(kit_compare, "transient", failed)
+    assert kit_compare.main(["clkbuf_8"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "ngspice exited 1" in captured.err
+    monkeypatch.setattr(ci_placement, "transient", failed)
+    assert ci_placement.main([str(bench_files)]) == 1
+    assert "ngspice exited 1" in capsys.readouterr().err
 
 
 def ci_waves(inner, outer):
@@ -499,7 +407,7 @@ def ci_waves(inner, outer):
 
 
 def test_ci_placement_command_at_a_tie(bench_files, monkeypatch, capsys):
-    monkeypatch.setattr(ci_placement, "simulate", fake_simulate(ci_waves((400, 500), (400, 500))))
+    monkeypatch.setattr(ci_placement, "transient", fake_transient(ci_waves((400, 500), (400, 500))))
     assert ci_placement.main([str(bench_files)]) == 0
     printed = printed_figures(capsys.readouterr().out)
     assert printed["outer_minus_inner_ps"] == 0
@@ -508,7 +416,7 @@ def test_ci_placement_command_at_a_tie(bench_files, monkeypatch, capsys):
 
 
 def test_ci_placement_command_past_the_margin(bench_files, monkeypatch, capsys):
-    monkeypatch.setattr(ci_placement, "simulate", fake_simulate(ci_waves((400, 500), (401.01, 501.01))))
+    monkeypatch.setattr(ci_placement, "transient", fake_transient(ci_waves((400, 500), (401.01, 501.01))))
     assert ci_placement.main([str(bench_files)]) == 0
     printed = printed_figures(capsys.readouterr().out)
     assert printed["outer_minus_inner_ps"] == pytest.approx(1.01, abs=0.001)
@@ -518,7 +426,7 @@ def test_ci_placement_command_past_the_margin(bench_files, monkeypatch, capsys):
 def test_ci_placement_that_fails_prints_no_arc_count(bench_files, monkeypatch, capsys):
     waves = ci_waves((400, 500), (400, 500))
     waves["outer_c3"] = [VDD] * len(TIMES)
-    monkeypatch.setattr(ci_placement, "simulate", fake_simulate(waves))
+    monkeypatch.setattr(ci_placement, "transient", fake_transient(waves))
     assert ci_placement.main([str(bench_files)]) == 1
     captured = capsys.readouterr()
     assert "arcs_measured" not in captured.out
@@ -626,11 +534,3 @@ def test_liberty_crosscheck_runs():
     )
     assert result.returncode == 0, result.stdout + result.stderr
     assert "liberty cross-check: PASS" in result.stdout
-
-
-def test_tran_line_keeps_every_digit_of_the_stop_time():
-    # a stop of 12.3446 ns written to four digits was 12.34 ns, short of the time the run is held to
-    from benches.spice import tran_line
-    words = tran_line(1e-11, 1.23446e-08).split()
-    assert words[0] == "tran"
-    assert float(words[2]) == 1.23446e-08 and float(words[1]) == 1e-11 and float(words[4]) == 1e-11

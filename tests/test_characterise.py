@@ -10,11 +10,13 @@ import pytest
 
 from waveforms import piecewise
 
-from rerow.characterise import cellfile, liberty, measure, simulate
-from rerow.characterise.__main__ import CORNERS, MODELS, jobs_of, run_job, tables, CharacteriseError
+from rerow.characterise import cellfile, jobs, simulate, writer
+from rerow.characterise.__main__ import main
 from rerow.characterise.cellfile import CellFileError
-from rerow.characterise.measure import MeasureError
-from rerow.characterise.simulate import SimulationError
+from rerow.characterise.jobs import CORNERS, MODELS, CharacteriseError, jobs_of, run_job, slowest, tables
+from rerow.lef import LefError
+from rerow.spice.run import SPICEINIT, SimulationError
+from rerow.spice.waves import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -73,81 +75,22 @@ def adder():
     return cellfile.read(CELLS / "re12_fa_1.toml")
 
 
-# crossings and slews
-def test_crossing_of_a_ramp():
-    times = [index * 10 * PS for index in range(201)]
-    values = piecewise([(0.5 * NS, 0), (1.5 * NS, VDD)], times)
-    assert measure.crossing(times, values, VDD / 2, "rise", 0, 2 * NS) == pytest.approx(1.0 * NS)
-    assert measure.slew(times, values, VDD, "rise", 0, 2 * NS) == pytest.approx(0.6 * NS)
-
-
-def test_slew_of_an_exponential():
-    tau = 100 * PS
-    times = [index * 0.1 * PS for index in range(20001)]
-    values = [VDD * math.exp(-moment / tau) for moment in times]
-    assert measure.slew(times, values, VDD, "fall", 0, times[-1]) == pytest.approx(tau * math.log(4), rel=1e-4)
-    assert measure.crossing(times, values, VDD / 2, "fall", 0, times[-1]) == pytest.approx(tau * math.log(2), rel=1e-4)
-
-
-def test_crossing_keeps_its_direction():
-    times = [index * 10 * PS for index in range(301)]
-    values = piecewise([(0.5 * NS, VDD), (0.6 * NS, 0), (2.0 * NS, 0), (2.1 * NS, VDD)], times)
-    assert measure.crossing(times, values, VDD / 2, "rise", 0, 3 * NS) == pytest.approx(2.05 * NS)
-    assert measure.crossing(times, values, VDD / 2, "fall", 0, 3 * NS) == pytest.approx(0.55 * NS)
-
-
-def test_crossing_that_never_happens_fails():
-    times = [index * 10 * PS for index in range(101)]
-    values = piecewise([(0.2 * NS, 0), (0.8 * NS, 0.4 * VDD)], times)
-    with pytest.raises(MeasureError, match="no rise"):
-        measure.crossing(times, values, VDD / 2, "rise", 0, 1 * NS)
-
-
-def test_crossing_just_past_its_window_fails():
-    times = [index * PS for index in range(1001)]
-    values = piecewise([(0.4 * NS, 0), (0.6 * NS, VDD)], times)
-    assert measure.crossing(times, values, VDD / 2, "rise", 0, 0.501 * NS) == pytest.approx(0.5 * NS)
-    with pytest.raises(MeasureError):
-        measure.crossing(times, values, VDD / 2, "rise", 0, 0.499 * NS)
-
-
-def test_crossing_is_not_extrapolated_past_the_stop():
-    times = [index * PS for index in range(501)]
-    values = piecewise([(0.3 * NS, 0), (1.3 * NS, VDD)], times)
-    assert values[-1] == pytest.approx(0.2 * VDD)
-    with pytest.raises(MeasureError):
-        measure.crossing(times, values, VDD / 2, "rise", 0, 1 * NS)
-
-
-def test_slew_needs_both_thresholds():
-    times = [index * PS for index in range(1001)]
-    values = piecewise([(0.2 * NS, 0), (0.7 * NS, 0.79 * VDD)], times)
-    with pytest.raises(MeasureError, match="no rise"):
-        measure.slew(times, values, VDD, "rise", 0, 1 * NS)
-
-
-def test_settling_just_past_the_limit():
-    times = [0, 1 * NS]
-    assert measure.settled(times, [0, 0.981 * VDD], VDD, 1, 1 * NS) is None
-    with pytest.raises(MeasureError, match="not within 2%"):
-        measure.settled(times, [0, 0.979 * VDD], VDD, 1, 1 * NS)
-
-
-def test_integral_of_a_constant_over_part_of_the_run():
-    times = [0, 1 * NS, 2 * NS, 3 * NS]
-    assert measure.integral(times, [2.0] * 4, 0.5 * NS, 2.5 * NS) == pytest.approx(4 * NS)
-
-
 # the slowest side state
 def test_slowest_in_both_orders():
     early, late = ("B=0 CI=1", 100 * PS, 30 * PS), ("B=1 CI=0", 120 * PS, 20 * PS)
-    assert measure.slowest([early, late]) == late
-    assert measure.slowest([late, early]) == late
+    assert slowest([early, late]) == late
+    assert slowest([late, early]) == late
+
+
+def test_slowest_tie_keeps_the_first():
+    first, second = ("B=0 CI=1", 120 * PS, 30 * PS), ("B=1 CI=0", 120 * PS, 20 * PS)
+    assert slowest([first, second]) == first
+    assert slowest([second, first]) == second
 
 
 def test_slowest_of_nothing_fails():
-    with pytest.raises(MeasureError):
-        measure.slowest([])
+    with pytest.raises(CharacteriseError):
+        slowest([])
 
 
 # events of one transient
@@ -243,26 +186,6 @@ def test_a_missing_side_state_fails(adder):
 
 
 # ngspice output
-def test_wrdata_columns():
-    data = measure.read_wrdata(CASES / "ramp.waves", ["v(a)", "v(y)"])
-    assert data["v(y)"] == pytest.approx([1.8, 1.8, 0.9, 0])
-
-
-@pytest.mark.parametrize(
-    "name, says",
-    [("garbled.waves", "not a number"), ("truncated.waves", "2 fields"), ("empty.waves", "empty"),
-     ("missing.waves", "No such file")],
-)
-def test_bad_wrdata_fails(name, says):
-    with pytest.raises(MeasureError, match=says):
-        measure.read_wrdata(CASES / name, ["v(a)", "v(y)"])
-
-
-def test_wrdata_without_a_column_fails():
-    with pytest.raises(MeasureError, match="no column"):
-        measure.read_wrdata(CASES / "ramp.waves", ["v(a)", "v(cout)"])
-
-
 def test_log_leakage_is_read():
     assert simulate.read_log(CASES / "leakage.out") == {0: 3.7593e-12, 1: 5.569523e-10}
 
@@ -304,6 +227,30 @@ def test_a_leakage_state_ngspice_did_not_print_fails(inverter, tmp_path, monkeyp
         run_job(job)
 
 
+# cell areas
+def test_area_is_the_product_of_the_size(tmp_path):
+    (tmp_path / "re12_x.lef").write_text("MACRO re12_x\n  SIZE 1.380 BY 4.080 ;\nEND re12_x\n")
+    assert jobs.area(tmp_path, "re12_x") == float("1.380") * float("4.080")
+
+
+def test_area_of_a_macro_without_size_fails(tmp_path):
+    # the next macro's SIZE must not stand in for it
+    (tmp_path / "re12_x.lef").write_text(
+        "MACRO re12_x\n  CLASS CORE ;\nEND re12_x\nMACRO re12_y\n  SIZE 1.380 BY 4.080 ;\nEND re12_y\n"
+    )
+    with pytest.raises(LefError, match="no SIZE for re12_x"):
+        jobs.area(tmp_path, "re12_x")
+    with pytest.raises(LefError, match="No such file"):
+        jobs.area(tmp_path, "re12_y")
+
+
+def test_command_turns_an_error_into_its_status(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert main(["--work", str(tmp_path / "work"), "-o", str(tmp_path / "lib")]) == 1
+    assert "no device models" in capsys.readouterr().err
+    assert not (tmp_path / "lib").exists()
+
+
 # characterisation files
 def test_central_cells_read():
     names = ["re12_inv_1", "re12_clkbuf_8", "re12_fa_1", "re12_tap"]
@@ -342,13 +289,13 @@ def test_function_precedence():
 
 # Liberty
 def test_number_format_has_no_negative_zero():
-    assert liberty.number(-1e-9) == "0.0000000"
-    assert liberty.number(0.12345678) == "0.1234568"
+    assert writer.number(-1e-9) == "0.0000000"
+    assert writer.number(0.12345678) == "0.1234568"
 
 
 def test_a_table_that_is_not_five_by_five_fails():
-    with pytest.raises(liberty.LibertyError):
-        liberty.table([], 1, "cell_rise", "del_5x5", [1] * 5, [1] * 5, [[0.0] * 5] * 4)
+    with pytest.raises(writer.LibertyError):
+        writer.table([], 1, "cell_rise", "del_5x5", [1] * 5, [1] * 5, [[0.0] * 5] * 4)
 
 
 # one figure against a second simulation
@@ -376,7 +323,7 @@ def second_simulation(folder, netlist, transition, load):
     ])
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "second.sp").write_text(deck + "\n")
-    (folder / ".spiceinit").write_text(simulate.SPICEINIT)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     result = subprocess.run(["ngspice", "-b", "second.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
     match = re.search(r"^charge\s*=\s*(\S+)", result.stdout, re.M)
     assert result.returncode == 0 and match, result.stdout[-2000:] + result.stderr[-2000:]

@@ -1,149 +1,18 @@
 """Characterise the re12 cells at tt and ss and write one Liberty file per corner."""
 
 import argparse
-import itertools
 import os
-import re
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-from rerow.characterise import cellfile, liberty, simulate
 from rerow.characterise.cellfile import CellFileError
-from rerow.characterise.liberty import LibertyError
-from rerow.characterise.measure import MeasureError, slowest
-from rerow.characterise.simulate import SimulationError
-
-CORNERS = {
-    "tt": {"name": "tt", "process": "tt", "vdd": 1.80, "temp": 25, "library": "tt_025C_1v80"},
-    "ss": {"name": "ss", "process": "ss", "vdd": 1.60, "temp": 100, "library": "ss_100C_1v60"},
-}
-CELLS = ["re12_inv_1", "re12_tap", "re12_clkbuf_8", "re12_fa_1"]
-MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
-# pin capacitance comes from the grid's input slew nearest 50 ps, at the least load
-CAPACITANCE_SLEW = 0.05
-POINTS_PER_RUN = 150
+from rerow.characterise.jobs import CELLS, CORNERS, CharacteriseError, characterise
+from rerow.characterise.writer import LibertyError
+from rerow.lef import LefError
+from rerow.spice.netlist import NetlistError
+from rerow.spice.run import SimulationError
+from rerow.spice.waves import MeasureError
 
 
-class CharacteriseError(RuntimeError):
-    pass
-
-
-def lef_area(path, name):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CharacteriseError(f"{path}: {error.strerror}") from None
-    match = re.search(rf"MACRO {name}\b.*?SIZE ([\d.]+) BY ([\d.]+)", text, re.S)
-    if not match:
-        raise CharacteriseError(f"{path}: no SIZE for {name}")
-    return float(match[1]) * float(match[2])
-
-
-# jobs
-def jobs_of(cell, corner, netlist, models, work):
-    """ngspice runs for one cell at one corner, each of at most POINTS_PER_RUN transients."""
-    vdd = corner["vdd"]
-    states = [tuple(state[pin] for pin in cell.inputs) for state in cell.legal_states()] if cell.inputs else [()]
-    groups = simulate.transients(simulate.needed_edges(cell)) if cell.outputs else []
-    points = []
-    grid = itertools.product(enumerate(cell.transitions), enumerate(cell.loads))
-    for (row, transition), (column, load) in grid:
-        table = row * len(cell.loads) + column
-        for walk in groups:
-            points.append(simulate.plan(cell, len(points), table, transition, load, walk, vdd))
-
-    runs = [points[start:start + POINTS_PER_RUN] for start in range(0, len(points), POINTS_PER_RUN)] or [[]]
-    jobs = []
-    for number, chosen in enumerate(runs):
-        folder = Path(work) / corner["name"] / cell.name / f"run{number}"
-        text, vectors = simulate.deck(cell, corner, netlist, models, states if number == 0 else [], chosen, vdd)
-        cost = sum(point.stop / point.step for point in chosen) + 1
-        jobs.append({"cell": cell, "corner": corner, "folder": folder, "deck": text, "vectors": vectors,
-                     "points": chosen, "states": states if number == 0 else [], "cost": cost})
-    return jobs, len(points), sum(len(walk) for walk in groups)
-
-
-def run_job(job):
-    cell, vdd = job["cell"], job["corner"]["vdd"]
-    started = time.monotonic()
-    leakages = simulate.run(job["folder"], job["deck"])
-    if sorted(leakages) != list(range(len(job["states"]))):
-        raise SimulationError(f"{job['folder']}: ngspice printed leakage for {len(leakages)} of {len(job['states'])} states")
-    events = {}
-    for point in job["points"]:
-        events.setdefault(point.table, []).extend(simulate.read_point(job["folder"], cell, point, job["vectors"], vdd))
-    return {"leakage": leakages, "events": events, "seconds": time.monotonic() - started}
-
-
-# tables
-def side_label(cell, state):
-    return " ".join(f"{pin}={level}" for pin, level in zip(cell.inputs, state))
-
-
-def arc_events(cell, arc, events, rising):
-    chosen = []
-    for event in events:
-        if event["pin"] != arc.related or arc.pin not in event["outputs"]:
-            continue
-        side = {pin: level for pin, level in zip(cell.inputs, event["before"]) if pin != arc.related}
-        if side not in arc.sides or event["outputs"][arc.pin]["rising"] != rising:
-            continue
-        chosen.append(event)
-    return chosen
-
-
-def tables(cell, corner, leakage, events):
-    """Liberty figures from the measured edges, in the kit's units.
-
-    A delay table keeps the slowest side state and a slew table the largest slew, so both bound
-    every state. An energy table keeps the mean over the side states, since power is an average.
-    An edge that switches both outputs of re12_fa_1 puts its whole energy on each output's
-    table, as signoff's arcs check counts it.
-    """
-    result = {"leakage": [], "inputs": {}, "timing": {}, "power": {}}
-    states = cell.legal_states() if cell.inputs else [{}]
-    for number, state in enumerate(states):
-        result["leakage"].append((state, leakage[number] * 1e9))
-    if not cell.outputs:
-        return result
-
-    size = len(cell.loads)
-    nearest = min(range(len(cell.transitions)), key=lambda row: abs(cell.transitions[row] - CAPACITANCE_SLEW))
-    for pin in cell.inputs:
-        figures = {}
-        for rising, key in ((True, "rise_capacitance"), (False, "fall_capacitance")):
-            found = [event["capacitance"] for event in events[nearest * size] if event["pin"] == pin and event["rising"] == rising]
-            if not found:
-                raise CharacteriseError(f"{cell.name}: no {key} edge of {pin}")
-            figures[key] = sum(found) / len(found) * 1e12
-        result["inputs"][pin] = figures
-
-    for arc in cell.arcs:
-        timing = {kind: [[0.0] * size for _ in cell.transitions] for kind in
-                  ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
-        power = {kind: [[0.0] * size for _ in cell.transitions] for kind in ("rise_power", "fall_power")}
-        for row, column in itertools.product(range(len(cell.transitions)), range(size)):
-            for rising, edge in ((True, "rise"), (False, "fall")):
-                chosen = arc_events(cell, arc, events[row * size + column], rising)
-                expected = len(arc.sides)
-                if len(chosen) != expected:
-                    raise CharacteriseError(
-                        f"{cell.name} {arc.related} to {arc.pin} {edge}: {len(chosen)} edges measured, {expected} expected"
-                    )
-                candidates = [(side_label(cell, event["before"]), event["outputs"][arc.pin]["delay"],
-                               event["outputs"][arc.pin]["slew"]) for event in chosen]
-                _, delay, _ = slowest(candidates)
-                timing[f"cell_{edge}"][row][column] = delay * 1e9
-                timing[f"{edge}_transition"][row][column] = max(slew for _, _, slew in candidates) * 1e9
-                power[f"{edge}_power"][row][column] = sum(event["energy"] for event in chosen) / len(chosen) * 1e12
-        result["timing"][(arc.related, arc.pin)] = timing
-        result["power"][(arc.related, arc.pin)] = power
-    return result
-
-
-# main
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rerow.characterise", description=__doc__)
     parser.add_argument("--cells", nargs="+", default=CELLS)
@@ -159,53 +28,10 @@ def main(argv=None):
         parser.error("-j must be at least 1")
 
     try:
-        models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODELS
-        if not models.is_file():
-            raise CharacteriseError(f"no device models at {models}")
-        cells = [cellfile.read(Path(arguments.cellfiles) / f"{name}.toml") for name in arguments.cells]
-        for cell, name in zip(cells, arguments.cells):
-            if cell.name != name:
-                raise CharacteriseError(f"{cell.path} describes {cell.name}, not {name}")
-        areas = {cell.name: lef_area(Path(arguments.lef) / f"{cell.name}.lef", cell.name) for cell in cells}
-
-        jobs, counts = [], {}
-        for corner_name in arguments.corners:
-            corner = CORNERS[corner_name]
-            for cell in cells:
-                netlist = Path(arguments.netlists).resolve() / f"{cell.name}.spice"
-                found, transients, edges = jobs_of(cell, corner, netlist, models, Path(arguments.work).resolve())
-                jobs += found
-                counts[(corner_name, cell.name)] = (transients, edges, len(found))
-
-        started = time.monotonic()
-        order = sorted(range(len(jobs)), key=lambda number: -jobs[number]["cost"])
-        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            futures = {number: pool.submit(run_job, jobs[number]) for number in order}
-            outcomes = {number: future.result() for number, future in futures.items()}
-
-        Path(arguments.out).mkdir(parents=True, exist_ok=True)
-        for corner_name in arguments.corners:
-            corner = CORNERS[corner_name]
-            results = {}
-            for cell in cells:
-                leakage, events, seconds = {}, {}, 0.0
-                for number, job in enumerate(jobs):
-                    if job["cell"] is cell and job["corner"] is corner:
-                        leakage.update(outcomes[number]["leakage"])
-                        for table, found in outcomes[number]["events"].items():
-                            events.setdefault(table, []).extend(found)
-                        seconds += outcomes[number]["seconds"]
-                results[cell.name] = tables(cell, corner, leakage, events)
-                transients, edges, runs = counts[(corner_name, cell.name)]
-                print(f"characterise: {cell.name} {corner_name}: {transients} transients ({edges} edges a table point) "
-                      f"in {runs} ngspice runs, {len(leakage)} leakage states, {seconds:.1f} s of ngspice")
-            name = f"re12__{corner['library']}"
-            text = liberty.write(name, corner, cells, results, areas)
-            (Path(arguments.out) / f"{name}.lib").write_text(text)
-            total = sum(counts[(corner_name, cell.name)][0] for cell in cells)
-            print(f"characterise: {corner_name}: {total} transients, wrote {Path(arguments.out) / (name + '.lib')}")
-        print(f"characterise: {len(jobs)} ngspice runs on {arguments.jobs} workers in {time.monotonic() - started:.1f} s")
-    except (CellFileError, CharacteriseError, LibertyError, MeasureError, SimulationError) as error:
+        characterise(arguments.cells, arguments.corners, arguments.jobs, arguments.cellfiles, arguments.netlists,
+                     arguments.lef, arguments.work, arguments.out)
+    except (CellFileError, CharacteriseError, LefError, LibertyError, MeasureError, NetlistError,
+            SimulationError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,23 +1,21 @@
 """ngspice decks for one worker: leakage operating points and the transients of its table points."""
 
-import os
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from rerow.characterise import measure
-from rerow.characterise.measure import MeasureError
+from rerow.spice import run as spice
+from rerow.spice import waves
+from rerow.spice.netlist import subckt_ports
+from rerow.spice.run import SimulationError
+from rerow.spice.waves import MeasureError
 
 SUPPLIES = (("VPWR", True), ("VPB", True), ("VGND", False), ("VNB", False))
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 OPTIONS = ".option klu method=gear reltol=1e-3 trtol=0.15 chgtol=1e-16 abstol=1e-10"
 FIRST_EDGE = 0.1e-9
+# every output ends its window within 2% of its rail
+SETTLED = 0.02
 SAMPLES_PER_WINDOW = 50
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 @dataclass
@@ -121,7 +119,9 @@ def node(pin):
 
 
 def deck(cell, corner, netlist, models, states, points, vdd):
-    ports = port_order(netlist, cell.name)
+    ports = subckt_ports(netlist).get(cell.name)
+    if ports is None:
+        raise SimulationError(f"{netlist}: no .subckt {cell.name}")
     known = set(cell.inputs) | set(cell.outputs) | {pin for pin, _ in SUPPLIES}
     if set(ports) != known:
         raise SimulationError(
@@ -172,19 +172,6 @@ def deck(cell, corner, netlist, models, states, points, vdd):
     return "\n".join(lines) + "\n", vectors
 
 
-def port_order(netlist, name):
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise SimulationError(f"{netlist}: {error.strerror}") from None
-    text = re.sub(r"\n\+", " ", text)
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
-            return [field for field in fields[2:] if "=" not in field]
-    raise SimulationError(f"{netlist}: no .subckt {name}")
-
-
 # running
 def run(folder, text, minutes=30):
     folder = Path(folder)
@@ -192,36 +179,13 @@ def run(folder, text, minutes=30):
     for old in folder.glob("point*.txt"):
         old.unlink()
     (folder / "deck.sp").write_text(text)
-    ngspice(folder, "deck.sp", "deck.log", minutes)
+    spice.ngspice(folder, "deck.sp", "deck.log", minutes)
     return read_log(folder / "deck.log")
 
 
-def ngspice(folder, deck, log, minutes):
-    """One batch run in its own folder, on one thread; a missing tool, a time-out or a failed exit fails."""
-    (Path(folder) / ".spiceinit").write_text(SPICEINIT)
-    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck, "-o", log],
-            cwd=folder, capture_output=True, text=True, timeout=60 * minutes, env=environment,
-        )
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice ran past {minutes} minutes on {Path(folder) / deck}") from None
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited {result.returncode} on {Path(folder) / deck}, see {Path(folder) / log}")
-
-
 def read_log(path):
-    """The leakage figures that a run printed; an error line, or none at all, fails."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise SimulationError(f"{path}: {error.strerror}") from None
-    for line in text.splitlines():
-        if re.search(r"\berror\b|singular matrix|timestep too small|no convergence", line, re.I):
-            raise SimulationError(f"{path}: ngspice says: {line.strip()}")
+    """The leakage figures that a run printed; an error line fails."""
+    text = spice.read_log(path)
     leakages = {}
     for match in re.finditer(r"^leakage(\d+)\s*=\s*(\S+)\s*$", text, re.M):
         try:
@@ -239,7 +203,7 @@ def events(cell, point, data, vdd):
     for edge in point.edges:
         direction = "rise" if edge.rising else "fall"
         pin = node(edge.pin)
-        start = measure.crossing(time, data[f"v({pin})"], vdd / 2, direction, edge.start, edge.end)
+        start = waves.crossing(time, data[f"v({pin})"], vdd / 2, direction, edge.start, edge.end)
         record = {
             "pin": edge.pin,
             "rising": edge.rising,
@@ -248,7 +212,7 @@ def events(cell, point, data, vdd):
             "outputs": {},
         }
 
-        charge = -measure.integral(time, data[f"i(v{pin})"], edge.start, edge.end)
+        charge = -waves.integral(time, data[f"i(v{pin})"], edge.start, edge.end)
         record["capacitance"] = abs(charge) / vdd
 
         supply = [0.0] * len(time)
@@ -256,23 +220,23 @@ def events(cell, point, data, vdd):
             if high:
                 current = data[f"i(v{node(name)})"]
                 supply = [total - vdd * value for total, value in zip(supply, current)]
-        energy = measure.integral(time, supply, edge.start, edge.end)
-        energy -= measure.value_at(time, supply, edge.end) * (edge.end - edge.start)
+        energy = waves.integral(time, supply, edge.start, edge.end)
+        energy -= waves.value_at(time, supply, edge.end) * (edge.end - edge.start)
 
         before = dict(zip(cell.inputs, edge.before))
         after = dict(zip(cell.inputs, edge.after))
         for output, function in cell.outputs.items():
             old, new = cell.logic(function, before), cell.logic(function, after)
             values = data[f"v({node(output)})"]
-            measure.settled(time, values, vdd, new, edge.end)
+            waves.settle(time, values, vdd, "rise" if new else "fall", edge.end, edge.end, SETTLED)
             if old == new:
                 continue
             going = "rise" if new else "fall"
-            delay = measure.crossing(time, values, vdd / 2, going, edge.start, edge.end) - start
+            delay = waves.crossing(time, values, vdd / 2, going, edge.start, edge.end) - start
             record["outputs"][output] = {
                 "rising": bool(new),
                 "delay": delay,
-                "slew": measure.slew(time, values, vdd, going, edge.start, edge.end),
+                "slew": waves.slew(time, values, vdd, going, edge.start, edge.end),
             }
             if new:
                 energy -= point.load * 1e-12 * vdd * vdd
@@ -284,7 +248,7 @@ def events(cell, point, data, vdd):
 def read_point(folder, cell, point, vectors, vdd):
     path = Path(folder) / f"point{point.index}.txt"
     try:
-        data = measure.read_wrdata(path, vectors)
+        data = waves.read_wrdata(path, vectors)
         if data["time"][-1] < point.stop * (1 - 1e-6):
             raise MeasureError(f"{path}: the run stopped at {data['time'][-1]:.4g} s of {point.stop:.4g} s")
         return events(cell, point, data, vdd)

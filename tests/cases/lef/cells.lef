@@ -13,6 +13,10 @@ MACRO nokit_buf_2
   CLASS CORE ;
   SIZE 1.840 TO 2.720 ;
 END nokit_buf_2
+MACRO nokit_buf_4
+  CLASS CORE ;
+  SIZE 1.8x0 BY 2.720 ;
+END nokit_buf_4
 MACRO nokit_fill_1
   CLASS CORE ;
 END nokit_fill_1
