@@ -519,6 +519,8 @@ def test_leave_one_out_by_hand():
     assert kit_ratio.leave_one_out(column) == [pytest.approx((1.0 + 2.0 / 3) / 1.5 - 1)]
     with pytest.raises(kit_ratio.RatioError, match="fewer than three"):
         kit_ratio.leave_one_out(liberty.Table("cell_rise", "t", [0.01], [1.0, 2.0], [[1.0, 1.5]], 1))
+    with pytest.raises(kit_ratio.RatioError, match="value of 0"):
+        kit_ratio.leave_one_out(liberty.Table("cell_rise", "t", [0.01], [1.0, 2.0, 4.0], [[1.0, 0.0, 3.0]], 1))
 
 
 def test_points_outside_the_kit_table_are_left_out(kit_tt, tmp_path):

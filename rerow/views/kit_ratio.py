@@ -102,6 +102,8 @@ def leave_one_out(table):
 def skipped(index, values):
     errors = []
     for k in range(1, len(index) - 1):
+        if values[k] == 0:
+            raise RatioError(f"a table value of 0 at index point {index[k]}, against which no error can be given")
         weight = (index[k] - index[k - 1]) / (index[k + 1] - index[k - 1])
         estimate = values[k - 1] * (1 - weight) + values[k + 1] * weight
         errors.append(estimate / values[k] - 1)
