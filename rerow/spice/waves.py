@@ -1,6 +1,8 @@
-"""Crossings, slews, charges and energies on sampled ngspice waveforms."""
+"""Sampled ngspice waveforms: wrdata files, crossings, slews, integrals and settling."""
 
 import math
+
+DIRECTIONS = ("rise", "fall")
 
 
 class MeasureError(RuntimeError):
@@ -47,40 +49,53 @@ def read_wrdata(path, names):
     return {"time": time, **{name: by_name[name.lower()] for name in names}}
 
 
-# crossings
-def crossing(time, values, level, direction, start, end):
-    """First time in [start, end) at which the waveform passes level going up or down.
+def direction_of(direction):
+    if direction not in DIRECTIONS:
+        raise MeasureError(f"direction {direction!r} is neither rise nor fall")
+    return direction
 
-    Found by linear interpolation between samples. A crossing that does not happen in the
-    window is an error; it is never extrapolated.
-    """
-    if direction not in ("rise", "fall"):
-        raise ValueError(f"direction {direction!r}")
+
+# crossings
+def passes(before, after, level, direction):
+    return before < level <= after if direction == "rise" else before > level >= after
+
+
+def interpolated(time, values, index, level):
+    before, after = values[index], values[index + 1]
+    return time[index] + (level - before) / (after - before) * (time[index + 1] - time[index])
+
+
+def crossings(time, values, level, direction):
+    """Every time at which the waveform passes level going up (rise) or down (fall), by linear interpolation."""
+    direction_of(direction)
+    return [interpolated(time, values, index, level) for index in range(len(time) - 1)
+            if passes(values[index], values[index + 1], level, direction)]
+
+
+def crossing(time, values, level, direction, start, end):
+    """The first crossing in [start, end); one that does not happen there is an error, never extrapolated."""
+    direction_of(direction)
     for index in range(len(time) - 1):
-        if time[index + 1] < start:
-            continue
         if time[index] >= end:
             break
-        before, after = values[index], values[index + 1]
-        passed = before < level <= after if direction == "rise" else before > level >= after
-        if not passed:
-            continue
-        moment = time[index] + (level - before) / (after - before) * (time[index + 1] - time[index])
-        if start <= moment < end:
-            return moment
+        if passes(values[index], values[index + 1], level, direction):
+            moment = interpolated(time, values, index, level)
+            if start <= moment < end:
+                return moment
     raise MeasureError(f"no {direction} through {level:.4g} V between {start * 1e9:.4g} and {end * 1e9:.4g} ns")
 
 
 def slew(time, values, vdd, direction, start, end):
     """20 to 80% transition time of the first edge in the window."""
     low, high = 0.2 * vdd, 0.8 * vdd
-    if direction == "rise":
+    if direction_of(direction) == "rise":
         first = crossing(time, values, low, "rise", start, end)
         return crossing(time, values, high, "rise", first, end) - first
     first = crossing(time, values, high, "fall", start, end)
     return crossing(time, values, low, "fall", first, end) - first
 
 
+# values and integrals
 def value_at(time, values, moment):
     slack = 1e-9 * (time[-1] - time[0])
     if time[-1] < moment <= time[-1] + slack:
@@ -104,23 +119,23 @@ def integral(time, values, start, end):
     return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
 
 
-def settled(time, values, vdd, level, moment, share=0.02):
-    """The output is within share of vdd of its rail (level 0 or 1) at moment."""
-    value = value_at(time, values, moment)
-    target = vdd if level else 0.0
-    if abs(value - target) > share * vdd:
-        raise MeasureError(
-            f"the output is at {value:.4g} V at {moment * 1e9:.4g} ns, not within {share:.0%} of {target:.4g} V"
-        )
+# settling
+def settle(time, values, vdd, direction, start, end, share):
+    """Some sample in [start, end] lies within share of vdd of the rail that direction heads for.
 
-
-# worst side state
-def slowest(candidates):
-    """The (label, delay, slew) with the greatest delay; a tie keeps the first listed."""
-    if not candidates:
-        raise MeasureError("no side state was measured")
-    best = candidates[0]
-    for candidate in candidates[1:]:
-        if candidate[1] > best[1]:
-            best = candidate
-    return best
+    A window with start equal to end is read by interpolation at that moment instead.
+    """
+    rail = vdd if direction_of(direction) == "rise" else 0.0
+    if end < start:
+        raise MeasureError(f"an empty window {start * 1e9:.4g} to {end * 1e9:.4g} ns")
+    if start == end:
+        value = value_at(time, values, start)
+        if abs(value - rail) > share * vdd:
+            raise MeasureError(
+                f"the output is at {value:.4g} V at {start * 1e9:.4g} ns, not within {share:.0%} of {rail:.4g} V"
+            )
+        return
+    for moment, value in zip(time, values):
+        if start <= moment <= end and abs(value - rail) <= share * vdd:
+            return
+    raise MeasureError(f"the output does not {direction} to within {share:.0%} of its rail by {end * 1e9:.4g} ns")
