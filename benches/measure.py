@@ -1,7 +1,6 @@
 """Arc delays and the figures the benches print, from sampled waveforms."""
 
 import math
-from functools import partial
 
 from rerow.spice import waves
 from rerow.spice.waves import MeasureError, crossing, crossings
@@ -82,7 +81,3 @@ def figure_line(name, value):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise MeasureError(f"{name} is {value!r}, not a finite number")
     return f"{name} = {value!r}"
-
-
-# still imported from here, without a share, by blocks/add4/timing
-settle = partial(waves.settle, share=SETTLE)

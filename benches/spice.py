@@ -4,8 +4,6 @@ import os
 from pathlib import Path
 
 from rerow.spice.netlist import subckt_ports
-# still imported from here by blocks/add4/timing
-from rerow.spice.run import transient as simulate
 
 SUPPLY_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 

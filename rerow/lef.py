@@ -141,7 +141,7 @@ def read_size(path, name):
         fields = line.split()
         if fields[:2] == ["MACRO", name]:
             inside = True
-        elif inside and fields[:2] == ["END", name]:
+        elif inside and (fields[:2] == ["END", name] or fields[:1] == ["MACRO"]):
             break
         elif inside and fields and fields[0] == "SIZE":
             try:

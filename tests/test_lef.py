@@ -37,7 +37,6 @@ def test_missing_file_fails(tmp_path):
         read_size(tmp_path / "missing.lef", "nokit_inv_1")
 
 
-@pytest.mark.xfail(strict=True, reason="read_size stops only at the macro's own END line, not at the next MACRO")
 def test_macro_without_its_end_line_fails(tmp_path):
     path = tmp_path / "unended.lef"
     path.write_text("MACRO nokit_fill_1\n  CLASS CORE ;\nMACRO nokit_tap_1\n  SIZE 0.460 BY 2.720 ;\nEND nokit_tap_1\n")

@@ -3,7 +3,7 @@
 import itertools
 import os
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from rerow.characterise import cellfile, simulate, writer
@@ -178,9 +178,21 @@ def characterise(names, corners, workers, cellfiles, netlists, lef, work, out):
 
     started = time.monotonic()
     order = sorted(range(len(jobs)), key=lambda number: -jobs[number]["cost"])
+    left = {key: count for key, (_, _, count) in counts.items()}
+    outcomes = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {number: pool.submit(run_job, jobs[number]) for number in order}
-        outcomes = {number: future.result() for number, future in futures.items()}
+        futures = {pool.submit(run_job, jobs[number]): number for number in order}
+        for future in as_completed(futures):
+            number = futures[future]
+            outcomes[number] = future.result()
+
+            # progress, as each cell finishes at a corner
+            key = (jobs[number]["corner"]["name"], jobs[number]["cell"].name)
+            left[key] -= 1
+            if not left[key]:
+                done = sum(not count for count in left.values())
+                print(f"characterise: {key[1]} {key[0]} done at {time.monotonic() - started:.1f} s "
+                      f"({done} of {len(left)})", flush=True)
 
     Path(out).mkdir(parents=True, exist_ok=True)
     for corner_name in corners:

@@ -5,11 +5,13 @@ import os
 import re
 from pathlib import Path
 
-from benches.liberty_crosscheck import model_section
-from benches.measure import MeasureError, crossings, settle
-from benches.spice import BenchError, ramp, simulate
+from benches.measure import SETTLE
+from benches.spice import ramp
 from blocks.add4.timing.common import CORNERS, EDGES, TimingError
 from blocks.add4.timing.extraction import flat_body
+from rerow.spice.netlist import NetlistError, model_section
+from rerow.spice.run import SimulationError, transient
+from rerow.spice.waves import MeasureError, crossings, settle
 
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 
@@ -17,7 +19,10 @@ MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 def testbench(body, nodes, supplies, corner, state, start, end, slew, loads, period):
     """The deck body: models, layout, supplies, side inputs, the ramp and the loads."""
     _, section, vdd, temperature = CORNERS[corner]
-    models = model_section(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODELS, section)
+    try:
+        models = model_section(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODELS, section)
+    except NetlistError as error:
+        raise TimingError(str(error)) from None
     lines = [models, f".temp {temperature}", body, f"vsupply {supplies['VPWR']} 0 {vdd}", f"vground {supplies['VGND']} 0 0"]
 
     # side inputs: every bit of each bus named in the state
@@ -56,7 +61,7 @@ def path_delays(time_points, vin, vout, vdd):
             raise TimingError(f"the output does not switch after the input's {edge}")
         moment, out = min(found)
         try:
-            settle(time_points, vout, vdd, out, moment, finish)
+            settle(time_points, vout, vdd, out, moment, finish, SETTLE)
         except MeasureError as error:
             raise TimingError(str(error)) from None
         delays[edge] = {"out": out, "delay": moment - begin}
@@ -76,9 +81,9 @@ def run_ngspice(netlist, corner, sta, states, folder):
     for index, (name, state) in enumerate(states.items()):
         deck = testbench(body, nodes, supplies, corner, state, start, end, slew, sta["loads"], period)
         try:
-            waves = simulate(folder, f"{corner}_state{index}", f"carry path {start} to {end}, {corner}, {name}",
-                             deck, stop, slew / 20, [start, end], minutes=20)
-        except BenchError as error:
+            waves = transient(folder, f"{corner}_state{index}", f"carry path {start} to {end}, {corner}, {name}",
+                              deck, stop, slew / 20, [start, end], minutes=20)
+        except SimulationError as error:
             raise TimingError(str(error)) from None
         by_state[name] = path_delays(waves["time"], waves[f"v({start})"], waves[f"v({end})"], vdd)
 
