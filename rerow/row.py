@@ -1,4 +1,4 @@
-"""The row template in a cell: wells, implants, rails, body labels, boundary and the access grid."""
+"""The row template in a cell: wells, implants, rails with their labels, boundary and the access grid."""
 
 import klayout.db as db
 
