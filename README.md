@@ -48,23 +48,21 @@ Every stage runs even when an earlier one has failed, so one log shows them all.
 
 ### Stage times
 
-A clean clone, run as `taskset -c 0,1 bash .ci/run` with an empty HOME (so on two cores), took 294 s in all on the commit that put the stage reports and the IR drop analysis back into the block flow. The architecture's budget for the whole run is 50 minutes on two cores, with 8 minutes for routing and streaming a block.
+A clean clone of commit bef5202, run as `taskset -c 0,1 bash .ci/run` with an empty HOME (so on two cores), took 449 s in all. Stage times have varied by up to a quarter from run to run on this machine. The run recorded before the package was split into layers (commit d2f1701) took 294 s, with the characteriser at 74 s. Here the characteriser's ngspice runs added up to 242 s on two workers, and the cause of the difference was not traced. The architecture's budget for the whole run is 50 minutes on two cores, with 8 minutes for routing and streaming a block.
 
 | stage | wall time |
 |---|---|
-| setup (a fresh .venv) | 10 s |
-| library | 7 s |
-| topology | 1 s |
+| setup (a fresh .venv) | 14 s |
+| library (extraction and characterisation on two workers included, 122 s of it) | 138 s |
+| topology | 2 s |
 | rules | 1 s |
-| block (ORFS, add4) | 42 s |
-| block-timing | 19 s |
-| pytest | 60 s |
-| signoff-re8 | 19 s |
-| signoff-variants | 7 s |
-| variant-netlists | 1 s |
-| characterise (extraction included, two workers, about 3 core-minutes) | 74 s |
-| views | 2 s |
-| signoff-re12 (routed, faults and benches included) | 51 s |
+| block (ORFS, add4) | 60 s |
+| block-timing | 33 s |
+| pytest | 70 s |
+| signoff-re8 | 27 s |
+| signoff-variants | 10 s |
+| variant-netlists | 2 s |
+| signoff-re12 (routed, faults and benches included) | 92 s |
 
 ## Cells
 
