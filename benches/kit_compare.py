@@ -7,7 +7,7 @@ from pathlib import Path
 
 from benches.measure import MeasureError, arc_delays, arcs_measured, figure_line, imbalance, ratio
 from benches.spice import BenchError, corner, environment_path, instance, netlist_of, ramp
-from rerow.lef import LefError, read_size
+from rerow.lef import LefError, read_area
 from rerow.spice.netlist import NetlistError
 from rerow.spice.run import SimulationError, transient
 
@@ -120,12 +120,6 @@ def figures(ours, kit, delays):
     return printed
 
 
-def area(lef, cell):
-    """SIZE of a cell in a LEF file, in um2."""
-    width, height = read_size(lef, cell)
-    return width * height
-
-
 def run(pair, header, netlist, folder):
     corner_name, vdd = corner()
     ours, kit = PAIRS[pair]
@@ -134,8 +128,8 @@ def run(pair, header, netlist, folder):
         f"{ours.cell} beside {kit.cell} at {corner_name}",
     )
     printed = figures(ours, kit, delays)
-    printed["ours_area_um2"] = area(OUR_LEF.format(cell=ours.cell), ours.cell)
-    printed["kit_area_um2"] = area(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LEF, kit.cell)
+    printed["ours_area_um2"] = read_area(OUR_LEF.format(cell=ours.cell), ours.cell)
+    printed["kit_area_um2"] = read_area(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LEF, kit.cell)
     printed["area_ratio"] = printed["ours_area_um2"] / printed["kit_area_um2"]
     return printed
 

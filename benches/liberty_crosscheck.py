@@ -10,7 +10,7 @@ from pathlib import Path
 from benches.kit_compare import LOAD, PAIRS, SLEW, measure
 from benches.measure import MeasureError
 from benches.spice import BenchError
-from rerow.spice.netlist import NetlistError, model_section
+from rerow.spice.netlist import NetlistError, model_library, model_section
 from rerow.spice.run import SimulationError
 
 CELL = "sky130_fd_sc_hd__inv_1"
@@ -18,7 +18,6 @@ CORNER = "tt"
 VDD = 1.8
 TEMP = 25
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
-MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 # ngspice on the extracted cell, with the kit's combined models, is 27% slower than the kit's
 # Liberty on the rise at this point, so the band is a factor of 1.4 either way. A factor of 2 or
 # a swapped edge still falls outside it.
@@ -30,7 +29,7 @@ def ngspice_delays(netlist, folder):
     """Rise and fall of the kit cell at the stated point, tt, by the comparison bench's own code."""
     header = Path(folder) / "header.spice"
     header.parent.mkdir(parents=True, exist_ok=True)
-    header.write_text(f"* {CORNER}\n{model_section(Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / MODELS, CORNER)}.temp {TEMP}\n")
+    header.write_text(f"* {CORNER}\n{model_section(model_library(), CORNER)}.temp {TEMP}\n")
     arc = next(kit for _, kit in PAIRS.values() if kit.cell == CELL)
     delays = measure((arc,), header, [netlist], VDD, folder, "crosscheck", f"{CELL} at {CORNER} for the Liberty cross-check")
     return delays[CELL]["stated"]

@@ -153,6 +153,12 @@ def read_size(path, name):
     raise LefError(f"{path}: no SIZE for {name}")
 
 
+def read_area(path, name):
+    """Area of one macro in a LEF file, in um2."""
+    width, height = read_size(path, name)
+    return width * height
+
+
 def header():
     return ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;']
 

@@ -1,11 +1,13 @@
-# Shared fixtures: the templates, a library built once into pytest's temporary folder, and layout edits
+# Shared fixtures: the templates, a library built once into pytest's temporary folder, layout edits and the routed add4 netlist
 
+import os
 import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from blocks.add4.test import exhaustive
 from rerow.draw import draw
 from rerow.retarget import retarget, write
 from rerow.rules import LAYERS
@@ -47,6 +49,16 @@ def library(tmp_path_factory, source, target):
         write(geometry, taps, target, re12, f"re12_{cell}")
         paths[f"re8_{cell}"], paths[f"re12_{cell}"] = re8, re12
     return paths
+
+
+@pytest.fixture
+def routed_add4():
+    """ADD4_NETLIST or the netlist that `make block` writes; a missing file fails the test, never skips it."""
+    try:
+        return exhaustive.routed_netlist(os.environ.get("ADD4_NETLIST"))
+    except exhaustive.ExhaustiveError as error:
+        missing = str(error)
+    pytest.fail(missing, pytrace=False)
 
 
 @pytest.fixture

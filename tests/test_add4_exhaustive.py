@@ -187,20 +187,10 @@ def test_compiler_warning_fails(tmp_path):
 
 
 # routed block
-def routed_netlist():
-    """ADD4_NETLIST or the netlist that `make block` writes; a missing file fails the test."""
-    try:
-        return exhaustive.routed_netlist(os.environ.get("ADD4_NETLIST"))
-    except exhaustive.ExhaustiveError as error:
-        missing = str(error)
-    pytest.fail(missing, pytrace=False)
+def test_routed_netlist_adds(tmp_path, routed_add4):
+    assert exhaustive.run(routed_add4, tmp_path)[0] == 512
 
 
-def test_routed_netlist_adds(tmp_path):
-    assert exhaustive.run(routed_netlist(), tmp_path)[0] == 512
-
-
-def test_missing_routed_netlist_names_make_block(tmp_path, monkeypatch):
-    monkeypatch.setenv("ADD4_NETLIST", str(tmp_path / "absent" / "6_final.v"))
-    with pytest.raises(pytest.fail.Exception, match="run `make block` first"):
-        routed_netlist()
+def test_missing_routed_netlist_names_make_block(tmp_path):
+    with pytest.raises(exhaustive.ExhaustiveError, match="run `make block` first"):
+        exhaustive.routed_netlist(tmp_path / "absent" / "6_final.v")

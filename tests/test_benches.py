@@ -15,7 +15,6 @@ from benches.kit_compare import Arc
 from benches.liberty_crosscheck import FACTOR, judge, read_dcalc
 from benches.measure import MeasureError, arc_delays, arcs_measured, figure_line, imbalance, mean, ratio
 from benches.spice import BenchError, instance, netlist_of
-from rerow.lef import LefError
 from rerow.spice.netlist import NetlistError, subckt_ports
 from rerow.spice.run import SimulationError
 
@@ -273,13 +272,6 @@ def test_netlist_of_finds_the_one_file_that_defines_a_cell(tmp_path):
         netlist_of("ours_inv_1", [first, first])
     with pytest.raises(NetlistError, match="No such file"):
         netlist_of("ours_inv_1", [first, tmp_path / "missing.spice"])
-
-
-def test_area_is_the_product_of_the_size():
-    assert kit_compare.area(LEF, "nokit_inv_1") == float("1.380") * float("2.720")
-    assert kit_compare.area(LEF, "nokit_tap_1") == float("0.460") * float("2.720")
-    with pytest.raises(LefError, match="no SIZE for nokit_fill_1"):
-        kit_compare.area(LEF, "nokit_fill_1")
 
 
 # commands

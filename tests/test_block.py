@@ -43,17 +43,8 @@ def differences(planned, routed):
 
 # Routed block
 
-def routed_netlist():
-    """The netlist that `make block` writes; a missing file fails the test."""
-    try:
-        return exhaustive.routed_netlist()
-    except exhaustive.ExhaustiveError as error:
-        missing = str(error)
-    pytest.fail(missing, pytrace=False)
-
-
-def test_routed_add4_keeps_every_planned_master():
-    found = differences(master_counts(PLANNED), master_counts(routed_netlist()))
+def test_routed_add4_keeps_every_planned_master(routed_add4):
+    found = differences(master_counts(PLANNED), master_counts(routed_add4))
     assert not found, "masters differ from the plan (master, planned, routed): " + str(found)
 
 

@@ -1,7 +1,6 @@
 # The characteriser: cell files, measurements on synthetic waveforms, tables, Liberty and one figure against a second simulation
 
 import math
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -13,8 +12,8 @@ from waveforms import piecewise
 from rerow.characterise import cellfile, jobs, simulate, writer
 from rerow.characterise.__main__ import main
 from rerow.characterise.cellfile import CellFileError
-from rerow.characterise.jobs import CORNERS, MODELS, CharacteriseError, jobs_of, run_job, slowest, tables
-from rerow.lef import LefError
+from rerow.characterise.jobs import CORNERS, CharacteriseError, jobs_of, run_job, slowest, tables
+from rerow.spice.netlist import model_library
 from rerow.spice.run import SPICEINIT, SimulationError
 from rerow.spice.waves import MeasureError
 
@@ -228,22 +227,6 @@ def test_a_leakage_state_ngspice_did_not_print_fails(inverter, tmp_path, monkeyp
 
 
 # cell areas
-def test_area_is_the_product_of_the_size(tmp_path):
-    (tmp_path / "re12_x.lef").write_text("MACRO re12_x\n  SIZE 1.380 BY 4.080 ;\nEND re12_x\n")
-    assert jobs.area(tmp_path, "re12_x") == float("1.380") * float("4.080")
-
-
-def test_area_of_a_macro_without_size_fails(tmp_path):
-    # the next macro's SIZE must not stand in for it
-    (tmp_path / "re12_x.lef").write_text(
-        "MACRO re12_x\n  CLASS CORE ;\nEND re12_x\nMACRO re12_y\n  SIZE 1.380 BY 4.080 ;\nEND re12_y\n"
-    )
-    with pytest.raises(LefError, match="no SIZE for re12_x"):
-        jobs.area(tmp_path, "re12_x")
-    with pytest.raises(LefError, match="No such file"):
-        jobs.area(tmp_path, "re12_y")
-
-
 def test_command_turns_an_error_into_its_status(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     assert main(["--work", str(tmp_path / "work"), "-o", str(tmp_path / "lib")]) == 1
@@ -307,7 +290,7 @@ def second_simulation(folder, netlist, transition, load):
     """
     ramp = transition * NS / 0.6
     start, stop = 0.2 * NS, 0.2 * NS + ramp + 4 * NS
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODELS
+    models = model_library()
     deck = "\n".join([
         "* re12_inv_1 output rise energy, second simulation",
         f".lib {models} tt",
@@ -332,7 +315,7 @@ def second_simulation(folder, netlist, transition, load):
 
 def test_inverter_rise_energy_against_a_second_simulation(inverter, tmp_path):
     netlist = ROOT / "cells" / "re12" / "re12_inv_1.spice"
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODELS
+    models = model_library()
     jobs, _, _ = jobs_of(inverter, CORNERS["tt"], netlist, models, tmp_path / "ours")
     leakage, events = {}, {}
     for job in jobs:

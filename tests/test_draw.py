@@ -11,7 +11,6 @@ from rerow.retarget import retarget
 from rerow.retarget.read import RetargetError
 from rerow.rules import LAYERS, rule
 from rerow.stick import load_stick
-from rerow.template import ROOT
 
 
 def inverter(**changes):
@@ -180,7 +179,11 @@ def test_fa_1_has_no_npc_gap_under_npc_2(source):
 # pins under met1 of other nets
 
 def test_pin_under_met1_of_another_net_is_refused(source):
-    stick = load_stick("clkbuf_8_a_under_met1", ROOT / "tests" / "cases" / "draw")
+    # clkbuf_8 as first drawn: column 0 of mid runs on met1 across the channel, over the A pad
+    stick = copy.deepcopy(load_stick("clkbuf_8"))
+    mid = next(strap for strap in stick["straps"] if strap["net"] == "mid" and strap["layer"] == "met1")
+    mid["rects"] = [(0.345, 0.38, 0.575, 1.97), (0.345, 1.045, 1.525, 1.275)]
+    mid["vias"] = [(0.46, 0.525), (0.46, 1.825), (1.38, 1.16)]
     with pytest.raises(DrawError, match="pin A of clkbuf_8 reaches 0 access points"):
         draw(stick, source)
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from rerow.lef import LefError, read_size
+from rerow.lef import LefError, read_area, read_size
 
 CELLS = Path(__file__).resolve().parent / "cases" / "lef" / "cells.lef"
 
@@ -12,6 +12,18 @@ CELLS = Path(__file__).resolve().parent / "cases" / "lef" / "cells.lef"
 def test_size_of_each_macro():
     assert read_size(CELLS, "nokit_inv_1") == (1.38, 2.72)
     assert read_size(CELLS, "nokit_tap_1") == (0.46, 2.72)
+
+
+def test_area_is_the_product_of_the_size():
+    assert read_area(CELLS, "nokit_inv_1") == float("1.380") * float("2.720")
+    assert read_area(CELLS, "nokit_tap_1") == float("0.460") * float("2.720")
+
+
+def test_area_of_a_macro_without_size_fails(tmp_path):
+    with pytest.raises(LefError, match="no SIZE for nokit_fill_1"):
+        read_area(CELLS, "nokit_fill_1")
+    with pytest.raises(LefError, match="No such file"):
+        read_area(tmp_path / "missing.lef", "nokit_inv_1")
 
 
 def test_macro_without_size_does_not_take_the_next_one():

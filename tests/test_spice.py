@@ -7,7 +7,7 @@ import pytest
 
 from waveforms import piecewise
 
-from rerow.spice.netlist import NetlistError, model_section, subckt_ports
+from rerow.spice.netlist import MODELS, NetlistError, model_library, model_section, subckt_ports
 from rerow.spice.run import SimulationError, read_log, tran_line, transient
 from rerow.spice.waves import (
     MeasureError, crossing, crossings, integral, read_wrdata, settle, slew, value_at,
@@ -428,3 +428,17 @@ def test_model_section_that_is_not_whole_fails(tmp_path, text, section):
 def test_missing_model_library_fails(tmp_path):
     with pytest.raises(NetlistError, match="No such file"):
         model_section(tmp_path / "missing.lib.spice", "tt")
+
+
+def test_model_library_lies_under_the_kit_root(tmp_path, monkeypatch):
+    library = tmp_path / MODELS
+    library.parent.mkdir(parents=True)
+    library.write_text(LIBRARY)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert model_library() == library
+
+
+def test_kit_root_without_models_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(NetlistError, match="no device models at"):
+        model_library()

@@ -1,13 +1,13 @@
 """Characterisation jobs: ngspice runs per cell and corner, and the Liberty tables they give."""
 
 import itertools
-import os
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from rerow.characterise import cellfile, simulate, writer
-from rerow.lef import read_size
+from rerow.lef import read_area
+from rerow.spice.netlist import model_library
 from rerow.spice.run import SimulationError
 
 CORNERS = {
@@ -15,7 +15,6 @@ CORNERS = {
     "ss": {"name": "ss", "process": "ss", "vdd": 1.60, "temp": 100, "library": "ss_100C_1v60"},
 }
 CELLS = ["re12_inv_1", "re12_tap", "re12_clkbuf_8", "re12_fa_1"]
-MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 # pin capacitance comes from the grid's input slew nearest 50 ps, at the least load
 CAPACITANCE_SLEW = 0.05
 POINTS_PER_RUN = 150
@@ -140,13 +139,6 @@ def tables(cell, corner, leakage, events):
 
 
 # whole library
-def model_library():
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODELS
-    if not path.is_file():
-        raise CharacteriseError(f"no device models at {path}")
-    return path
-
-
 def read_cells(folder, names):
     cells = [cellfile.read(Path(folder) / f"{name}.toml") for name in names]
     for cell, name in zip(cells, names):
@@ -155,17 +147,11 @@ def read_cells(folder, names):
     return cells
 
 
-def area(folder, name):
-    """Area of a cell in um2, from the SIZE of its own LEF."""
-    width, height = read_size(Path(folder) / f"{name}.lef", name)
-    return width * height
-
-
 def characterise(names, corners, workers, cellfiles, netlists, lef, work, out):
     """Run every job on workers threads and write one Liberty file per corner to out."""
     library = model_library()
     cells = read_cells(cellfiles, names)
-    areas = {cell.name: area(lef, cell.name) for cell in cells}
+    areas = {cell.name: read_area(Path(lef) / f"{cell.name}.lef", cell.name) for cell in cells}
 
     jobs, counts = [], {}
     for corner_name in corners:

@@ -1,7 +1,10 @@
 """Reading SPICE files: the ports of subcircuits and one section of a model library."""
 
+import os
 import re
 from pathlib import Path
+
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
 class NetlistError(RuntimeError):
@@ -36,6 +39,14 @@ def subckt_ports(path):
                 ports.append(field)
         found[name] = ports
     return found
+
+
+def model_library():
+    """The kit's combined model library under $PDK_ROOT, which loads faster than libs.tech/ngspice."""
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODELS
+    if not path.is_file():
+        raise NetlistError(f"no device models at {path}")
+    return path
 
 
 def model_section(library, section):

@@ -1,26 +1,23 @@
 """ngspice testbench on the extracted carry path."""
 
 import math
-import os
 import re
-from pathlib import Path
 
 from benches.measure import SETTLE
 from benches.spice import ramp
 from blocks.add4.timing.common import CORNERS, EDGES, TimingError
 from blocks.add4.timing.extraction import flat_body
-from rerow.spice.netlist import NetlistError, model_section
+from rerow.spice.netlist import NetlistError, model_library, model_section
 from rerow.spice.run import SimulationError, transient
 from rerow.spice.waves import MeasureError, crossings, settle
 
-MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
 def testbench(body, nodes, supplies, corner, state, start, end, slew, loads, period):
     """The deck body: models, layout, supplies, side inputs, the ramp and the loads."""
     _, section, vdd, temperature = CORNERS[corner]
     try:
-        models = model_section(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODELS, section)
+        models = model_section(model_library(), section)
     except NetlistError as error:
         raise TimingError(str(error)) from None
     lines = [models, f".temp {temperature}", body, f"vsupply {supplies['VPWR']} 0 {vdd}", f"vground {supplies['VGND']} 0 0"]

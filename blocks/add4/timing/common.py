@@ -1,9 +1,11 @@
 """Errors, corners and edges shared by the block timing steps."""
 
-# corner: Liberty, model section, supply and temperature
+from rerow.characterise.jobs import CORNERS as LIBRARY_CORNERS
+
+# corner: Liberty, model section, supply and temperature, as the library was characterised
 CORNERS = {
-    "tt": ("re12__tt_025C_1v80.lib", "tt", 1.8, 25),
-    "ss": ("re12__ss_100C_1v60.lib", "ss", 1.6, 100),
+    name: (f"re12__{corner['library']}.lib", corner["process"], corner["vdd"], corner["temp"])
+    for name, corner in LIBRARY_CORNERS.items()
 }
 EDGES = ("rise", "fall")
 
