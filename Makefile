@@ -48,9 +48,11 @@ $(BUILD)/re12/gds/re12_%.gds: $(BUILD)/re8/gds/re8_%.gds rerow/*.py rerow/retarg
 $(BUILD)/re12/topology/re12_%.ok: $(BUILD)/re8/gds/re8_%.gds $(BUILD)/re12/gds/re12_%.gds cells/src/%.py rerow/*.py rerow/checks/topology.py rerow/retarget/replace.py
 	$(PYTHON) -m rerow.checks.topology $(wordlist 1,2,$^) -o $@ $$(grep -qs '^intent = ' cells/src/$*.py && echo --intent cells/src/$*.py)
 
-# licon.9 (poly licon to psdm) on every cell; neither signoff deck checks it
+# licon.9 (poly licon to psdm) on every cell, which neither signoff deck checks, and the body
+# labels that resistance extraction needs
 rules: $(RE8_GDS) $(RE12_GDS)
 	$(PYTHON) -m rerow.checks.licon9 $^
+	$(PYTHON) -m rerow.checks.body $^
 
 $(BUILD)/re8/lef/re8_%.lef: $(BUILD)/re8/gds/re8_%.gds rerow/*.py templates/re8.toml
 	$(PYTHON) -m rerow.lef --template re8 $< -o $@

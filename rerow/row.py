@@ -1,12 +1,12 @@
-"""The row template in a cell: wells, implants, rails with their labels, boundary and the access grid."""
+"""The row template in a cell: wells, implants, rails and body labels, boundary and the access grid."""
 
 import klayout.db as db
 
 from rerow.pcells import box, draw_rail
 from rerow.rules import LAYERS, dbu, rule
 
-OWNED_LAYERS = ("nwell", "nsdm", "psdm", "hvtp", "areaid_sc", "boundary", "met1", "nwell_label", "nwell_pin",
-                "pwell_pin")
+OWNED_LAYERS = ("nwell", "nsdm", "psdm", "hvtp", "areaid_sc", "boundary", "met1", "nwell_label",
+                "pwell_label", "nwell_pin", "pwell_pin")
 POWER = {"VPWR", "VGND", "VPB", "VNB"}
 FAR = 10**7
 
@@ -115,6 +115,10 @@ def draw_template(layout, cell, template, width, taps=()):
     rail_label = layer("met1_label")
     cell.shapes(rail_label).insert(db.DText("VGND", db.DTrans(width / 2, 0.0)))
     cell.shapes(rail_label).insert(db.DText("VPWR", db.DTrans(width / 2, height)))
+    # body labels where the kit's cells have them: VPB on the n-well under the VPWR rail,
+    # VNB on the p-well under the VGND rail; Magic's resistance extraction needs both nets named
+    cell.shapes(layer("nwell_label")).insert(db.DText("VPB", db.DTrans(width / 2, height)))
+    cell.shapes(layer("pwell_label")).insert(db.DText("VNB", db.DTrans(width / 2, 0.0)))
 
 
 # access grid

@@ -7,6 +7,7 @@ LAYERS = {
     "nwell": (64, 20),
     "nwell_label": (64, 5),
     "nwell_pin": (64, 16),
+    "pwell_label": (64, 59),
     "pwell_pin": (122, 16),
     "diff": (65, 20),
     "tap": (65, 44),

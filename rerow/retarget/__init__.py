@@ -41,6 +41,7 @@ def retarget(path, source, target):
         if layer != "met1":
             moved.regions.pop(layer, None)
     moved.texts.pop("nwell_label", None)
+    moved.texts.pop("pwell_label", None)
     moved.texts.pop("met1_label", None)
 
     taps = []

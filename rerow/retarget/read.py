@@ -27,7 +27,7 @@ class Geometry:
         return self.regions.get(layer, db.Region())
 
 
-LABEL_LAYERS = ("li1_label", "met1_label", "nwell_label")
+LABEL_LAYERS = ("li1_label", "met1_label", "nwell_label", "pwell_label")
 
 
 def read(path, template):
