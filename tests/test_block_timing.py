@@ -302,6 +302,18 @@ def test_supplies_named_by_the_cells_rails(tmp_path, library):
     assert supplies["VPWR"].endswith(".VPWR") and supplies["VGND"].endswith(".VGND")
 
 
+def test_extraction_without_resistors_fails(tmp_path, library):
+    netlist = extract(path2_layout(library, tmp_path), "path2", tmp_path / "extracted")
+    flat_body(netlist)
+    lines = netlist.read_text().splitlines()
+    bare = [line for line in lines if not line.upper().startswith("R")]
+    assert len(bare) < len(lines)
+    capacitance_only = tmp_path / "capacitance_only.spice"
+    capacitance_only.write_text("\n".join(bare) + "\n")
+    with pytest.raises(TimingError, match="no resistors"):
+        flat_body(capacitance_only)
+
+
 def test_split_supply_fails(tmp_path, library):
     # the inverter and tap sit 2 sites off the buffer, so their rails are their own
     netlist = extract(path2_layout(library, tmp_path, supply_labels=False, gap=920), "path2", tmp_path / "extracted")

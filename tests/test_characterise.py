@@ -349,7 +349,20 @@ def test_central_cells_stay_within_their_share_of_transients(tmp_path):
         netlist = ROOT / "cells" / "re12" / f"{name}.spice"
         _, counts[name], _ = jobs_of(cell, CORNERS["ss"], netlist, "models", tmp_path)
     assert counts == {"re12_inv_1": 25, "re12_tap": 0, "re12_clkbuf_8": 25, "re12_fa_1": 300}
-    assert sum(counts.values()) <= 4000 / 3
+    # the central four of the eleven core cells take at most a third of the corner's budget
+    assert sum(counts.values()) <= jobs.TRANSIENTS_PER_CORNER / 3
+
+
+def test_budget_at_the_limit_passes():
+    counts = {("tt", "a"): (1999, 2, 1), ("tt", "b"): (1, 2, 1), ("ss", "a"): (2000, 2, 1)}
+    assert jobs.check_budget(counts) == {"tt": 2000, "ss": 2000}
+
+
+@pytest.mark.parametrize("first, second", [(1999, 2), (2, 1999)])
+def test_budget_one_past_the_limit_fails_in_either_order(first, second):
+    counts = {("tt", "a"): (10, 2, 1), ("ss", "a"): (first, 2, 1), ("ss", "b"): (second, 2, 1)}
+    with pytest.raises(CharacteriseError, match="2001 at ss transients planned, 2000 a corner at most"):
+        jobs.check_budget(counts)
 
 
 def test_legal_rule_drops_states():

@@ -18,6 +18,8 @@ CELLS = ["re12_inv_1", "re12_tap", "re12_clkbuf_8", "re12_fa_1"]
 # pin capacitance comes from the grid's input slew nearest 50 ps, at the least load
 CAPACITANCE_SLEW = 0.05
 POINTS_PER_RUN = 150
+# budget of the netlists with wire resistance: 2,000 transients a corner for the whole core
+TRANSIENTS_PER_CORNER = 2000
 
 
 class CharacteriseError(RuntimeError):
@@ -25,6 +27,18 @@ class CharacteriseError(RuntimeError):
 
 
 # jobs
+def check_budget(counts, limit=TRANSIENTS_PER_CORNER):
+    """Refuse a plan whose transients at any corner exceed limit; counts maps (corner, cell) to (transients, ...)."""
+    totals = {}
+    for (corner, _), figures in counts.items():
+        totals[corner] = totals.get(corner, 0) + figures[0]
+    over = {corner: total for corner, total in totals.items() if total > limit}
+    if over:
+        text = ", ".join(f"{total} at {corner}" for corner, total in sorted(over.items()))
+        raise CharacteriseError(f"{text} transients planned, {limit} a corner at most")
+    return totals
+
+
 def jobs_of(cell, corner, netlist, models, work):
     """ngspice runs for one cell at one corner, each of at most POINTS_PER_RUN transients."""
     vdd = corner["vdd"]
@@ -161,6 +175,7 @@ def characterise(names, corners, workers, cellfiles, netlists, lef, work, out):
             found, transients, edges = jobs_of(cell, corner, netlist, library, Path(work).resolve())
             jobs += found
             counts[(corner_name, cell.name)] = (transients, edges, len(found))
+    check_budget(counts)
 
     started = time.monotonic()
     order = sorted(range(len(jobs)), key=lambda number: -jobs[number]["cost"])

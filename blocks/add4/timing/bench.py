@@ -6,7 +6,7 @@ import re
 from benches.measure import SETTLE
 from benches.spice import ramp
 from blocks.add4.timing.common import CORNERS, EDGES, TimingError
-from blocks.add4.timing.extraction import flat_body
+from blocks.add4.timing.extraction import flat_body, net_nodes
 from rerow.spice.netlist import NetlistError, model_library, model_section
 from rerow.spice.run import SimulationError, transient
 from rerow.spice.waves import MeasureError, crossings, settle
@@ -20,7 +20,13 @@ def testbench(body, nodes, supplies, corner, state, start, end, slew, loads, per
         models = model_section(model_library(), section)
     except NetlistError as error:
         raise TimingError(str(error)) from None
-    lines = [models, f".temp {temperature}", body, f"vsupply {supplies['VPWR']} 0 {vdd}", f"vground {supplies['VGND']} 0 0"]
+    lines = [models, f".temp {temperature}", body]
+
+    # supplies, held ideal at every node of their nets, because OpenSTA's SPEF gives the rails no
+    # resistance either; only the signal wires add resistance to the path
+    for name, level in (("VPWR", vdd), ("VGND", 0)):
+        for number, node in enumerate(net_nodes(nodes, supplies[name])):
+            lines.append(f"v{name.lower()}{number} {node} 0 {level}")
 
     # side inputs: every bit of each bus named in the state
     for bus, level in state.items():

@@ -1,4 +1,4 @@
-# Flat extraction of a routed block with parasitic capacitance, for ngspice
+# Flat extraction of a routed block with wire resistance and parasitic capacitance, for ngspice
 # Inputs come from the environment: EXTRACT_GDS, EXTRACT_TOP and EXTRACT_NETLIST.
 
 proc fail {message} {
@@ -27,11 +27,18 @@ if {[catch {
   load ${top}_flat
   select top cell
 
-  # capacitance only, every coupling kept
+  # resistance and every coupling capacitance
+  # extresist reads the .sim netlist, so ext2sim must run first, with the labels kept
   extract style ngspice()
+  extract do resistance
   extract all
+  ext2sim labels on
+  ext2sim
+  extresist tolerance 10
+  extresist all
   ext2spice lvs
   ext2spice cthresh 0
+  ext2spice extresist on
   ext2spice -o $::env(EXTRACT_NETLIST)
 } message]} {
   fail $message

@@ -15,7 +15,7 @@ SUPPLIES = {"VPWR": ("VPWR", "VDD"), "VGND": ("VGND", "VSS")}
 
 
 def extract(gds, top, folder):
-    """Flat netlist with parasitic capacitance, from Magic on the GDS."""
+    """Flat netlist with wire resistance and parasitic capacitance, from Magic on the GDS."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not Path(gds).is_file():
@@ -45,13 +45,14 @@ def extract(gds, top, folder):
 
 
 def flat_body(netlist):
-    """Devices and capacitors of the extracted top cell at top level, and its node names.
+    """Devices, resistors and capacitors of the extracted top cell at top level, and its node names.
 
     The substrate and wells are nodes of the layout, so the .subckt wrapper is dropped and every
-    node stays reachable from the testbench.
+    node stays reachable from the testbench. Resistance splits a net into nodes named after it
+    (VSS.t74, co.n2), and a body on such a node of a supply is on that supply.
     """
     text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    lines, nodes, subckts = [], set(), 0
+    lines, nodes, subckts, resistors = [], set(), 0, 0
     devices = {"nfet": [], "pfet": []}
     for line in text.splitlines():
         fields = line.split()
@@ -70,6 +71,9 @@ def flat_body(netlist):
                     devices[kind].append(fields)
         elif head.startswith("c") and len(fields) == 4:
             nodes.update(fields[1:3])
+        elif head.startswith("r") and len(fields) == 4:
+            nodes.update(fields[1:3])
+            resistors += 1
         else:
             raise TimingError(f"{netlist}: a line we do not read: {line.strip()}")
         lines.append(line)
@@ -77,25 +81,37 @@ def flat_body(netlist):
         raise TimingError(f"{netlist}: {subckts} .subckt lines, a flat extraction has one")
     if not devices["nfet"] or not devices["pfet"]:
         raise TimingError(f"{netlist}: no transistors")
+    if not resistors:
+        raise TimingError(f"{netlist}: no resistors, so the wires carry no resistance")
 
     supplies = {name: supply_node(nodes, names, netlist) for name, names in SUPPLIES.items()}
 
-    # a body on any other node means a well or substrate without its tap
+    # a body on any other net means a well or substrate without its tap
     for kind, supply in (("nfet", "VGND"), ("pfet", "VPWR")):
-        loose = sorted({fields[4] for fields in devices[kind]} - {supplies[supply]})
+        loose = sorted(body for body in {fields[4] for fields in devices[kind]} if net_of(body) != supplies[supply])
         if loose:
             raise TimingError(f"{netlist}: {kind} bodies on {', '.join(loose[:3])}, not {supply}")
     return "\n".join(lines), nodes, supplies
 
 
-def supply_node(nodes, names, netlist):
-    """The one node that carries a supply's label.
+def net_of(node):
+    """The net a node of the resistance extraction belongs to (VSS.t74 and VSS.n3 are on VSS)."""
+    return re.sub(r"\.[tn]\d+$", "", node)
 
-    A block with supply ports names the node after its own net (VDD). One without them takes the
+
+def net_nodes(nodes, net):
+    return sorted(node for node in nodes if net_of(node) == net)
+
+
+def supply_node(nodes, names, netlist):
+    """The one net that carries a supply's label.
+
+    A block with supply ports names the net after its own port (VDD). One without them takes the
     name from one of its cells' rail labels, which flatten prefixes with the instance
-    (re12_tap_0.VPWR). Two such nodes mean a split supply.
+    (re12_tap_0.VPWR). Two such nets mean a split supply.
     """
-    found = sorted(node for node in nodes for name in names if node == name or node.endswith(f".{name}"))
+    found = sorted({net_of(node) for node in nodes for name in names
+                    if net_of(node) == name or net_of(node).endswith(f".{name}")})
     if len(found) != 1:
         raise TimingError(f"{netlist}: {len(found)} nodes named {' or '.join(names)} "
                           f"({', '.join(found[:4]) or 'none'}), one is needed")
