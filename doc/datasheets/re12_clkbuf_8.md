@@ -28,7 +28,7 @@ Delays are taken from 50% of the input to 50% of the output, transitions from 20
 
 | arc | sense | delay rise tt | delay fall tt | transition rise tt | transition fall tt | delay rise ss | delay fall ss | transition rise ss | transition fall ss |
 |---|---|---|---|---|---|---|---|---|---|
-| A to X | positive_unate | 82.7 | 91.1 | 32.2 | 27.6 | 114.2 | 122.1 | 43.8 | 40.8 |
+| A to X | positive_unate | 99.2 | 108.7 | 42.1 | 35.0 | 131.9 | 142.1 | 54.1 | 49.2 |
 
 ## Leakage
 
@@ -44,7 +44,7 @@ Internal energy per edge, drawn from the supplies less leakage and less the ener
 
 | pin | related pin | rise tt (fJ) | fall tt (fJ) | rise ss (fJ) | fall ss (fJ) |
 |---|---|---|---|---|---|
-| X | A | 39.68 | 65.53 | 33.03 | 52.78 |
+| X | A | 39.67 | 65.41 | 32.9 | 52.51 |
 
 ## Layout
 

@@ -32,12 +32,12 @@ Delays are taken from 50% of the input to 50% of the output, transitions from 20
 
 | arc | sense | delay rise tt | delay fall tt | transition rise tt | transition fall tt | delay rise ss | delay fall ss | transition rise ss | transition fall ss |
 |---|---|---|---|---|---|---|---|---|---|
-| A to COUT | positive_unate | 157.5 | 330.3 | 74.7 | 72.6 | 235.2 | 472.7 | 103.0 | 102.2 |
-| B to COUT | positive_unate | 159.1 | 334.2 | 73.0 | 72.6 | 239.5 | 476.6 | 99.9 | 102.3 |
-| CI to COUT | positive_unate | 152.3 | 246.0 | 74.9 | 66.7 | 225.8 | 350.4 | 103.4 | 96.2 |
-| A to SUM | non_unate | 444.6 | 376.6 | 77.7 | 75.3 | 638.7 | 536.4 | 106.7 | 106.0 |
-| B to SUM | non_unate | 450.8 | 391.2 | 77.9 | 75.0 | 646.0 | 560.2 | 107.7 | 105.5 |
-| CI to SUM | non_unate | 357.7 | 370.4 | 76.5 | 75.0 | 519.1 | 534.9 | 106.2 | 105.7 |
+| A to COUT | positive_unate | 175.1 | 353.3 | 87.5 | 80.7 | 251.2 | 498.6 | 116.6 | 111.6 |
+| B to COUT | positive_unate | 181.4 | 360.5 | 85.6 | 80.7 | 261.4 | 506.3 | 113.0 | 111.6 |
+| CI to COUT | positive_unate | 175.4 | 281.8 | 87.7 | 73.4 | 250.4 | 390.9 | 116.9 | 104.2 |
+| A to SUM | non_unate | 486.0 | 399.2 | 89.8 | 83.3 | 683.3 | 562.1 | 119.6 | 115.0 |
+| B to SUM | non_unate | 495.9 | 418.9 | 90.1 | 82.8 | 694.7 | 591.4 | 120.6 | 114.6 |
+| CI to SUM | non_unate | 413.4 | 393.6 | 87.2 | 82.8 | 576.3 | 560.8 | 117.3 | 114.6 |
 
 ## Leakage
 
@@ -47,10 +47,10 @@ Delays are taken from 50% of the input to 50% of the output, transitions from 20
 | `!A&!B&CI` | 1.325 | 7.286 |
 | `!A&B&!CI` | 1.111 | 6.422 |
 | `!A&B&CI` | 1.126 | 6.5 |
-| `A&!B&!CI` | 1.126 | 6.497 |
+| `A&!B&!CI` | 1.126 | 6.496 |
 | `A&!B&CI` | 1.327 | 7.29 |
 | `A&B&!CI` | 0.9067 | 5.583 |
-| `A&B&CI` | 0.5126 | 4.345 |
+| `A&B&CI` | 0.5126 | 4.344 |
 | cell (mean) | 1.072 | 6.211 |
 
 ## Energy per edge
@@ -59,12 +59,12 @@ Internal energy per edge, drawn from the supplies less leakage and less the ener
 
 | pin | related pin | rise tt (fJ) | fall tt (fJ) | rise ss (fJ) | fall ss (fJ) |
 |---|---|---|---|---|---|
-| COUT | A | 29.6 | 57 | 24.22 | 45.68 |
-| COUT | B | 27.75 | 58.69 | 22.94 | 46.92 |
-| COUT | CI | 32.34 | 53.55 | 26.06 | 43.08 |
-| SUM | A | 32.08 | 32.6 | 26 | 26.26 |
-| SUM | B | 33.09 | 33.45 | 26.79 | 27.07 |
-| SUM | CI | 31.57 | 32.36 | 25.63 | 26.08 |
+| COUT | A | 29.57 | 57.09 | 24.17 | 45.68 |
+| COUT | B | 27.75 | 58.82 | 22.91 | 46.96 |
+| COUT | CI | 32.28 | 53.71 | 26.01 | 43.12 |
+| SUM | A | 32.11 | 32.59 | 25.98 | 26.22 |
+| SUM | B | 33.14 | 33.49 | 26.79 | 27.06 |
+| SUM | CI | 31.64 | 32.37 | 25.63 | 26.06 |
 
 ## Layout
 

@@ -28,7 +28,7 @@ Delays are taken from 50% of the input to 50% of the output, transitions from 20
 
 | arc | sense | delay rise tt | delay fall tt | transition rise tt | transition fall tt | delay rise ss | delay fall ss | transition rise ss | transition fall ss |
 |---|---|---|---|---|---|---|---|---|---|
-| A to Y | negative_unate | 74.5 | 43.4 | 71.1 | 29.7 | 91.8 | 57.7 | 91.7 | 40.5 |
+| A to Y | negative_unate | 82.0 | 46.8 | 81.1 | 32.5 | 100.0 | 61.6 | 102.4 | 44.3 |
 
 ## Leakage
 
@@ -44,7 +44,7 @@ Internal energy per edge, drawn from the supplies less leakage and less the ener
 
 | pin | related pin | rise tt (fJ) | fall tt (fJ) | rise ss (fJ) | fall ss (fJ) |
 |---|---|---|---|---|---|
-| Y | A | 10.14 | -1.067 | 8.418 | -0.5773 |
+| Y | A | 10.19 | -1.018 | 8.443 | -0.5492 |
 
 ## Layout
 
