@@ -47,10 +47,18 @@ def draw(stick, template):
     top = layout.create_cell(f"{template.name}_{stick['name']}")
     width = stick["sites"] * template.site_width
 
-    for stack in stick["stacks"]:
+    for number, stack in enumerate(stick["stacks"]):
         nfet = stack["device"].startswith("nfet")
-        low, high = template.band("nfet" if nfet else "pfet")
+        band = "nfet" if nfet else "pfet"
+        low, high = template.band(band)
         edge = low if nfet else high
+        wide = stack.get("width")
+        if isinstance(wide, bool) or not isinstance(wide, (int, float)) or not wide > 0:
+            raise DrawError(f"stack {number} of {stick['name']} has width {wide!r}, not a positive number of um")
+        if wide > high - low + 1e-9:
+            raise DrawError(f"stack {number} of {stick['name']} ({stack['device']} at x = {stack['x']:.3f}) is "
+                            f"{wide:.3f} um wide, past the {template.name} {band} band of "
+                            f"{high - low:.3f} um from {low:.3f} to {high:.3f}")
         reach = [c["y"] for c in stick["gate_contacts"] if c["net"] in stack["gates"]]
         params = {
             "device": stack["device"], "gates": len(stack["gates"]), "width": stack["width"],

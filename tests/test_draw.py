@@ -46,6 +46,39 @@ def test_short_pin_is_refused_beside_a_neighbours_pad(source, neighbour):
         draw(stick, source)
 
 
+@pytest.mark.parametrize("number, width", [(0, 0.65), (1, 0.67)])
+def test_stack_that_fills_its_band_is_drawn(source, number, width):
+    stick = copy.deepcopy(load_stick("inv_1"))
+    stick["stacks"][number]["width"] = width
+    layout, _ = draw(stick, source)
+    assert layout.top_cell().name == "re8_inv_1"
+
+
+@pytest.mark.parametrize("number, width, says", [
+    (0, 0.655, r"stack 0 of inv_1 \(nfet_01v8 at x = 0.460\) is 0.655 um wide, past the re8 nfet band "
+               r"of 0.650 um from 0.235 to 0.885"),
+    (0, 0.70, r"stack 0 of inv_1 \(nfet_01v8 at x = 0.460\) is 0.700 um wide, past the re8 nfet band"),
+    (1, 0.675, r"stack 1 of inv_1 \(pfet_01v8 at x = 0.460\) is 0.675 um wide, past the re8 pfet band "
+               r"of 0.670 um from 1.490 to 2.160"),
+])
+def test_stack_past_its_band_is_refused_by_draw(source, number, width, says):
+    stick = copy.deepcopy(load_stick("inv_1"))
+    stick["stacks"][number]["width"] = width
+    with pytest.raises(DrawError, match=says):
+        draw(stick, source)
+
+
+@pytest.mark.parametrize("width", [None, "wide", 0.0, float("nan")])
+def test_stack_without_a_width_is_refused_by_draw(source, width):
+    stick = copy.deepcopy(load_stick("inv_1"))
+    if width is None:
+        del stick["stacks"][0]["width"]
+    else:
+        stick["stacks"][0]["width"] = width
+    with pytest.raises(DrawError, match="stack 0 of inv_1 has width .*, not a positive number of um"):
+        draw(stick, source)
+
+
 def test_strap_off_the_strap_layers_is_refused_by_draw(source):
     stick = inverter(name="inv_met2")
     stick["straps"][0]["layer"] = "met2"
