@@ -29,16 +29,19 @@ def n_drain(index):
     return (column(index) - 0.165, 0.255, column(index) + 0.165, 0.61)
 
 
+# The p drains and n sources reach 15 nm past the diffusion and the p sources are 0.33 um wide,
+# so those stretched columns hold as many contacts as their diffusion allows. Three n drains keep
+# one contact, because the rail's li1 stops them growing down.
 def p_drain(index):
-    return (column(index) - 0.085, 1.49, column(index) + 0.085, 2.16)
+    return (column(index) - 0.085, 1.475, column(index) + 0.085, 2.175)
 
 
 def n_source(index):
-    return (column(index) - 0.085, 0.0, column(index) + 0.085, 0.58)
+    return (column(index) - 0.125, 0.0, column(index) + 0.125, 0.615)
 
 
 def p_source(index):
-    return (column(index) - 0.085, 1.49, column(index) + 0.085, 2.72)
+    return (column(index) - 0.165, 1.49, column(index) + 0.165, 2.72)
 
 
 def crossing(index):

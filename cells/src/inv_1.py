@@ -13,10 +13,12 @@ stacks = [
 # licon centre in the gate contact channel, and the gate it lands on
 gate_contacts = [{"net": "A", "x": 0.46, "y": 1.16, "stack": 0, "gate": 0}]
 
-# li1 wires as x0, y0, x1, y1; rails are drawn by the template
+# li1 wires as x0, y0, x1, y1; rails are drawn by the template.
+# The rail stubs run out to the A pad's left edge, which cuts their resistance and lets the
+# retargeter fit a fourth p contact.
 straps = [
-    {"net": "VGND", "layer": "li1", "rects": [(0.375, 0.0, 0.545, 0.895)]},
-    {"net": "VPWR", "layer": "li1", "rects": [(0.375, 1.48, 0.545, 2.72)]},
+    {"net": "VGND", "layer": "li1", "rects": [(0.145, 0.0, 0.545, 0.895)]},
+    {"net": "VPWR", "layer": "li1", "rects": [(0.145, 1.48, 0.545, 2.72)]},
     {"net": "A", "layer": "li1", "rects": [(0.145, 1.075, 0.775, 1.275)]},
     {"net": "Y", "layer": "li1", "rects": [(0.755, 0.255, 1.115, 0.885), (0.755, 1.485, 1.115, 2.465),
                                           (0.945, 0.765, 1.235, 1.485)]},
