@@ -154,3 +154,16 @@ ADD4_RESULTS ?= $(BUILD)/blocks/add4/results/re12/add4/base
 .PHONY: block-timing
 block-timing:
 	$(PYTHON) -m blocks.add4.timing.timing --results $(ADD4_RESULTS) --folder $(BUILD)/block_timing
+
+# add32, the dense block: a 32-bit ripple adder at 65% of its core with its ports scattered on all
+# four sides, through ORFS as add4 is, under build/blocks/add32
+ADD32_WORK := $(CURDIR)/$(BUILD)/blocks/add32
+.PHONY: block-add32
+
+block-add32: $(RE12_GDS)
+	@test -n "$(FLOW_HOME)" -a -f "$(FLOW_HOME)/Makefile" || { echo "block-add32: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2; exit 2; }
+	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/sky130A" || { echo "block-add32: PDK_ROOT does not hold sky130A" >&2; exit 2; }
+	rm -rf $(ADD32_WORK)
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/blocks/add32/config.mk PLATFORM_DIR=$(CURDIR)/platform/re12 \
+		WORK_HOME=$(ADD32_WORK) NUM_CORES=$(BLOCK_CORES) finish
