@@ -167,3 +167,10 @@ block-add32: $(RE12_GDS)
 	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 		DESIGN_CONFIG=$(CURDIR)/blocks/add32/config.mk PLATFORM_DIR=$(CURDIR)/platform/re12 \
 		WORK_HOME=$(ADD32_WORK) NUM_CORES=$(BLOCK_CORES) finish
+
+# OpenROAD's check_antennas on each routed block, read with the platform's technology and cell LEFs
+ANTENNA_BLOCKS ?= add4 add32
+.PHONY: antenna
+
+antenna:
+	$(PYTHON) -m blocks.antenna.check $(ANTENNA_BLOCKS) --folder $(BUILD)/antenna
