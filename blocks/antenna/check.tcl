@@ -7,6 +7,8 @@ read_def $::env(ANTENNA_DEF)
 # Gate pins and their antenna models
 # check_antennas passes over a gate pin whose LEF pin has no ANTENNAGATEAREA without a word, so
 # every gate pin on a signal net is listed here, and each master pin without a model is named.
+# A missing ANTENNADIFFAREA on an output only lowers the ratios the kit allows, so it is not
+# looked for.
 set missing [dict create]
 foreach inst [[ord::get_db_block] getInsts] {
   foreach iterm [$inst getITerms] {
