@@ -106,7 +106,7 @@ extract: $(EXTRACTED)
 liberty: $(LIBERTY)
 
 # one signoff call for all cells, because each call costs about two seconds whatever it extracts
-$(EXTRACTED) &: $(RE12_GDS) $(CELLS:%=cells/re12/re12_%.spice) signoff/re12.toml signoff/re12.limits.toml
+$(EXTRACTED) &: $(RE12_GDS) $(CELLS:%=cells/re12/re12_%.spice) signoff/re12.toml signoff/re12.library.toml signoff/re12.limits.toml
 	@command -v signoff > /dev/null || { echo "extract: signoff is not on PATH" >&2; exit 127; }
 	signoff extract signoff/re12.toml
 
