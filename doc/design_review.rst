@@ -347,3 +347,101 @@ the characteriser, and 25 and 26 to the block.
        ``SKIP_REPAIR_TIE_FANOUT = 1``. The tie variables are left unset, with the reason in
        platform/re12/config.mk.
      - the block stage of ``make check``, which runs add4 through ORFS's own make.
+
+Third review of the plan
+------------------------
+
+After the central four signed off, the plan was revised for extraction with wire resistance and
+body labels, LEF antenna areas, energy and leakage beside the kit, the platform with the resizer,
+tie cells and clock tree buffers, registers and a clock tree in rca8, the package in layers and a
+new build order. A reviewer who had no part in it got the requirements and the whole plan, worked
+cases through the changed parts and ran small checks in a scratch copy. The review numbered its
+findings 15 to 19; they are 27 to 31 here. Findings 28, 30 and 31 belong to rca8 and to the
+platform with the resizer, which are not built yet, so signoff/pending carries their cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 27
+     - The kit's reference cells as ``[[cell]]`` entries of signoff/re12.toml become library
+       cells, which fails original, lef and liberty. Left as bench cells, they are extracted
+       with capacitance only, so every ratio sets our netlist with resistance beside the kit's
+       without.
+     - high
+     - The kit's cells have a configuration of their own, signoff/kit.toml, which is only passed
+       to ``signoff extract ... --to build/extracted/kit``. The benches read those netlists by
+       path, and each bench's ``cell`` key names only our cell.
+     - the kit comparison benches at tt and ss in every run of signoff/re12.toml, and the bench
+       tests in tests/test_benches.py that refuse a kit netlist without a resistor.
+   * - 28
+     - CTS with both clock buffers in its list chose clkbuf_8 for the root and the sinks, so
+       rca8 would lack re12_clkbuf_16 and fail routed's "uses every row cell". CTS's own buffers
+       and dummy loads also break a count test by master.
+     - medium
+     - re12_clkbuf_16 is the named root, the count test accepts clock buffers by their role,
+       and a test checks that the routed netlist holds every row cell before signoff runs.
+     - rca8's count test and signoff routed on rca8 (pending, ``library:block:rca8``). For add4
+       and add32 the count tests in tests/test_block.py and tests/test_add32.py already check
+       every row cell before signoff runs.
+   * - 29
+     - re12_fa_1 at ss takes 0.49 s a transient with resistance against 0.24 s without, so
+       4,000 transients a corner would cost about 65 core-minutes for both corners, against 40
+       budgeted.
+     - medium
+     - The budget is 2,000 transients a corner on the netlists with resistance. The characteriser
+       refuses a larger plan before it starts ngspice, and prints its transient count and its
+       ngspice seconds for each cell and corner.
+     - ``test_budget_at_the_limit_passes`` and
+       ``test_budget_one_past_the_limit_fails_in_either_order`` in tests/test_characterise.py,
+       ``test_central_cells_stay_within_their_share_of_transients`` (350 a corner, within a
+       third of the budget), and the counts printed by the library stage of every CI log.
+   * - 30
+     - Icarus prints "Timing checks are not supported" for every ``$setup`` and ``$hold``, so a
+       runner that fails on any compiler message fails on the flip-flop model, and inputs that
+       change on the clock edge race the delayed clock with no X to show it.
+     - low
+     - The testbench changes inputs on the falling edge, the runner accepts exactly that warning,
+       and setup and hold are held by OpenSTA alone.
+     - the rca8 exhaustive test with a planted netlist that must still fail (pending,
+       ``library:study:exhaustive``).
+   * - 31
+     - Dropping SKIP_REPAIR_TIE_FANOUT makes repair_tie_fanout create one re12_tiehilo per
+       constant pin, so a planned count no longer holds.
+     - low
+     - Structural blocks keep ``SKIP_REPAIR_TIE_FANOUT = 1``.
+     - add4 and add32 set it in their config.mk, and their count tests compare every master with
+       the plan. rca8's count test carries it on (pending, ``library:block:rca8``).
+
+Two more faults were found while the resistance work was built. They are kept here with their
+cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 32
+     - Routed in blocks that were not planned around it, re12_fa_1 failed DRC (mcon.2 in Magic,
+       ct.2 in KLayout): the router dropped an mcon on pin B's li1 0.06 um from the cell's own B
+       mcon, which the LEF did not show.
+     - high
+     - The LEF writer keeps a router from placing such a cut; doc/lef.rst gives the choice.
+     - the dense block add32 through signoff's routed check in CI, and the LEF writer's planted
+       hidden-cut cases in tests/test_lef.py.
+   * - 33
+     - A stick with a 0.70 um nfet against the 0.65 um re8 band drew with exit 0, and only
+       signoff's DRC caught it (li.5, licon.14, poly.4).
+     - medium
+     - draw refuses a stack wider than its band, naming the stack and the band.
+     - ``test_stack_past_its_band_is_refused_by_draw`` (0.655, 0.70 and 0.675 um) and
+       ``test_stack_that_fills_its_band_is_drawn`` in tests/test_draw.py.
