@@ -7,12 +7,14 @@ from pathlib import Path
 import klayout.db as db
 
 from rerow.layout import net_pieces, open_cell
-from rerow.rules import LAYERS
+from rerow.rules import LAYERS, dbu, rule
 from rerow.stick import StickError, load_stick
 from rerow.template import TemplateError, named
 
 POWER = {"VPWR": "POWER", "VPB": "POWER", "VGND": "GROUND", "VNB": "GROUND"}
 METALS = (("li1", "li1_label"), ("met1", "met1_label"))
+BODY = {"VPB": ("nwell", "nwell_label"), "VNB": ("pwell", "pwell_label")}
+DRAWN = ("li1", "mcon", "met1", "licon", "poly", "diff", "nwell", "boundary")
 
 
 class LefError(RuntimeError):
@@ -21,6 +23,14 @@ class LefError(RuntimeError):
 
 def um(value):
     return f"{value / 1000:.3f}"
+
+
+def um2(value):
+    return f"{value / 1e6:.6f}"
+
+
+def place(point):
+    return f"({point.x / 1000:.3f}, {point.y / 1000:.3f})"
 
 
 def rectangles(region):
@@ -33,15 +43,16 @@ def rectangles(region):
     return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
 
-def pin_shapes(layout, cell):
+def drawn_layers(layout, cell):
+    return {name: db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged() for name in DRAWN}
+
+
+def pin_shapes(layout, cell, drawn):
     """Per net and metal, the pieces of each labelled net; the rest is obstruction.
 
     A signal pin takes every li1 and met1 piece that its label reaches through mcon, so a router
     can land on the met1 of its own net. The rails keep to the labelled met1, as in the kit.
     """
-    drawn = {metal: db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[metal]))).merged()
-             for metal, _ in METALS}
-    mcon = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["mcon"]))).merged()
     pins, claimed = {}, {metal: db.Region() for metal, _ in METALS}
     for metal, label_layer in METALS:
         labels = db.Texts(cell.begin_shapes_rec(layout.layer(*LAYERS[label_layer])))
@@ -51,7 +62,7 @@ def pin_shapes(layout, cell):
                 raise LefError(f"label {text.string} on {metal} lies on no drawn {metal}")
             pieces = {metal: piece}
             if text.string not in POWER:
-                pieces = net_pieces(drawn, mcon, metal, piece)
+                pieces = net_pieces(drawn, drawn["mcon"], metal, piece)
             for layer, region in pieces.items():
                 if not region.is_empty():
                     pins.setdefault(text.string, []).append((layer, region))
@@ -64,20 +75,103 @@ def pin_shapes(layout, cell):
     return pins, obstructions
 
 
+# body pins
+
+def body_shapes(layout, cell, drawn, nets):
+    """The n-well under the VPB label and the p-well under the VNB label, as the kit's LEF gives them.
+
+    The p-well is not drawn, so it is taken as the cell's boundary outside the n-well.
+    """
+    wells = {"nwell": drawn["nwell"], "pwell": (drawn["boundary"] - drawn["nwell"]).merged()}
+    shapes = {}
+    for net in nets:
+        well, label_layer = BODY[net]
+        number, datatype = LAYERS[label_layer]
+        labels = [text for text in db.Texts(cell.begin_shapes_rec(layout.layer(number, datatype))).each()
+                  if text.string == net]
+        if not labels:
+            raise LefError(f"{cell.name} has no {net} label on {number}/{datatype}")
+        piece = db.Region()
+        for text in labels:
+            point = text.bbox().center()
+            probe = db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)
+            found = wells[well].interacting(db.Region(probe))
+            if found.is_empty():
+                raise LefError(f"{cell.name}: {net} label at {place(point)} lies on no {well}")
+            piece += found
+        shapes[net] = (well, piece.merged())
+    return shapes
+
+
+# antenna areas
+
+def antenna_areas(drawn, net):
+    """Gate area and drain diffusion area, in nm2, that the li1 of one net reaches through licon.
+
+    The gate is the poly of the net over diffusion. The drain is every piece of diffusion outside
+    poly that a licon of the net lands on.
+    """
+    contacts = drawn["licon"].overlapping(net)
+    gates = drawn["poly"].interacting(contacts) & drawn["diff"]
+    drains = (drawn["diff"] - drawn["poly"]).merged().interacting(contacts)
+    stray = contacts.not_interacting(drawn["poly"]).not_interacting(drawn["diff"])
+    if not stray.is_empty():
+        raise LefError(f"licon at {place(stray.bbox().center())} lands on neither poly nor diffusion")
+    return gates.area(), drains.area()
+
+
+# cuts a router must see
+
+def check_cuts(cuts, visible, landings):
+    """Refuse a cut that is missing from the abstract and lies within ct.2 of li1 a router may land on.
+
+    landings maps each signal pin to its declared li1; a router may drop an mcon anywhere on it,
+    and it keeps ct.2 only from the cuts the LEF shows.
+    """
+    space = dbu(rule("ct.2"))
+    for cut in sorted((cuts - visible).merged().each(), key=lambda p: (p.bbox().left, p.bbox().bottom)):
+        hidden = db.Region(cut)
+        for name in sorted(landings):
+            li1 = landings[name]
+            if not li1.interacting(hidden).is_empty() or not hidden.separation_check(li1, space).is_empty():
+                raise LefError(f"mcon at {place(cut.bbox().center())} is not in the abstract and lies "
+                               f"within ct.2 ({rule('ct.2')} um) of pin {name}'s li1")
+
+
+def layer_lines(layer, region, indent):
+    return [f"{indent}LAYER {layer} ;"] + [
+        f"{indent}  RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in rectangles(region)]
+
+
 def macro(gds, stick, template):
     layout, cell = open_cell(gds, LefError)
-    boundary = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["boundary"])))
-    if boundary.is_empty():
+    drawn = drawn_layers(layout, cell)
+    if drawn["boundary"].is_empty():
         raise LefError(f"{gds} has no boundary on 236/0")
-    size = boundary.bbox()
+    size = drawn["boundary"].bbox()
     expected = round(template.height * 1000)
     if size.bottom != 0 or size.left != 0 or size.height() != expected:
         raise LefError(f"{gds} boundary {size} does not fit the {template.name} row")
-    pins, obstructions = pin_shapes(layout, cell)
+    pins, obstructions = pin_shapes(layout, cell, drawn)
     ports = stick["ports"]
     unknown = set(pins) - set(ports)
     if unknown:
         raise LefError(f"{gds} labels {sorted(unknown)} are not ports of {stick['name']}")
+    body = body_shapes(layout, cell, drawn, [port for port in ports if port in BODY])
+
+    # li1 under the rails and power straps is obstruction, as in the kit's abstracts
+    for port in ("VPWR", "VGND"):
+        for metal, region in pins.get(port, []):
+            if metal != "met1":
+                obstructions[metal] = obstructions.get(metal, db.Region()) + region
+
+    # Every mcon goes into OBS. A pin declared on li1 lets the router drop its own mcon there, and
+    # it keeps ct.2 only from the cuts it is shown.
+    if not drawn["mcon"].is_empty():
+        obstructions["mcon"] = drawn["mcon"]
+    landings = {port: sum((region for metal, region in pins.get(port, []) if metal == "li1"), db.Region())
+                for port in ports if port not in POWER}
+    check_cuts(drawn["mcon"], obstructions.get("mcon", db.Region()), landings)
 
     name = cell.name
     tap = bool(stick.get("taps")) and not stick["stacks"]
@@ -98,33 +192,37 @@ def macro(gds, stick, template):
             if port in ("VPWR", "VGND"):
                 lines.append("    SHAPE ABUTMENT ;")
         else:
-            lines += [f"    DIRECTION {'OUTPUT' if port in outputs else 'INPUT'} ;", "    USE SIGNAL ;"]
+            output = port in outputs
+            lines += [f"    DIRECTION {'OUTPUT' if output else 'INPUT'} ;", "    USE SIGNAL ;"]
+            if port not in pins:
+                raise LefError(f"{gds} has no labelled metal for port {port}")
+            gate, drain = antenna_areas(drawn, landings[port])
+            if output and not drain:
+                raise LefError(f"{gds}: output {port} reaches no drain diffusion")
+            if not output and not gate:
+                raise LefError(f"{gds}: input {port} reaches no gate")
+            if gate:
+                lines.append(f"    ANTENNAGATEAREA {um2(gate)} ;")
+            if drain:
+                lines.append(f"    ANTENNADIFFAREA {um2(drain)} ;")
         shapes = pins.get(port, [])
         if port in ("VPWR", "VGND"):
             shapes = [(metal, region) for metal, region in shapes if metal == "met1"]
-        if shapes:
-            lines.append("    PORT")
-            for metal, region in shapes:
-                lines.append(f"      LAYER {metal} ;")
-                lines += [f"        RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;"
-                          for b in rectangles(region)]
-            lines.append("    END")
-        elif port not in ("VPB", "VNB"):
+        if port in body:
+            shapes = [body[port]]
+        if not shapes:
             raise LefError(f"{gds} has no labelled metal for port {port}")
+        lines.append("    PORT")
+        for metal, region in shapes:
+            lines += layer_lines(metal, region, "      ")
+        lines.append("    END")
         lines.append(f"  END {port}")
 
-    # li1 under the rails and power straps is obstruction, as in the kit's abstracts
-    for port in ("VPWR", "VGND"):
-        for metal, region in pins.get(port, []):
-            if metal != "met1":
-                obstructions[metal] = obstructions.get(metal, db.Region()) + region
     if obstructions:
         lines.append("  OBS")
-        for metal, _ in METALS:
-            if metal in obstructions:
-                lines.append(f"    LAYER {metal} ;")
-                lines += [f"      RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;"
-                          for b in rectangles(obstructions[metal])]
+        for layer in ("li1", "mcon", "met1"):
+            if layer in obstructions:
+                lines += layer_lines(layer, obstructions[layer], "    ")
         lines.append("  END")
     lines.append(f"END {name}")
     return lines
