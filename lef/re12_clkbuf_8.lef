@@ -12,6 +12,7 @@ MACRO re12_clkbuf_8
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.877500 ;
     PORT
       LAYER li1 ;
         RECT 0.145 1.730 0.855 1.965 ;
@@ -29,10 +30,18 @@ MACRO re12_clkbuf_8
   PIN VNB
     DIRECTION INOUT ;
     USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 5.060 1.960 ;
+    END
   END VNB
   PIN VPB
     DIRECTION INOUT ;
     USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.960 5.250 4.270 ;
+    END
   END VPB
   PIN VPWR
     DIRECTION INOUT ;
@@ -46,6 +55,7 @@ MACRO re12_clkbuf_8
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.813500 ;
     PORT
       LAYER li1 ;
         RECT 2.135 0.395 2.465 1.020 ;
@@ -80,6 +90,36 @@ MACRO re12_clkbuf_8
       RECT 3.595 2.200 3.765 3.995 ;
       RECT 4.515 2.200 4.685 3.995 ;
       RECT 0.000 3.995 5.060 4.165 ;
+    LAYER mcon ;
+      RECT 0.145 -0.085 0.315 0.085 ;
+      RECT 0.605 -0.085 0.775 0.085 ;
+      RECT 1.065 -0.085 1.235 0.085 ;
+      RECT 1.525 -0.085 1.695 0.085 ;
+      RECT 1.985 -0.085 2.155 0.085 ;
+      RECT 2.445 -0.085 2.615 0.085 ;
+      RECT 2.905 -0.085 3.075 0.085 ;
+      RECT 3.365 -0.085 3.535 0.085 ;
+      RECT 3.825 -0.085 3.995 0.085 ;
+      RECT 4.285 -0.085 4.455 0.085 ;
+      RECT 4.745 -0.085 4.915 0.085 ;
+      RECT 0.375 0.730 0.545 0.900 ;
+      RECT 1.295 0.730 1.465 0.900 ;
+      RECT 2.215 0.785 2.385 0.955 ;
+      RECT 3.365 1.765 3.535 1.935 ;
+      RECT 2.215 2.775 2.385 2.945 ;
+      RECT 0.375 2.835 0.545 3.005 ;
+      RECT 1.295 2.835 1.465 3.005 ;
+      RECT 0.145 3.995 0.315 4.165 ;
+      RECT 0.605 3.995 0.775 4.165 ;
+      RECT 1.065 3.995 1.235 4.165 ;
+      RECT 1.525 3.995 1.695 4.165 ;
+      RECT 1.985 3.995 2.155 4.165 ;
+      RECT 2.445 3.995 2.615 4.165 ;
+      RECT 2.905 3.995 3.075 4.165 ;
+      RECT 3.365 3.995 3.535 4.165 ;
+      RECT 3.825 3.995 3.995 4.165 ;
+      RECT 4.285 3.995 4.455 4.165 ;
+      RECT 4.745 3.995 4.915 4.165 ;
     LAYER met1 ;
       RECT 0.315 0.615 1.525 1.020 ;
       RECT 0.315 2.695 1.525 3.145 ;

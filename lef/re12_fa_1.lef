@@ -12,6 +12,7 @@ MACRO re12_fa_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.942000 ;
     PORT
       LAYER li1 ;
         RECT 1.985 1.635 2.155 2.445 ;
@@ -32,6 +33,7 @@ MACRO re12_fa_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.942000 ;
     PORT
       LAYER li1 ;
         RECT 2.445 1.315 2.845 2.445 ;
@@ -46,6 +48,7 @@ MACRO re12_fa_1
   PIN CI
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.706500 ;
     PORT
       LAYER li1 ;
         RECT 1.505 1.315 1.695 2.445 ;
@@ -63,6 +66,7 @@ MACRO re12_fa_1
   PIN COUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.688800 ;
     PORT
       LAYER li1 ;
         RECT 8.235 0.485 8.595 1.445 ;
@@ -73,6 +77,7 @@ MACRO re12_fa_1
   PIN SUM
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.688800 ;
     PORT
       LAYER li1 ;
         RECT 0.145 0.485 0.315 2.180 ;
@@ -92,10 +97,18 @@ MACRO re12_fa_1
   PIN VNB
     DIRECTION INOUT ;
     USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 8.740 1.960 ;
+    END
   END VNB
   PIN VPB
     DIRECTION INOUT ;
     USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.960 8.930 4.270 ;
+    END
   END VPB
   PIN VPWR
     DIRECTION INOUT ;
@@ -145,6 +158,68 @@ MACRO re12_fa_1
       RECT 5.415 2.930 5.745 3.275 ;
       RECT 7.335 3.125 7.505 3.670 ;
       RECT 0.000 3.995 8.740 4.165 ;
+    LAYER mcon ;
+      RECT 0.145 -0.085 0.315 0.085 ;
+      RECT 0.605 -0.085 0.775 0.085 ;
+      RECT 1.065 -0.085 1.235 0.085 ;
+      RECT 1.525 -0.085 1.695 0.085 ;
+      RECT 1.985 -0.085 2.155 0.085 ;
+      RECT 2.445 -0.085 2.615 0.085 ;
+      RECT 2.905 -0.085 3.075 0.085 ;
+      RECT 3.365 -0.085 3.535 0.085 ;
+      RECT 3.825 -0.085 3.995 0.085 ;
+      RECT 4.285 -0.085 4.455 0.085 ;
+      RECT 4.745 -0.085 4.915 0.085 ;
+      RECT 5.205 -0.085 5.375 0.085 ;
+      RECT 5.665 -0.085 5.835 0.085 ;
+      RECT 6.125 -0.085 6.295 0.085 ;
+      RECT 6.585 -0.085 6.755 0.085 ;
+      RECT 7.045 -0.085 7.215 0.085 ;
+      RECT 7.505 -0.085 7.675 0.085 ;
+      RECT 7.965 -0.085 8.135 0.085 ;
+      RECT 8.425 -0.085 8.595 0.085 ;
+      RECT 1.295 0.730 1.465 0.900 ;
+      RECT 2.215 0.730 2.385 0.900 ;
+      RECT 4.515 0.730 4.685 0.900 ;
+      RECT 5.035 0.730 5.205 0.900 ;
+      RECT 6.875 0.730 7.045 0.900 ;
+      RECT 1.505 1.380 1.675 1.550 ;
+      RECT 3.825 1.380 3.995 1.550 ;
+      RECT 5.035 1.380 5.205 1.550 ;
+      RECT 0.915 1.785 1.085 1.955 ;
+      RECT 1.985 1.785 2.155 1.955 ;
+      RECT 3.345 1.785 3.515 1.955 ;
+      RECT 5.745 1.785 5.915 1.955 ;
+      RECT 7.065 1.785 7.235 1.955 ;
+      RECT 2.675 2.195 2.845 2.365 ;
+      RECT 6.415 2.195 6.585 2.365 ;
+      RECT 1.755 3.010 1.925 3.180 ;
+      RECT 2.675 3.010 2.845 3.180 ;
+      RECT 4.515 3.010 4.685 3.180 ;
+      RECT 5.495 3.010 5.665 3.180 ;
+      RECT 6.415 3.010 6.585 3.180 ;
+      RECT 4.055 3.500 4.225 3.670 ;
+      RECT 5.035 3.500 5.205 3.670 ;
+      RECT 7.335 3.500 7.505 3.670 ;
+      RECT 0.145 3.995 0.315 4.165 ;
+      RECT 0.605 3.995 0.775 4.165 ;
+      RECT 1.065 3.995 1.235 4.165 ;
+      RECT 1.525 3.995 1.695 4.165 ;
+      RECT 1.985 3.995 2.155 4.165 ;
+      RECT 2.445 3.995 2.615 4.165 ;
+      RECT 2.905 3.995 3.075 4.165 ;
+      RECT 3.365 3.995 3.535 4.165 ;
+      RECT 3.825 3.995 3.995 4.165 ;
+      RECT 4.285 3.995 4.455 4.165 ;
+      RECT 4.745 3.995 4.915 4.165 ;
+      RECT 5.205 3.995 5.375 4.165 ;
+      RECT 5.665 3.995 5.835 4.165 ;
+      RECT 6.125 3.995 6.295 4.165 ;
+      RECT 6.585 3.995 6.755 4.165 ;
+      RECT 7.045 3.995 7.215 4.165 ;
+      RECT 7.505 3.995 7.675 4.165 ;
+      RECT 7.965 3.995 8.135 4.165 ;
+      RECT 8.425 3.995 8.595 4.165 ;
     LAYER met1 ;
       RECT 1.235 0.615 4.745 1.020 ;
       RECT 4.975 0.615 7.105 1.020 ;

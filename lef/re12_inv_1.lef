@@ -12,6 +12,7 @@ MACRO re12_inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.369000 ;
     PORT
       LAYER li1 ;
         RECT 0.145 1.730 0.775 1.965 ;
@@ -29,10 +30,18 @@ MACRO re12_inv_1
   PIN VNB
     DIRECTION INOUT ;
     USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.380 1.960 ;
+    END
   END VNB
   PIN VPB
     DIRECTION INOUT ;
     USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.960 1.570 4.270 ;
+    END
   END VPB
   PIN VPWR
     DIRECTION INOUT ;
@@ -46,6 +55,7 @@ MACRO re12_inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.688800 ;
     PORT
       LAYER li1 ;
         RECT 0.755 0.395 1.115 1.290 ;
@@ -60,6 +70,13 @@ MACRO re12_inv_1
       RECT 0.375 0.130 0.545 1.510 ;
       RECT 0.375 2.190 0.545 3.995 ;
       RECT 0.000 3.995 1.380 4.165 ;
+    LAYER mcon ;
+      RECT 0.145 -0.085 0.315 0.085 ;
+      RECT 0.605 -0.085 0.775 0.085 ;
+      RECT 1.065 -0.085 1.235 0.085 ;
+      RECT 0.145 3.995 0.315 4.165 ;
+      RECT 0.605 3.995 0.775 4.165 ;
+      RECT 1.065 3.995 1.235 4.165 ;
   END
 END re12_inv_1
 END LIBRARY

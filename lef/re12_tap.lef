@@ -21,10 +21,18 @@ MACRO re12_tap
   PIN VNB
     DIRECTION INOUT ;
     USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.460 1.960 ;
+    END
   END VNB
   PIN VPB
     DIRECTION INOUT ;
     USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.960 0.650 4.270 ;
+    END
   END VPB
   PIN VPWR
     DIRECTION INOUT ;
@@ -41,6 +49,9 @@ MACRO re12_tap
       RECT 0.145 0.130 0.315 1.265 ;
       RECT 0.145 2.465 0.315 3.995 ;
       RECT 0.000 3.995 0.460 4.165 ;
+    LAYER mcon ;
+      RECT 0.145 -0.085 0.315 0.085 ;
+      RECT 0.145 3.995 0.315 4.165 ;
   END
 END re12_tap
 END LIBRARY
