@@ -38,7 +38,8 @@ block, not kept in the repository: a 32-bit ripple of re12_fa_1 routed by ORFS o
 platform (seed 1) in a core of 100 sites by 9 rows, 68% of it covered by adders. With the old
 LEFs, signoff's routed check found 6 ct.2 errors in KLayout and 24 mcon.2 errors in Magic. All
 six KLayout markers lie at (2.645, 2.245) inside an adder, between that access point and B's mcon.
-With the LEFs described here the same block passed both decks.
+In a core of 100 sites by 13 rows (47% adders) there were 5 and 20 errors, all at the same spot.
+With the LEFs described here both blocks passed both decks.
 
 The kit avoids the case another way. A pin with a met1 strap (fa_1's A and B) is declared on
 met1 only, and its li1 is left in OBS, so the router never lands an mcon on it. We list every
