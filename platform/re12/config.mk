@@ -45,7 +45,8 @@ export GND_NETS_VOLTAGES ?= VSS 0.0
 export IR_DROP_LAYER ?= met1
 
 # Antenna repair
-# We have no diode cell and our LEFs carry no antenna areas, so both repair passes are off.
+# We have no diode cell, so both repair passes are off; `make antenna` runs check_antennas on
+# every routed block instead.
 export SKIP_ANTENNA_REPAIR ?= 1
 export SKIP_ANTENNA_REPAIR_POST_DRT ?= 1
 
