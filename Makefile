@@ -115,19 +115,28 @@ $(EXTRACTED) &: $(RE12_GDS) $(CELLS:%=cells/re12/re12_%.spice) signoff/re12.toml
 $(LIBERTY) &: $(EXTRACTED) $(RE12_LEF) $(CELLS:%=cells/re12/re12_%.toml) $(CHARACTERISER)
 	$(PYTHON) -m rerow.characterise $(if $(JOBS),-j $(JOBS)) -o $(BUILD)/re12/lib
 
-# the Ci placement bench reads these by path, so they are remade from every new layout
-variant-netlists: $(VARIANT_NETLISTS)
+# the command benches read these by path, so they are remade from every new layout: the variant and
+# the kit's cells with wire resistance, and our cells and the kit's with capacitance only
+KIT_CELLS := inv_1 clkbuf_8 fa_1
+KIT_NETLISTS := $(KIT_CELLS:%=$(BUILD)/extracted/kit/sky130_fd_sc_hd__%.spice)
+C_NETLISTS := $(KIT_CELLS:%=$(BUILD)/extracted/c/re12_%.spice) $(KIT_CELLS:%=$(BUILD)/extracted/c/sky130_fd_sc_hd__%.spice)
+
+variant-netlists: $(VARIANT_NETLISTS) $(KIT_NETLISTS) $(C_NETLISTS)
 
 $(VARIANT_NETLISTS): $(BUILD)/extracted/re12_%.spice: $(BUILD)/re12/gds/re12_%.gds cells/re12/re12_%.spice signoff/variants.toml
 	@command -v signoff > /dev/null || { echo "extract: signoff is not on PATH" >&2; exit 127; }
 	signoff extract signoff/variants.toml re12_$*
 
-# kit cells as signoff extracts them; the kit does not change, so they are never remade
-$(BUILD)/extracted/sky130_fd_sc_hd__%.spice:
+# the kit does not change, so these follow only their configuration
+$(KIT_NETLISTS) &: signoff/kit.toml
 	@command -v signoff > /dev/null || { echo "extract: signoff is not on PATH" >&2; exit 127; }
-	signoff extract signoff/re12.toml sky130_fd_sc_hd__$*
+	signoff extract signoff/kit.toml --to $(BUILD)/extracted/kit
 
-liberty-crosscheck: $(BUILD)/extracted/sky130_fd_sc_hd__inv_1.spice
+$(C_NETLISTS) &: $(KIT_CELLS:%=$(BUILD)/re12/gds/re12_%.gds) $(KIT_CELLS:%=cells/re12/re12_%.spice) signoff/c-only.toml
+	@command -v signoff > /dev/null || { echo "extract: signoff is not on PATH" >&2; exit 127; }
+	signoff extract signoff/c-only.toml --to $(BUILD)/extracted/c
+
+liberty-crosscheck: $(BUILD)/extracted/kit/sky130_fd_sc_hd__inv_1.spice
 	$(PYTHON) -m benches.liberty_crosscheck $<
 
 # the routed add4 netlist; blocks/add4/test/exhaustive.py holds the same default path for the tests,
