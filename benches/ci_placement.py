@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from benches.measure import MeasureError, arc_delays, arcs_measured, figure_line, mean, ratio
-from benches.spice import BenchError, corner, environment_path, instance, netlist_of, ramp
+from benches.spice import BenchError, corner, environment_path, instance, netlist_of, ramp, with_resistance
 from rerow.spice.netlist import NetlistError
 from rerow.spice.run import SimulationError, transient
 
@@ -41,6 +41,8 @@ def measure(header, netlist, variant, vdd, folder, title):
     """Delays of the measured stage in each chain, keyed by cell and output edge."""
     inner_source, inner_ports = netlist_of(INNER, [netlist])
     outer_source, outer_ports = netlist_of(OUTER, [variant])
+    with_resistance(inner_source, INNER)
+    with_resistance(outer_source, OUTER)
     body = [f".include {Path(header).resolve()}"]
     body += [f".include {Path(source).resolve()}" for source in (inner_source, outer_source)]
     body += [f"vsupply vdd 0 {vdd:.6g}", ramp("in", vdd, START, SLEW, PERIOD)]

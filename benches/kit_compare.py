@@ -1,12 +1,15 @@
 """Command bench: one of our cells beside its kit twin, at the stated point and at fanout of four."""
 
+import argparse
 import os
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from benches.measure import MeasureError, arc_delays, arcs_measured, figure_line, imbalance, ratio
-from benches.spice import BenchError, corner, environment_path, instance, netlist_of, ramp
+from benches.spice import (
+    BenchError, corner, environment_path, instance, netlist_of, ramp, renamed, with_resistance, without_resistance,
+)
 from rerow.lef import LefError, read_area
 from rerow.spice.netlist import NetlistError
 from rerow.spice.run import SimulationError, transient
@@ -18,6 +21,9 @@ START = 0.5e-9
 PERIOD = 5e-9
 STEP = 10e-12
 POINTS = ("stated", "fo4")
+SIDES = ("ours", "kit", "ours_c", "kit_c")
+# the capacitance-only netlists are included under this suffix, beside the cells with resistance
+C_SUFFIX = "__c"
 OUR_LEF = "lef/{cell}.lef"
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
@@ -102,51 +108,87 @@ def measure(arcs, header, netlists, vdd, folder, name, title):
 
 
 # figures
-def figures(ours, kit, delays):
-    """Printed figures of one pair; delays in ps, keyed by output edge."""
+def figures(arcs, delays):
+    """Printed figures of one pair, delays in ps, from its arcs keyed by side and their delays keyed by cell, point and edge."""
     printed = {}
     for point in POINTS:
         suffix = "" if point == "stated" else f"_{point}"
         for edge in ("rise", "fall"):
-            mine = delays[ours.cell][point][edge]
-            theirs = delays[kit.cell][point][edge]
-            printed[f"ours{suffix}_{edge}_ps"] = mine * 1e12
-            printed[f"kit{suffix}_{edge}_ps"] = theirs * 1e12
-            printed[f"ratio{suffix}_{edge}"] = ratio(mine, theirs)
-    for side, arc in (("ours", ours), ("kit", kit)):
-        stated = delays[arc.cell]["stated"]
+            delay = {side: delays[arc.cell][point][edge] for side, arc in arcs.items()}
+            printed[f"ours{suffix}_{edge}_ps"] = delay["ours"] * 1e12
+            printed[f"kit{suffix}_{edge}_ps"] = delay["kit"] * 1e12
+            printed[f"ratio{suffix}_{edge}"] = ratio(delay["ours"], delay["kit"])
+            printed[f"ours_c{suffix}_{edge}_ps"] = delay["ours_c"] * 1e12
+            printed[f"kit_c{suffix}_{edge}_ps"] = delay["kit_c"] * 1e12
+            ours_slowdown = ratio(delay["ours"], delay["ours_c"])
+            kit_slowdown = ratio(delay["kit"], delay["kit_c"])
+            printed[f"ours_rc_over_c{suffix}_{edge}"] = ours_slowdown
+            printed[f"kit_rc_over_c{suffix}_{edge}"] = kit_slowdown
+            printed[f"rc_over_c_ratio{suffix}_{edge}"] = ratio(ours_slowdown, kit_slowdown)
+    for side in ("ours", "kit"):
+        stated = delays[arcs[side].cell]["stated"]
         printed[f"{side}_imbalance"] = imbalance(stated["rise"], stated["fall"])
-    printed["arcs_measured"] = arcs_measured(delays[arc.cell][point] for arc in (ours, kit) for point in POINTS)
+    printed["arcs_measured"] = arcs_measured(delays[arc.cell][point] for arc in arcs.values() for point in POINTS)
     return printed
 
 
-def run(pair, header, netlist, folder):
+# netlists
+def bench_netlists(pair, netlist, kit, ours_c, kit_c, folder):
+    """The arcs of a pair keyed by side, and the netlists that define them.
+
+    Ours and the kit's cell come with wire resistance, and each again with capacitance only under
+    a renamed subcircuit.
+    """
+    ours_arc, kit_arc = PAIRS[pair]
+    for path in (kit, ours_c, kit_c):
+        if not Path(path).is_file():
+            raise BenchError(f"{path} does not exist; `make variant-netlists` writes it")
+    with_resistance(netlist, ours_arc.cell)
+    with_resistance(kit, kit_arc.cell)
+    without_resistance(ours_c, ours_arc.cell, netlist)
+    without_resistance(kit_c, kit_arc.cell, kit)
+
+    arcs = {"ours": ours_arc, "kit": kit_arc}
+    sources = [netlist, kit]
+    for side, arc, path in (("ours_c", ours_arc, ours_c), ("kit_c", kit_arc, kit_c)):
+        arcs[side] = replace(arc, cell=arc.cell + C_SUFFIX)
+        sources.append(renamed(path, arc.cell, arcs[side].cell, folder))
+    return arcs, sources
+
+
+def run(pair, header, netlist, kit, ours_c, kit_c, folder):
     corner_name, vdd = corner()
-    ours, kit = PAIRS[pair]
+    arcs, sources = bench_netlists(pair, netlist, kit, ours_c, kit_c, folder)
+    ours, kit_arc = arcs["ours"], arcs["kit"]
     delays = measure(
-        (ours, kit), header, [netlist], vdd, folder, f"kit_{pair}",
-        f"{ours.cell} beside {kit.cell} at {corner_name}",
+        [arcs[side] for side in SIDES], header, sources, vdd, folder, f"kit_{pair}",
+        f"{ours.cell} beside {kit_arc.cell}, each with and without wire resistance, at {corner_name}",
     )
-    printed = figures(ours, kit, delays)
+    printed = figures(arcs, delays)
     printed["ours_area_um2"] = read_area(OUR_LEF.format(cell=ours.cell), ours.cell)
-    printed["kit_area_um2"] = read_area(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LEF, kit.cell)
+    printed["kit_area_um2"] = read_area(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LEF, kit_arc.cell)
     printed["area_ratio"] = printed["ours_area_um2"] / printed["kit_area_um2"]
     return printed
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in PAIRS:
-        print(f"usage: python3 -m benches.kit_compare {'|'.join(PAIRS)}", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="python3 -m benches.kit_compare")
+    parser.add_argument("pair", choices=PAIRS)
+    parser.add_argument("--kit", type=Path, required=True, help="the kit cell's netlist with wire resistance")
+    parser.add_argument("--ours-c", type=Path, required=True, help="our cell's netlist with capacitance only")
+    parser.add_argument("--kit-c", type=Path, required=True, help="the kit cell's netlist with capacitance only")
+    try:
+        arguments = parser.parse_args(argv)
+    except SystemExit as stop:
+        return stop.code
     try:
         printed = run(
-            argv[0], environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST"),
-            environment_path("SIGNOFF_DIR"),
+            arguments.pair, environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST"),
+            arguments.kit, arguments.ours_c, arguments.kit_c, environment_path("SIGNOFF_DIR"),
         )
         lines = [figure_line(name, value) for name, value in printed.items()]
     except (BenchError, LefError, MeasureError, NetlistError, SimulationError) as error:
-        print(f"kit_compare {argv[0]}: {error}", file=sys.stderr)
+        print(f"kit_compare {arguments.pair}: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0

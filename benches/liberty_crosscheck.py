@@ -9,7 +9,7 @@ from pathlib import Path
 
 from benches.kit_compare import LOAD, PAIRS, SLEW, measure
 from benches.measure import MeasureError
-from benches.spice import BenchError
+from benches.spice import BenchError, with_resistance
 from rerow.spice.netlist import NetlistError, model_library, model_section
 from rerow.spice.run import SimulationError
 
@@ -27,6 +27,7 @@ FACTOR = 1.4
 # ngspice
 def ngspice_delays(netlist, folder):
     """Rise and fall of the kit cell at the stated point, tt, by the comparison bench's own code."""
+    with_resistance(netlist, CELL)
     header = Path(folder) / "header.spice"
     header.parent.mkdir(parents=True, exist_ok=True)
     header.write_text(f"* {CORNER}\n{model_section(model_library(), CORNER)}.temp {TEMP}\n")
@@ -131,7 +132,7 @@ def main(argv=None):
 
     try:
         if not arguments.netlist.is_file():
-            raise BenchError(f"{arguments.netlist} does not exist; `signoff extract signoff/re12.toml {CELL}` writes it")
+            raise BenchError(f"{arguments.netlist} does not exist; `signoff extract signoff/kit.toml --to build/extracted/kit` writes it")
         ngspice = ngspice_delays(arguments.netlist, arguments.folder)
         liberty = liberty_delays(arguments.folder)
         lines, agree = judge(ngspice, liberty)

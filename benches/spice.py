@@ -1,9 +1,10 @@
 """Instances, stimuli and the signoff corner of the command benches."""
 
 import os
+import re
 from pathlib import Path
 
-from rerow.spice.netlist import subckt_ports
+from rerow.spice.netlist import read, subckt_ports
 
 SUPPLY_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
@@ -25,6 +26,85 @@ def netlist_of(cell, sources):
     if len(holders) > 1:
         raise BenchError(f"{cell} is defined in more than one netlist: {', '.join(str(h[0]) for h in holders)}")
     return holders[0]
+
+
+def elements(path, cell):
+    """The element lines of one subcircuit, continuation lines joined and comments left out."""
+    lines = re.sub(r"\n\+", " ", read(path)).splitlines()
+    found = None
+    inside = False
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1] == cell:
+            if found is not None:
+                raise BenchError(f"{path}: {cell} is defined twice")
+            found, inside = [], True
+        elif keyword == ".ends":
+            inside = False
+        elif inside:
+            found.append(line)
+    if found is None:
+        raise BenchError(f"{path} does not define {cell}")
+    return found
+
+
+def resistors(path, cell):
+    return [line for line in elements(path, cell) if line[0] in "Rr"]
+
+
+def devices(path, cell):
+    """Model and parameters of every subcircuit call of a cell, without its nodes, sorted."""
+    found = []
+    for line in elements(path, cell):
+        if line[0] not in "Xx":
+            continue
+        fields = line.split()
+        names = [field for field in fields[1:] if "=" not in field]
+        if not names:
+            raise BenchError(f"{path}: {cell} has a device without a model: {line.strip()}")
+        found.append((names[-1], *sorted(field for field in fields[1:] if "=" in field)))
+    return sorted(found)
+
+
+def with_resistance(path, cell):
+    """Refuse a netlist of cell that carries no wire resistance."""
+    if not resistors(path, cell):
+        raise BenchError(
+            f"{path}: {cell} holds no resistor, so it was extracted with capacitance only; this bench needs parasitics = \"rc\""
+        )
+
+
+def without_resistance(path, cell, twin):
+    """Refuse a capacitance-only netlist of cell that holds a resistor, or other devices than its twin with resistance.
+
+    Different devices mean that the two netlists come from different layouts, such as a
+    capacitance-only netlist left from an older build.
+    """
+    count = len(resistors(path, cell))
+    if count:
+        raise BenchError(f"{path}: {cell} holds {count} resistors, where a capacitance-only netlist holds none")
+    if devices(path, cell) != devices(twin, cell):
+        raise BenchError(f"{path}: the devices of {cell} differ from those in {twin}, so the two come from different layouts")
+
+
+def renamed(path, cell, name, folder):
+    """A copy in folder of a netlist that defines cell alone, with the subcircuit renamed to name.
+
+    ngspice takes one definition of a name, so a second netlist of the same cell is included
+    under another name.
+    """
+    defined = list(subckt_ports(path))
+    if defined != [cell]:
+        raise BenchError(f"{path} must define {cell} alone, it defines {', '.join(defined) or 'nothing'}")
+    pattern = re.compile(rf"^(\s*\.(?:subckt|ends)\s+){re.escape(cell)}(?=\s|$)", re.I)
+    text = "".join(pattern.sub(rf"\g<1>{name}", line) for line in read(path).splitlines(keepends=True))
+    copy = Path(folder) / f"{name}.spice"
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text(text)
+    return copy
 
 
 def instance(name, cell, ports, nodes):

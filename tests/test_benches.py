@@ -14,7 +14,7 @@ from benches import ci_placement, kit_compare, liberty_crosscheck
 from benches.kit_compare import Arc
 from benches.liberty_crosscheck import FACTOR, judge, read_dcalc
 from benches.measure import MeasureError, arc_delays, arcs_measured, figure_line, imbalance, mean, ratio
-from benches.spice import BenchError, instance, netlist_of
+from benches.spice import BenchError, devices, elements, instance, netlist_of, renamed, resistors, with_resistance, without_resistance
 from rerow.spice.netlist import NetlistError, subckt_ports
 from rerow.spice.run import SimulationError
 
@@ -122,13 +122,25 @@ def test_a_delay_that_is_not_positive_fails(bad):
         imbalance(1, bad)
 
 
+SIDES = {
+    "ours": Arc("ours", "A", "Y", True), "kit": Arc("kit", "A", "Y", True),
+    "ours_c": Arc("ours__c", "A", "Y", True), "kit_c": Arc("kit__c", "A", "Y", True),
+}
+
+
+def pair_delays(ours, kit, ours_c, kit_c):
+    """Delays of the four netlists of a pair from (rise, fall) pairs in ps, at the stated point and fo4 alike."""
+    delays = {}
+    for cell, (rise, fall) in (("ours", ours), ("kit", kit), ("ours__c", ours_c), ("kit__c", kit_c)):
+        delays[cell] = {point: {"rise": rise * PS, "fall": fall * PS} for point in kit_compare.POINTS}
+    return delays
+
+
 def test_pair_figures_take_ours_over_the_kits():
-    ours, kit = Arc("ours", "A", "Y", True), Arc("kit", "A", "Y", True)
-    delays = {
-        "ours": {"stated": {"rise": 30 * PS, "fall": 20 * PS}, "fo4": {"rise": 12 * PS, "fall": 8 * PS}},
-        "kit": {"stated": {"rise": 60 * PS, "fall": 10 * PS}, "fo4": {"rise": 6 * PS, "fall": 16 * PS}},
-    }
-    printed = kit_compare.figures(ours, kit, delays)
+    delays = pair_delays((30, 20), (60, 10), (25, 20), (50, 10))
+    delays["ours"]["fo4"] = {"rise": 12 * PS, "fall": 8 * PS}
+    delays["kit"]["fo4"] = {"rise": 6 * PS, "fall": 16 * PS}
+    printed = kit_compare.figures(SIDES, delays)
     assert printed["ours_rise_ps"] == pytest.approx(30)
     assert printed["kit_fall_ps"] == pytest.approx(10)
     assert printed["ratio_rise"] == pytest.approx(0.5)
@@ -136,6 +148,33 @@ def test_pair_figures_take_ours_over_the_kits():
     assert printed["ratio_fo4_rise"] == pytest.approx(2)
     assert printed["ratio_fo4_fall"] == pytest.approx(0.5)
     assert printed["ours_imbalance"] == pytest.approx(0.4)
+    assert printed["ours_c_rise_ps"] == pytest.approx(25)
+    assert printed["kit_c_fo4_rise_ps"] == pytest.approx(50)
+
+
+def test_resistance_ratios_in_both_orders():
+    # resistance costs ours 20% on the rise and the kit's 10%, and the other way round on the fall
+    printed = kit_compare.figures(SIDES, pair_delays((36, 22), (55, 12), (30, 20), (50, 10)))
+    assert printed["ours_rc_over_c_rise"] == pytest.approx(1.2)
+    assert printed["kit_rc_over_c_rise"] == pytest.approx(1.1)
+    assert printed["rc_over_c_ratio_rise"] == pytest.approx(1.2 / 1.1)
+    assert printed["ours_rc_over_c_fall"] == pytest.approx(1.1)
+    assert printed["kit_rc_over_c_fall"] == pytest.approx(1.2)
+    assert printed["rc_over_c_ratio_fall"] == pytest.approx(1.1 / 1.2)
+    assert printed["rc_over_c_ratio_fo4_rise"] == printed["rc_over_c_ratio_rise"]
+
+
+def test_resistance_ratio_just_past_its_bound():
+    bound = ROWS["kit_inv_1_rc_over_c_ratio_rise"]["max"]
+    over = kit_compare.figures(SIDES, pair_delays((100.001, 20), (100, 10), (100, 20), (100, 10)))
+    assert over["rc_over_c_ratio_rise"] > bound
+    under = kit_compare.figures(SIDES, pair_delays((99.999, 20), (100, 10), (100, 20), (100, 10)))
+    assert under["rc_over_c_ratio_rise"] <= bound
+
+
+def test_resistance_ratio_needs_a_positive_delay():
+    with pytest.raises(MeasureError):
+        kit_compare.figures(SIDES, pair_delays((30, 20), (60, 10), (0, 20), (50, 10)))
 
 
 def test_ci_placement_ratio_in_both_orders():
@@ -274,6 +313,77 @@ def test_netlist_of_finds_the_one_file_that_defines_a_cell(tmp_path):
         netlist_of("ours_inv_1", [first, tmp_path / "missing.spice"])
 
 
+# netlists with and without resistance
+def test_resistors_are_counted_in_their_own_subcircuit():
+    assert len(resistors(CASES / "re12_rc.spice", "re12_clkbuf_8")) == 4
+    assert len(resistors(CASES / "re12_rc.spice", "re12_fa_1")) == 2
+    assert resistors(CASES / "re12_clkbuf_8_c.spice", "re12_clkbuf_8") == []
+    # one of them written in lower case and over two lines
+    assert len(resistors(CASES / "kit_clkbuf_8_rc.spice", "sky130_fd_sc_hd__clkbuf_8")) == 2
+
+
+def test_a_netlist_without_resistors_is_refused():
+    with_resistance(CASES / "kit_clkbuf_8_rc.spice", "sky130_fd_sc_hd__clkbuf_8")
+    with pytest.raises(BenchError, match="holds no resistor"):
+        with_resistance(CASES / "kit_clkbuf_8_c.spice", "sky130_fd_sc_hd__clkbuf_8")
+    with pytest.raises(BenchError, match="holds no resistor"):
+        with_resistance(CASES / "re12_c.spice", "re12_fa_1")
+
+
+def test_a_capacitance_only_netlist_with_resistors_is_refused():
+    without_resistance(CASES / "kit_clkbuf_8_c.spice", "sky130_fd_sc_hd__clkbuf_8", CASES / "kit_clkbuf_8_rc.spice")
+    with pytest.raises(BenchError, match="holds 2 resistors"):
+        without_resistance(CASES / "kit_clkbuf_8_rc.spice", "sky130_fd_sc_hd__clkbuf_8", CASES / "kit_clkbuf_8_rc.spice")
+
+
+def test_devices_leave_out_the_nodes():
+    rc = devices(CASES / "kit_clkbuf_8_rc.spice", "sky130_fd_sc_hd__clkbuf_8")
+    assert rc == devices(CASES / "kit_clkbuf_8_c.spice", "sky130_fd_sc_hd__clkbuf_8")
+    assert len(rc) == 4
+    assert rc[-1][0] == "sky130_fd_pr__pfet_01v8_hvt"
+
+
+def test_a_capacitance_only_netlist_of_another_layout_is_refused():
+    without_resistance(CASES / "re12_clkbuf_8_c.spice", "re12_clkbuf_8", CASES / "re12_rc.spice")
+    with pytest.raises(BenchError, match="different layouts"):
+        without_resistance(CASES / "re12_clkbuf_8_c_other_layout.spice", "re12_clkbuf_8", CASES / "re12_rc.spice")
+    with pytest.raises(BenchError, match="different layouts"):
+        without_resistance(CASES / "re12_clkbuf_8_c.spice", "re12_clkbuf_8", CASES / "re12_clkbuf_8_c_other_layout.spice")
+
+
+def test_a_cell_the_netlist_does_not_define_fails(tmp_path):
+    with pytest.raises(BenchError, match="does not define re12_inv_1"):
+        resistors(CASES / "re12_rc.spice", "re12_inv_1")
+    twice = tmp_path / "twice.spice"
+    twice.write_text((CASES / "re12_clkbuf_8_c.spice").read_text() * 2)
+    with pytest.raises(BenchError, match="defined twice"):
+        elements(twice, "re12_clkbuf_8")
+    with pytest.raises(NetlistError, match="No such file"):
+        with_resistance(tmp_path / "missing.spice", "re12_clkbuf_8")
+
+
+def test_a_device_without_a_model_fails(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt re12_inv_1 A Y\nX0 w=1 l=0.15\n.ends\n")
+    with pytest.raises(BenchError, match="without a model"):
+        devices(garbled, "re12_inv_1")
+
+
+def test_renamed_copy_defines_the_new_name_alone(tmp_path):
+    copy = renamed(CASES / "kit_clkbuf_8_c.spice", "sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__clkbuf_8__c", tmp_path)
+    assert copy == tmp_path / "sky130_fd_sc_hd__clkbuf_8__c.spice"
+    assert list(subckt_ports(copy)) == ["sky130_fd_sc_hd__clkbuf_8__c"]
+    assert ".ends sky130_fd_sc_hd__clkbuf_8__c" in copy.read_text()
+    assert devices(copy, "sky130_fd_sc_hd__clkbuf_8__c") == devices(CASES / "kit_clkbuf_8_c.spice", "sky130_fd_sc_hd__clkbuf_8")
+
+
+def test_renamed_copy_refuses_a_netlist_of_two_cells(tmp_path):
+    with pytest.raises(BenchError, match="must define re12_fa_1 alone"):
+        renamed(CASES / "re12_rc.spice", "re12_fa_1", "re12_fa_1__c", tmp_path)
+    with pytest.raises(BenchError, match="it defines sky130_fd_sc_hd__clkbuf_8"):
+        renamed(CASES / "kit_clkbuf_8_c.spice", "re12_clkbuf_8", "re12_clkbuf_8__c", tmp_path)
+
+
 # commands
 def test_ci_placement_fails_without_the_variant(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
@@ -305,17 +415,9 @@ def fake_transient(waves):
 
 @pytest.fixture
 def bench_files(tmp_path, monkeypatch):
-    """Header, netlists and LEF for a command bench run outside signoff at tt."""
+    """Header, netlists and LEF for a command bench run outside signoff at tt; the variant's netlist."""
     header = tmp_path / "header.spice"
     header.write_text("* tt\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(
-        ".subckt re12_clkbuf_8 A VGND VNB VPB VPWR X\n.ends\n"
-        ".subckt sky130_fd_sc_hd__clkbuf_8 A VGND VNB VPB VPWR X\n.ends\n"
-        ".subckt re12_fa_1 A B CI COUT SUM VGND VNB VPB VPWR\n.ends\n"
-    )
-    variant = tmp_path / "variant.spice"
-    variant.write_text(".subckt re12_fa_1_ciouter A B CI COUT SUM VGND VNB VPB VPWR\n.ends\n")
     lef = tmp_path / "cells.lef"
     lef.write_text(
         "MACRO re12_clkbuf_8\n  SIZE 5.06 BY 4.08 ;\nEND re12_clkbuf_8\n"
@@ -323,24 +425,34 @@ def bench_files(tmp_path, monkeypatch):
     )
     monkeypatch.setattr(kit_compare, "OUR_LEF", str(lef))
     monkeypatch.setattr(kit_compare, "KIT_LEF", str(lef))
-    for name, value in (("CORNER", "tt"), ("VDD", VDD), ("HEADER", header), ("NETLIST", netlist), ("DIR", tmp_path)):
+    folder = tmp_path / "run"
+    netlist = CASES / "re12_rc.spice"
+    for name, value in (("CORNER", "tt"), ("VDD", VDD), ("HEADER", header), ("NETLIST", netlist), ("DIR", folder)):
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
-    return variant
+    return CASES / "re12_fa_1_ciouter_rc.spice"
+
+
+def clkbuf_command(kit="kit_clkbuf_8_rc.spice", ours_c="re12_clkbuf_8_c.spice", kit_c="kit_clkbuf_8_c.spice"):
+    return ["clkbuf_8", "--kit", str(CASES / kit), "--ours-c", str(CASES / ours_c), "--kit-c", str(CASES / kit_c)]
 
 
 def printed_figures(out):
     return dict(read_back(line) for line in out.splitlines())
 
 
-def clkbuf_waves(ours_rise, ours_fall, kit_rise, kit_fall):
-    ours, kit = buffer(ours_rise * PS, ours_fall * PS), buffer(kit_rise * PS, kit_fall * PS)
-    return {"in": VIN, "dut0_stated": ours, "dut0_fo4": ours, "dut1_stated": kit, "dut1_fo4": kit}
+def clkbuf_waves(ours_rise, ours_fall, kit_rise, kit_fall, ours_c=(90, 80), kit_c=(95, 85)):
+    """Waves of the four netlists: ours and the kit's with resistance, then each with capacitance only."""
+    waves = {"in": VIN}
+    edges = ((ours_rise, ours_fall), (kit_rise, kit_fall), ours_c, kit_c)
+    for index, (rise, fall) in enumerate(edges):
+        waves[f"dut{index}_stated"] = waves[f"dut{index}_fo4"] = buffer(rise * PS, fall * PS)
+    return waves
 
 
 def test_clkbuf_rows_are_not_rounded_onto_their_bound(bench_files, monkeypatch, capsys):
     # a ratio of 1.0000048 and an imbalance of 0.10001, which four places print as the bound
     monkeypatch.setattr(kit_compare, "transient", fake_transient(clkbuf_waves(105.0005, 94.9995, 105, 95)))
-    assert kit_compare.main(["clkbuf_8"]) == 0
+    assert kit_compare.main(clkbuf_command()) == 0
     printed = printed_figures(capsys.readouterr().out)
     assert f"{printed['ratio_rise']:.4f}" == "1.0000"
     assert printed["ratio_rise"] > ROWS["kit_clkbuf_8_ratio_rise"]["max"]
@@ -351,7 +463,7 @@ def test_clkbuf_rows_are_not_rounded_onto_their_bound(bench_files, monkeypatch, 
 
 def test_clkbuf_imbalance_just_inside(bench_files, monkeypatch, capsys):
     monkeypatch.setattr(kit_compare, "transient", fake_transient(clkbuf_waves(104.9995, 95.0005, 105, 95)))
-    assert kit_compare.main(["clkbuf_8"]) == 0
+    assert kit_compare.main(clkbuf_command()) == 0
     printed = printed_figures(capsys.readouterr().out)
     assert printed["ours_imbalance"] <= ROWS["kit_clkbuf_8_imbalance"]["max"]
     assert printed["ratio_rise"] <= ROWS["kit_clkbuf_8_ratio_rise"]["max"]
@@ -362,7 +474,7 @@ def test_kit_bench_that_fails_prints_no_arc_count(bench_files, monkeypatch, caps
     waves = clkbuf_waves(100, 100, 100, 100)
     waves["dut1_fo4"] = [0.0] * len(TIMES)
     monkeypatch.setattr(kit_compare, "transient", fake_transient(waves))
-    assert kit_compare.main(["clkbuf_8"]) == 1
+    assert kit_compare.main(clkbuf_command()) == 1
     captured = capsys.readouterr()
     assert "arcs_measured" not in captured.out
     assert "sky130_fd_sc_hd__clkbuf_8 A to X at fo4: no rise" in captured.err
@@ -371,7 +483,7 @@ def test_kit_bench_that_fails_prints_no_arc_count(bench_files, monkeypatch, caps
 def test_kit_bench_without_a_size_fails(bench_files, monkeypatch, capsys):
     monkeypatch.setattr(kit_compare, "transient", fake_transient(clkbuf_waves(100, 100, 100, 100)))
     monkeypatch.setattr(kit_compare, "KIT_LEF", str(LEF))
-    assert kit_compare.main(["clkbuf_8"]) == 1
+    assert kit_compare.main(clkbuf_command()) == 1
     captured = capsys.readouterr()
     assert "no SIZE for sky130_fd_sc_hd__clkbuf_8" in captured.err
     assert "arcs_measured" not in captured.out
@@ -382,13 +494,78 @@ def test_kit_bench_whose_run_fails_prints_nothing(bench_files, monkeypatch, caps
         raise SimulationError("ngspice exited 1")
 
     monkeypatch.setattr(kit_compare, "transient", failed)
-    assert kit_compare.main(["clkbuf_8"]) == 1
+    assert kit_compare.main(clkbuf_command()) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "ngspice exited 1" in captured.err
     monkeypatch.setattr(ci_placement, "transient", failed)
     assert ci_placement.main([str(bench_files)]) == 1
     assert "ngspice exited 1" in capsys.readouterr().err
+
+
+def test_kit_bench_sets_all_four_netlists_in_one_deck(bench_files, monkeypatch, capsys):
+    decks = []
+
+    def recorded(folder, name, title, body, stop, step, probes):
+        decks.append(body)
+        return fake_transient(clkbuf_waves(100, 110, 120, 130, ours_c=(80, 100), kit_c=(110, 125)))(
+            folder, name, title, body, stop, step, probes
+        )
+
+    monkeypatch.setattr(kit_compare, "transient", recorded)
+    assert kit_compare.main(clkbuf_command()) == 0
+    printed = printed_figures(capsys.readouterr().out)
+    assert printed["ours_rc_over_c_rise"] == pytest.approx(100 / 80, abs=1e-3)
+    assert printed["kit_rc_over_c_fall"] == pytest.approx(130 / 125, abs=1e-3)
+    assert printed["rc_over_c_ratio_rise"] > 1
+    assert printed["arcs_measured"] == 8
+
+    (deck,) = decks
+    includes = [line.split()[1] for line in deck.splitlines() if line.startswith(".include")]
+    assert includes[1:3] == [str(CASES / "re12_rc.spice"), str(CASES / "kit_clkbuf_8_rc.spice")]
+    copies = [Path(path) for path in includes[3:]]
+    assert [path.name for path in copies] == ["re12_clkbuf_8__c.spice", "sky130_fd_sc_hd__clkbuf_8__c.spice"]
+    assert all(path.is_file() and path.parent.name == "run" for path in copies)
+    cells = [line.split()[-1] for line in deck.splitlines() if line.startswith("xdut") and "_load" not in line]
+    named = ("re12_clkbuf_8", "sky130_fd_sc_hd__clkbuf_8", "re12_clkbuf_8__c", "sky130_fd_sc_hd__clkbuf_8__c")
+    assert cells == [cell for cell in named for point in kit_compare.POINTS]
+
+
+@pytest.mark.parametrize(
+    "files, says",
+    [
+        ({"kit": "kit_clkbuf_8_c.spice"}, "sky130_fd_sc_hd__clkbuf_8 holds no resistor"),
+        ({"kit_c": "kit_clkbuf_8_rc.spice"}, "holds 2 resistors"),
+        ({"ours_c": "re12_clkbuf_8_c_other_layout.spice"}, "different layouts"),
+        ({"ours_c": "re12_rc.spice"}, "holds 4 resistors"),
+        ({"kit": "missing.spice"}, "missing.spice does not exist"),
+        ({"ours_c": "missing.spice"}, "missing.spice does not exist"),
+        ({"kit_c": "missing.spice"}, "missing.spice does not exist"),
+    ],
+)
+def test_kit_bench_refuses_a_netlist_of_the_wrong_kind(bench_files, monkeypatch, capsys, files, says):
+    monkeypatch.setattr(kit_compare, "transient", fake_transient(clkbuf_waves(100, 100, 100, 100)))
+    assert kit_compare.main(clkbuf_command(**files)) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert says in captured.err
+
+
+def test_kit_bench_refuses_our_netlist_without_resistance(bench_files, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "re12_c.spice"))
+    monkeypatch.setattr(kit_compare, "transient", fake_transient(clkbuf_waves(100, 100, 100, 100)))
+    assert kit_compare.main(clkbuf_command()) == 1
+    assert "re12_clkbuf_8 holds no resistor" in capsys.readouterr().err
+
+
+def test_kit_bench_refuses_the_kit_cell_handed_by_signoff_too(bench_files, monkeypatch, capsys, tmp_path):
+    # a kit cell named again in the bench's cell key comes with capacitance only, beside the one read by path
+    both = tmp_path / "both.spice"
+    both.write_text((CASES / "re12_rc.spice").read_text() + (CASES / "kit_clkbuf_8_c.spice").read_text())
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(both))
+    monkeypatch.setattr(kit_compare, "transient", fake_transient(clkbuf_waves(100, 100, 100, 100)))
+    assert kit_compare.main(clkbuf_command()) == 1
+    assert "sky130_fd_sc_hd__clkbuf_8 is defined in more than one netlist" in capsys.readouterr().err
 
 
 def ci_waves(inner, outer):
@@ -423,6 +600,22 @@ def test_ci_placement_that_fails_prints_no_arc_count(bench_files, monkeypatch, c
     captured = capsys.readouterr()
     assert "arcs_measured" not in captured.out
     assert "re12_fa_1_ciouter stage 3 CI to COUT" in captured.err
+
+
+def test_ci_placement_refuses_a_variant_without_resistance(bench_files, monkeypatch, capsys):
+    monkeypatch.setattr(ci_placement, "transient", fake_transient(ci_waves((400, 500), (420, 520))))
+    assert ci_placement.main([str(CASES / "re12_fa_1_ciouter_c.spice")]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "re12_fa_1_ciouter holds no resistor" in captured.err
+    assert ci_placement.main([str(bench_files)]) == 0
+
+
+def test_ci_placement_refuses_an_adder_without_resistance(bench_files, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "re12_c.spice"))
+    monkeypatch.setattr(ci_placement, "transient", fake_transient(ci_waves((400, 500), (420, 520))))
+    assert ci_placement.main([str(bench_files)]) == 1
+    assert "re12_fa_1 holds no resistor" in capsys.readouterr().err
 
 
 # every command bench has a binding row that only a finished run meets
@@ -460,17 +653,20 @@ def test_command_bench_has_a_binding_arc_count(bench):
         finished = ci_placement.figures({"re12_fa_1": WHOLE, "re12_fa_1_ciouter": WHOLE})
     else:
         ours, kit = kit_compare.PAIRS[bench.removeprefix("kit_")]
-        delays = {arc.cell: {point: WHOLE for point in kit_compare.POINTS} for arc in (ours, kit)}
-        finished = kit_compare.figures(ours, kit, delays)
+        arcs = {"ours": ours, "kit": kit, "ours_c": Arc(ours.cell + "__c", "A", "Y", True), "kit_c": Arc(kit.cell + "__c", "A", "Y", True)}
+        delays = {arc.cell: {point: WHOLE for point in kit_compare.POINTS} for arc in arcs.values()}
+        finished = kit_compare.figures(arcs, delays)
     assert finished["arcs_measured"] == row["min"]
 
 
 def test_kit_bench_fails_outside_signoff(monkeypatch, capsys):
     for name in ("CORNER", "VDD", "HEADER", "NETLIST", "DIR"):
         monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
-    assert kit_compare.main(["inv_1"]) == 1
+    paths = ["--kit", "kit.spice", "--ours-c", "ours.spice", "--kit-c", "kit_c.spice"]
+    assert kit_compare.main(["inv_1", *paths]) == 1
     assert "is not set" in capsys.readouterr().err
-    assert kit_compare.main(["nokit_cell"]) == 2
+    assert kit_compare.main(["nokit_cell", *paths]) == 2
+    assert kit_compare.main(["inv_1"]) == 2
 
 
 # Liberty cross-check
@@ -518,6 +714,13 @@ def test_crosscheck_needs_both_edges():
 def test_crosscheck_without_the_netlist_fails(tmp_path, capsys):
     assert liberty_crosscheck.main([str(tmp_path / "none.spice"), "--folder", str(tmp_path)]) == 1
     assert "does not exist" in capsys.readouterr().err
+
+
+def test_crosscheck_refuses_a_netlist_without_resistance(tmp_path, capsys):
+    netlist = tmp_path / "sky130_fd_sc_hd__inv_1.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nC0 Y VGND 1e-15\n.ends\n")
+    assert liberty_crosscheck.main([str(netlist), "--folder", str(tmp_path)]) == 1
+    assert "holds no resistor" in capsys.readouterr().err
 
 
 def test_liberty_crosscheck_runs():
