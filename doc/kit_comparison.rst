@@ -2,19 +2,51 @@ Comparison with the kit's cells
 ===============================
 
 We set each central cell beside its twin in sky130_fd_sc_hd and simulate both in the same ngspice
-run, each from the netlist that ``signoff extract`` writes for it. The kit's cells are extracted
-by the same command, so both sides carry Magic's capacitance and neither carries the kit's
-characterisation netlist. Most rows are stretch rows of ``signoff/re12.toml``. They are printed in
-every sign-off run and gate nothing. The binding rows are the arc count of each bench and the three
-rows of re12_clkbuf_8, both described below.
+run, each from the netlist that ``signoff extract`` writes for it with wire resistance and
+capacitance (``parasitics = "rc"``). Neither side carries the kit's characterisation netlist, and
+both carry the same kind of parasitics. The same run simulates both cells again from netlists with
+capacitance only, so that we can see how much wire resistance slows each of them. Most rows are
+stretch rows of ``signoff/re12.toml``. They are printed in every sign-off run and gate nothing.
+The binding rows are the arc count of each bench and the three rows of re12_clkbuf_8, both
+described below.
 
 How it is measured
 ------------------
 
 Each pair is its own command bench (``kit_inv_1``, ``kit_clkbuf_8``, ``kit_fa_1``), run by
-``python3 -m benches.kit_compare PAIR`` at tt (1.80 V, 25 C) and ss (1.60 V, 100 C). signoff hands
-the bench its model header and the extracted netlists of both cells, because both are listed in
-the bench's ``cell`` key. One transient per corner carries every point of both cells.
+``python3 -m benches.kit_compare PAIR`` at tt (1.80 V, 25 C) and ss (1.60 V, 100 C). Only our cell
+is in the bench's ``cell`` key, so signoff hands the bench its model header and our cell's netlist
+from the library's own extraction. The other three netlists are named on the bench's command line
+and read by path.
+
+==========================  ==================================================  ==========
+netlist                     written by                                          parasitics
+==========================  ==================================================  ==========
+our cell                    signoff, from signoff/re12.toml                     rc
+the kit's cell              ``signoff extract signoff/kit.toml``                rc
+                            ``--to build/extracted/kit``
+both, capacitance only      ``signoff extract signoff/c-only.toml``             c
+                            ``--to build/extracted/c``
+==========================  ==================================================  ==========
+
+signoff/kit.toml lists the kit's three cells with the kit's GDS and SPICE, and signoff/c-only.toml
+lists those and our three cells. Both are only ever passed to ``signoff extract``, never to
+``signoff run``. ``make variant-netlists`` writes both sets of netlists, and CI runs it before the
+re12 sign-off run, so they are remade from every new layout. The kit's cells cannot simply be named
+in the bench's ``cell`` key, because signoff hands such a cell with capacitance only. Nor can they
+be [[cell]] entries of signoff/re12.toml, which would make them library cells and fail original,
+lef and liberty.
+
+One transient per corner carries every point of all four netlists. ngspice takes one definition of
+each subcircuit name, so the bench writes a copy of each capacitance-only netlist into its run
+folder with the subcircuit renamed (``re12_inv_1__c``) and includes the copy.
+
+The bench refuses a netlist that should carry resistance and holds no resistor, and a
+capacitance-only netlist that holds one. It also refuses a capacitance-only netlist whose devices
+(model, w, l and the other parameters, with the nodes left out) differ from those of the same cell
+with resistance, which is what a netlist left from an older layout shows. A missing file fails as
+well. The Ci placement bench and the Liberty cross-check refuse a netlist without resistors in the
+same way.
 
 The input is a straight ramp whose 20 to 80% time is 0.1 ns. It rises once and falls once, 5 ns
 apart, so every output settles within 10% of its rail before the next edge. Delay is taken from
@@ -25,8 +57,8 @@ There are two load points.
 point               load on the output
 ==================  ==========================================================================
 stated              a 50 fF capacitor
-fanout of four      four copies of the same cell, driven on the measured input, with their
-                    other inputs at the same state as the cell under test
+fanout of four      four copies of the same cell from the same netlist, driven on the measured
+                    input, with their other inputs at the same state as the cell under test
 ==================  ==========================================================================
 
 For the adders the arc is CI to COUT (CIN to COUT on the kit's fa_1) with A high and B low, so
@@ -34,10 +66,15 @@ COUT follows the carry in. The waveform is sampled at least every 10 ps and the 
 interpolated linearly between samples. A crossing that does not happen, an output that does not
 settle, an ngspice error or a short transient makes the bench exit non-zero and print nothing.
 
+For each cell, point, edge and corner the bench prints the delay with resistance over the delay
+with capacitance only (``ours_rc_over_c_rise``, ``kit_rc_over_c_rise``), and the first over the
+second (``rc_over_c_ratio_rise``). That last row is a stretch row with ``max = 1``, so signoff's
+report marks it missed wherever resistance costs our cell more than the kit's.
+
 A stretch row without its figure is only a note in signoff's report, so a bench with nothing but
 stretch rows could fail to run and still leave the spec check passing. Every bench therefore
 prints ``arcs_measured``, the count of arcs whose rise and fall were both measured, and a binding
-row asks for the full count (4 for a pair, two cells at two load points). Only a finished run
+row asks for the full count (8 for a pair, four netlists at two load points). Only a finished run
 prints it, so a bench that cannot run fails its row. These rows must never go on
 ``signoff/pending``, where they would hide that failure.
 
@@ -45,9 +82,10 @@ Every figure is printed as the shortest decimal that reads back as the same doub
 ``repr``), so nothing is rounded. Rounded to four places, a ratio of 1.00004 would print as 1.0000
 and meet ``max = 1``.
 
-To see how far the time step moves a delay, we ran the ``kit_inv_1`` and ``kit_clkbuf_8`` benches by
-hand at tt and ss with a 1 ps step in place of 10 ps, on the model headers and netlists of the run
-below. No delay moved by more than 0.29 ps.
+To see how far the time step moves a delay, we ran the ``kit_inv_1``, ``kit_clkbuf_8`` and
+``ci_placement`` benches by hand at tt and ss with a 1 ps step in place of 10 ps, on the model
+headers and netlists of the run below. No delay moved by more than 0.32 ps (re12_clkbuf_8 at
+fanout of four, rise, tt), and no ratio of resistance by more than 0.001.
 
 Areas come from the LEF SIZE of each cell (our committed LEF, the kit's library LEF). Our rows
 are 1.5 times as tall as the kit's, so an area ratio of 1.5 means the same width in sites.
@@ -55,28 +93,28 @@ are 1.5 times as tall as the kit's, so an area ratio of 1.5 means the same width
 Results
 -------
 
-Every figure below comes from one run: the signoff-re12 stage of ``.ci/run`` (``signoff run
-signoff/re12.toml``, signoff 1.6c) on a clean clone of the commit that made re12_fa_1 a 19-site
-complementary adder, under ``taskset -c 0,1``, with re12_inv_1, re12_tap, re12_clkbuf_8 and re12_fa_1 in the
-library. The figures are those of ``build/signoff/re12/spec/values.csv`` rounded for the tables.
+Every figure below comes from one run: ``signoff run signoff/re12.toml --only spec -v`` (signoff
+1.6c) on commit 05bcd34, after ``make layouts variant-netlists``, with re12_inv_1, re12_tap,
+re12_clkbuf_8 and re12_fa_1 in the library. The figures are those of
+``build/signoff/re12/spec/values.csv`` rounded for the tables. Both sides carry wire resistance.
 
 Delays at the stated point (0.1 ns input, 50 fF), in ps:
 
 =============  ===========  ====  ======  =======  =======  ===========
 cell           arc          edge  corner  ours     kit's    ratio
 =============  ===========  ====  ======  =======  =======  ===========
-inv_1          A to Y       rise  tt      261.5    432.9    0.604
-inv_1          A to Y       fall  tt      131.4    207.5    0.633
-inv_1          A to Y       rise  ss      326.4    585.9    0.557
-inv_1          A to Y       fall  ss      182.4    300.9    0.606
-clkbuf_8       A to X       rise  tt      120.3    172.3    0.698
-clkbuf_8       A to X       fall  tt      128.5    196.1    0.656
-clkbuf_8       A to X       rise  ss      161.3    256.4    0.629
-clkbuf_8       A to X       fall  ss      169.3    278.1    0.609
-fa_1           CI to COUT   rise  tt      343.7    536.5    0.641
-fa_1           CI to COUT   fall  tt      374.5    627.3    0.597
-fa_1           CI to COUT   rise  ss      470.5    787.4    0.598
-fa_1           CI to COUT   fall  ss      528.1    1024.2   0.516
+inv_1          A to Y       rise  tt      290.6    458.4    0.634
+inv_1          A to Y       fall  tt      142.1    220.2    0.645
+inv_1          A to Y       rise  ss      357.5    615.9    0.581
+inv_1          A to Y       fall  ss      194.7    315.5    0.617
+clkbuf_8       A to X       rise  tt      141.8    195.2    0.727
+clkbuf_8       A to X       fall  tt      149.5    213.8    0.699
+clkbuf_8       A to X       rise  ss      184.0    282.6    0.651
+clkbuf_8       A to X       fall  ss      193.0    299.9    0.644
+fa_1           CI to COUT   rise  tt      390.9    603.6    0.648
+fa_1           CI to COUT   fall  tt      424.5    681.4    0.623
+fa_1           CI to COUT   rise  ss      520.7    865.4    0.602
+fa_1           CI to COUT   fall  ss      584.8    1087.0   0.538
 =============  ===========  ====  ======  =======  =======  ===========
 
 Delays at fanout of four (0.1 ns input), in ps:
@@ -84,18 +122,18 @@ Delays at fanout of four (0.1 ns input), in ps:
 =============  ===========  ====  ======  =======  =======  ===========
 cell           arc          edge  corner  ours     kit's    ratio
 =============  ===========  ====  ======  =======  =======  ===========
-inv_1          A to Y       rise  tt      108.7    130.4    0.833
-inv_1          A to Y       fall  tt      64.9     70.3     0.924
-inv_1          A to Y       rise  ss      126.7    162.2    0.781
-inv_1          A to Y       fall  ss      85.3     93.0     0.917
-clkbuf_8       A to X       rise  tt      106.8    136.9    0.780
-clkbuf_8       A to X       fall  tt      115.0    162.7    0.707
-clkbuf_8       A to X       rise  ss      143.0    204.3    0.700
-clkbuf_8       A to X       fall  ss      148.4    225.6    0.658
-fa_1           CI to COUT   rise  tt      256.4    302.1    0.849
-fa_1           CI to COUT   fall  tt      323.8    479.7    0.675
-fa_1           CI to COUT   rise  ss      354.3    456.8    0.776
-fa_1           CI to COUT   fall  ss      453.8    793.4    0.572
+inv_1          A to Y       rise  tt      117.3    136.0    0.862
+inv_1          A to Y       fall  tt      68.6     73.0     0.940
+inv_1          A to Y       rise  ss      135.6    168.4    0.805
+inv_1          A to Y       fall  ss      88.8     95.8     0.927
+clkbuf_8       A to X       rise  tt      123.5    149.9    0.824
+clkbuf_8       A to X       fall  tt      131.4    175.6    0.749
+clkbuf_8       A to X       rise  ss      160.4    219.3    0.731
+clkbuf_8       A to X       fall  ss      167.1    241.5    0.692
+fa_1           CI to COUT   rise  tt      291.3    333.6    0.873
+fa_1           CI to COUT   fall  tt      366.5    518.4    0.707
+fa_1           CI to COUT   rise  ss      391.1    491.9    0.795
+fa_1           CI to COUT   fall  ss      502.2    838.9    0.599
 =============  ===========  ====  ======  =======  =======  ===========
 
 Areas, in um2:
@@ -110,13 +148,73 @@ fa_1           35.6592  20.0192  1.78
 
 Our inverter is faster than the kit's at the stated point because its devices are wider (an nfet
 of 1.14 um and a pfet of 1.32 um, against 0.65 um and an hvt pfet of 1.00 um). At fanout of four
-the load grows with the input capacitance, and the gap narrows to 8 to 22%.
+the load grows with the input capacitance, and the gap narrows to 6 to 20%.
 
-re12_fa_1 carries its carry in 36 to 48% faster than the kit's fa_1 at the stated point and 15 to
-43% faster at fanout of four. Its logic devices are 0.74 um (n) and 0.83 um (p) against the kit's
+re12_fa_1 carries its carry in 35 to 46% faster than the kit's fa_1 at the stated point and 13 to
+40% faster at fanout of four. Its logic devices are 0.74 um (n) and 0.83 um (p) against the kit's
 0.42 um, and its output inverter is 1.14 um and 1.32 um against 0.65 um and 1.00 um. It is also
 19 sites wide against the kit's 16, so its area is 1.78 times the kit's where the same width would
 give 1.5. doc/widths.rst gives the reason, and signoff/pending keeps the width as an open item.
+
+Wire resistance
+---------------
+
+The tables below set each cell's delay with resistance over its delay with capacitance only, for
+our cell and for the kit's, from the same run. The last column divides our ratio by the kit's, so
+above 1 means resistance costs our cell more than it costs the kit's. The delays with capacitance
+only are in ps.
+
+At the stated point (0.1 ns input, 50 fF):
+
+=========  ====  ======  =======  ========  =======  ========  ==============
+cell       edge  corner  ours C   ours      kit's C  kit's     ours over
+                                  RC/C               RC/C      kit's
+=========  ====  ======  =======  ========  =======  ========  ==============
+inv_1      rise  tt      261.5    1.112     432.9    1.059     1.050
+inv_1      fall  tt      131.4    1.081     207.5    1.061     1.019
+inv_1      rise  ss      326.4    1.095     585.9    1.051     1.042
+inv_1      fall  ss      182.4    1.068     300.9    1.049     1.018
+clkbuf_8   rise  tt      120.2    1.180     172.3    1.133     1.042
+clkbuf_8   fall  tt      128.4    1.165     196.1    1.091     1.068
+clkbuf_8   rise  ss      161.1    1.142     256.4    1.102     1.036
+clkbuf_8   fall  ss      169.1    1.141     278.1    1.078     1.058
+fa_1       rise  tt      343.7    1.137     536.5    1.125     1.011
+fa_1       fall  tt      374.5    1.134     627.3    1.086     1.044
+fa_1       rise  ss      470.5    1.107     787.4    1.099     1.007
+fa_1       fall  ss      528.1    1.107     1024.2   1.061     1.043
+=========  ====  ======  =======  ========  =======  ========  ==============
+
+At fanout of four (0.1 ns input):
+
+=========  ====  ======  =======  ========  =======  ========  ==============
+cell       edge  corner  ours C   ours      kit's C  kit's     ours over
+                                  RC/C               RC/C      kit's
+=========  ====  ======  =======  ========  =======  ========  ==============
+inv_1      rise  tt      108.7    1.080     130.4    1.043     1.035
+inv_1      fall  tt      64.9     1.057     70.3     1.039     1.018
+inv_1      rise  ss      126.7    1.071     162.2    1.038     1.031
+inv_1      fall  ss      85.3     1.040     93.0     1.029     1.011
+clkbuf_8   rise  tt      106.6    1.158     136.9    1.095     1.058
+clkbuf_8   fall  tt      114.8    1.145     162.7    1.079     1.061
+clkbuf_8   rise  ss      142.7    1.124     204.3    1.074     1.047
+clkbuf_8   fall  ss      148.1    1.128     225.6    1.071     1.054
+fa_1       rise  tt      256.4    1.136     302.1    1.104     1.029
+fa_1       fall  tt      323.8    1.132     479.8    1.080     1.047
+fa_1       rise  ss      354.3    1.104     456.8    1.077     1.025
+fa_1       fall  ss      453.8    1.107     793.4    1.057     1.047
+=========  ====  ======  =======  ========  =======  ========  ==============
+
+Resistance costs our cells more than the kit's on every edge, at both points and both corners, by
+0.7 to 6.8%. re12_clkbuf_8 loses most, 12 to 18% against the kit's 7 to 13%, and its fall at the
+stated point and tt is the worst case (1.165 against 1.091). The least is on re12_fa_1's rise at
+the stated point (1.137 against 1.125 at tt, 1.107 against 1.099 at ss). We expect some of this
+from the taller row, whose gate and output runs in li1 are longer than the kit's, but we have not
+traced which wires carry the difference. With resistance on both sides our cells are still faster
+than the kit's everywhere, so none of the ratio rows above is lost to it.
+
+The kit's netlists with capacitance only are the ones that signoff handed these benches before the
+kit's cells had a configuration of their own, so the kit's C column repeats, to within 0.1 ps, the
+delays that this page gave then.
 
 re12_clkbuf_8
 -------------
@@ -124,29 +222,30 @@ re12_clkbuf_8
 Three rows of the ``kit_clkbuf_8`` bench are binding. At the stated point, at tt and ss, the A to X
 delay of re12_clkbuf_8 must be no larger than the kit's on each edge (``ratio_rise`` and
 ``ratio_fall`` at most 1), and the difference of rise and fall over their mean must be at most
-10%. In the run above re12_clkbuf_8 is 30 to 39% faster than the kit's cell at the stated
-point, and its rise and fall are 6.6% apart at tt and 4.9% at ss. Note that the kit's own clkbuf_8 misses that balance at tt, where
-its rise and fall are 13% apart.
+10%. In the run above re12_clkbuf_8 is 27 to 36% faster than the kit's cell at the stated point,
+and its rise and fall are 5.3% apart at tt and 4.8% at ss. The kit's own clkbuf_8 has its rise
+and fall 9.1% apart at tt and 5.9% at ss. With capacitance only, its tt figure was 13%.
 
 Cross-check with the kit's Liberty
 ----------------------------------
 
 The bench's measurement of sky130_fd_sc_hd__inv_1 at the stated point and tt is compared with the
 kit's Liberty for tt_025C_1v80, which OpenSTA reads and evaluates at the same 0.1 ns input and
-50 fF load. ``make liberty-crosscheck`` runs it, and the pytest suite calls that target. Each edge
-must lie within a factor of 1.4 of the Liberty value.
+50 fF load. ``make liberty-crosscheck`` runs it on the netlist in build/extracted/kit, and the
+pytest suite calls that target. Each edge must lie within a factor of 1.4 of the Liberty value.
 
 ====  =======  ========  =====
 edge  ngspice  Liberty   ratio
 ====  =======  ========  =====
-rise  432.9    339.7     1.274
-fall  207.5    214.5     0.967
+rise  458.4    339.7     1.349
+fall  220.2    214.5     1.027
 ====  =======  ========  =====
 
-The rise is 27% slower in ngspice than in the kit's Liberty, while the fall agrees within 4%. We
-have not traced the cause. The band of 1.4 still catches a factor of 2 on either edge, and because
-the inverter's rise and fall differ by a factor of 1.6 in the Liberty, a swapped pair lands at
-0.61 and 2.02 and fails on both edges. The script also fails if the swapped pair would pass.
+The rise is 35% slower in ngspice than in the kit's Liberty (27% with capacitance only), while the
+fall agrees within 3%. We have not traced the cause. Note that the rise now lies within 4% of the
+band's edge. The band of 1.4 still catches a factor of 2 on either edge, and because the
+inverter's rise and fall differ by a factor of 1.6 in the Liberty, a swapped pair lands at 0.65
+and 2.14 and fails on both edges. The script also fails if the swapped pair would pass.
 
 Ci placement
 ------------
@@ -159,13 +258,15 @@ outputs open. The same ramp drives both chains in one transient per corner.
 The binding row takes the mean of rise and fall of each adder and asks that the variant be slower
 by at least 1 ps (``outer_minus_inner_ps`` at least 1) at tt and ss. A tie, or a variant that is
 identical to re12_fa_1, gives 0 and fails. The margin is 1 ps because the delays move by up to
-0.29 ps with the time step, as measured above, so a smaller difference is not a measured one. The
+0.32 ps with the time step, as measured above, so a smaller difference is not a measured one. The
 ratio of the two means (``outer_over_inner``) is printed beside it as a stretch row. The bench also
 has its arc count row, which asks for both chains.
 
 The variant's netlist is read from ``build/extracted/re12_fa_1_ciouter.spice``, which ``signoff
-extract signoff/variants.toml`` writes, and the bench fails when it is missing. The build extracts
-it again before every re12 sign-off run, so the bench never reads a netlist of an older layout. The
+extract signoff/variants.toml`` writes, and the bench fails when it is missing. Both adders carry
+wire resistance, re12_fa_1 from the library's extraction and the variant from signoff/variants.toml,
+and the bench refuses either netlist when it holds no resistor. The build extracts the variant
+again before every re12 sign-off run, so the bench never reads a netlist of an older layout. The
 bench does not compare file times, because signoff copies the project for its fault runs, so file
 times there say nothing about which file is newer.
 
@@ -175,16 +276,16 @@ In the run named above the variant is slower at both corners, so the row is met.
 corner  inner rise  inner fall  outer rise  outer fall  inner mean  outer mean  outer minus
                                                                                 inner
 ======  ==========  ==========  ==========  ==========  ==========  ==========  ===========
-tt      157.7       241.8       178.4       316.0       199.8       247.2       47.5
-ss      240.1       351.1       278.4       455.6       295.6       367.0       71.4
+tt      184.6       279.7       205.6       337.3       232.1       271.4       39.3
+ss      269.3       394.0       309.6       480.1       331.6       394.8       63.2
 ======  ==========  ==========  ==========  ==========  ==========  ==========  ===========
 
-The variant is 24% slower at both corners. Note that the two layouts differ in a little more than
-the carry stage. Both are 19 sites wide and share the sum stage's gate order, but in the variant
-one p contact column of the sum stage has plain li1 where fa_1 has a short wide piece, and the
-COUT inverter takes COBAR from a met1 drop where fa_1 uses li1. The bench measures the two layouts
-as drawn, so a small part of the difference may come from that wiring and not from the CI device's
-place alone. We have not separated the two.
+The variant is 17% slower at tt and 19% at ss. Note that the two layouts differ in a little more
+than the carry stage. Both are 19 sites wide and share the sum stage's gate order, but in the
+variant one p contact column of the sum stage has plain li1 where fa_1 has a short wide piece, and
+the COUT inverter takes COBAR from a met1 drop where fa_1 uses li1. The bench measures the two
+layouts as drawn, so a small part of the difference may come from that wiring and not from the CI
+device's place alone. We have not separated the two.
 
 Liberty tables beside the kit's
 -------------------------------
