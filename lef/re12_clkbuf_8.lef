@@ -62,10 +62,10 @@ MACRO re12_clkbuf_8
         RECT 3.055 0.395 3.385 1.020 ;
         RECT 3.975 0.395 4.305 1.020 ;
         RECT 3.135 1.020 3.305 1.730 ;
-        RECT 4.055 1.020 4.225 3.520 ;
+        RECT 4.055 1.020 4.225 3.535 ;
         RECT 3.135 1.730 4.055 1.965 ;
-        RECT 3.135 1.965 3.305 3.520 ;
-        RECT 2.215 2.200 2.385 3.520 ;
+        RECT 3.135 1.965 3.305 3.535 ;
+        RECT 2.215 2.185 2.385 3.535 ;
       LAYER met1 ;
         RECT 2.185 0.615 2.415 3.145 ;
         RECT 2.415 1.710 3.595 1.980 ;
@@ -74,21 +74,21 @@ MACRO re12_clkbuf_8
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 5.060 0.130 ;
-      RECT 0.835 0.130 1.005 0.965 ;
-      RECT 1.755 0.130 1.925 0.965 ;
-      RECT 2.675 0.130 2.845 0.965 ;
-      RECT 3.595 0.130 3.765 0.965 ;
-      RECT 4.515 0.130 4.685 0.965 ;
+      RECT 0.795 0.130 1.045 1.025 ;
+      RECT 1.715 0.130 1.965 1.025 ;
+      RECT 2.635 0.130 2.885 1.025 ;
+      RECT 3.555 0.130 3.805 1.025 ;
+      RECT 4.475 0.130 4.725 1.025 ;
       RECT 0.295 0.395 0.625 1.020 ;
       RECT 1.215 0.395 1.545 1.020 ;
-      RECT 1.295 1.020 1.465 3.520 ;
+      RECT 1.295 1.020 1.465 3.535 ;
       RECT 1.465 1.730 2.575 1.930 ;
-      RECT 0.375 2.200 0.545 3.520 ;
-      RECT 0.835 2.200 1.005 3.995 ;
-      RECT 1.755 2.200 1.925 3.995 ;
-      RECT 2.675 2.200 2.845 3.995 ;
-      RECT 3.595 2.200 3.765 3.995 ;
-      RECT 4.515 2.200 4.685 3.995 ;
+      RECT 0.375 2.185 0.545 3.535 ;
+      RECT 0.755 2.200 1.085 3.995 ;
+      RECT 1.675 2.200 2.005 3.995 ;
+      RECT 2.595 2.200 2.925 3.995 ;
+      RECT 3.515 2.200 3.845 3.995 ;
+      RECT 4.435 2.200 4.765 3.995 ;
       RECT 0.000 3.995 5.060 4.165 ;
     LAYER mcon ;
       RECT 0.145 -0.085 0.315 0.085 ;

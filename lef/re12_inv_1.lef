@@ -67,8 +67,8 @@ MACRO re12_inv_1
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 1.380 0.130 ;
-      RECT 0.375 0.130 0.545 1.510 ;
-      RECT 0.375 2.190 0.545 3.995 ;
+      RECT 0.145 0.130 0.545 1.510 ;
+      RECT 0.145 2.190 0.545 3.995 ;
       RECT 0.000 3.995 1.380 4.165 ;
     LAYER mcon ;
       RECT 0.145 -0.085 0.315 0.085 ;

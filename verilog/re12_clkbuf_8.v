@@ -9,6 +9,6 @@ module re12_clkbuf_8 (A, VGND, VNB, VPB, VPWR, X);
   assign X = A;
 
   specify
-    (A +=> X) = (0.0991593, 0.1087402);
+    (A +=> X) = (0.0960016, 0.1052975);
   endspecify
 endmodule

@@ -11,7 +11,7 @@ Every figure on this page is read from the Liberty files at tt (1.80 V, 25 C) an
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 8.61 | 8.48 |  |
+| A | input | 8.61 | 8.49 |  |
 | X | output |  |  | 900.00 |
 
 Power pins: VGND, VNB, VPB, VPWR.
@@ -28,7 +28,7 @@ Delays are taken from 50% of the input to 50% of the output, transitions from 20
 
 | arc | sense | delay rise tt | delay fall tt | transition rise tt | transition fall tt | delay rise ss | delay fall ss | transition rise ss | transition fall ss |
 |---|---|---|---|---|---|---|---|---|---|
-| A to X | positive_unate | 99.2 | 108.7 | 42.1 | 35.0 | 131.9 | 142.1 | 54.1 | 49.2 |
+| A to X | positive_unate | 96.0 | 105.3 | 40.2 | 33.3 | 128.5 | 138.2 | 52.2 | 47.3 |
 
 ## Leakage
 
@@ -44,7 +44,7 @@ Internal energy per edge, drawn from the supplies less leakage and less the ener
 
 | pin | related pin | rise tt (fJ) | fall tt (fJ) | rise ss (fJ) | fall ss (fJ) |
 |---|---|---|---|---|---|
-| X | A | 39.67 | 65.41 | 32.9 | 52.51 |
+| X | A | 40.02 | 65.89 | 33.2 | 52.93 |
 
 ## Layout
 

@@ -11,7 +11,7 @@ Every figure on this page is read from the Liberty files at tt (1.80 V, 25 C) an
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 3.66 | 3.60 |  |
+| A | input | 3.68 | 3.62 |  |
 | Y | output |  |  | 180.00 |
 
 Power pins: VGND, VNB, VPB, VPWR.
@@ -28,7 +28,7 @@ Delays are taken from 50% of the input to 50% of the output, transitions from 20
 
 | arc | sense | delay rise tt | delay fall tt | transition rise tt | transition fall tt | delay rise ss | delay fall ss | transition rise ss | transition fall ss |
 |---|---|---|---|---|---|---|---|---|---|
-| A to Y | negative_unate | 82.0 | 46.8 | 81.1 | 32.5 | 100.0 | 61.6 | 102.4 | 44.3 |
+| A to Y | negative_unate | 81.2 | 46.4 | 80.0 | 32.1 | 99.1 | 61.0 | 101.3 | 43.8 |
 
 ## Leakage
 
@@ -44,7 +44,7 @@ Internal energy per edge, drawn from the supplies less leakage and less the ener
 
 | pin | related pin | rise tt (fJ) | fall tt (fJ) | rise ss (fJ) | fall ss (fJ) |
 |---|---|---|---|---|---|
-| Y | A | 10.19 | -1.018 | 8.443 | -0.5492 |
+| Y | A | 10.2 | -1.061 | 8.458 | -0.5818 |
 
 ## Layout
 
