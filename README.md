@@ -27,7 +27,7 @@ and run the tests with
 
     bash tools/setup.sh && make check
 
-`make library` draws every source cell, retargets it, writes its LEF, extracts it with `signoff extract` and characterises it at tt and ss, then writes the Verilog models and the datasheets. Everything goes under build/ (GDS in build/re8/gds and build/re12/gds, LEF in build/re12/lef, Liberty in build/re12/lib, models in build/re12/verilog and datasheets in build/re12/doc). The characteriser prints a line as each cell finishes at each corner. Every step is a file target, so a second `make library` does nothing until a source changes.
+`make library` draws every source cell, retargets it, writes its LEF, extracts it with wire resistance and capacitance (`signoff extract`, `parasitics = "rc"`) and characterises it at tt and ss, then writes the Verilog models and the datasheets. Everything goes under build/ (GDS in build/re8/gds and build/re12/gds, LEF in build/re12/lef, Liberty in build/re12/lib, models in build/re12/verilog and datasheets in build/re12/doc). The characteriser prints a line as each cell finishes at each corner. Every step is a file target, so a second `make library` does nothing until a source changes.
 
 `make check` runs these stages in order and prints the wall time of each.
 
@@ -35,13 +35,16 @@ and run the tests with
 |---|---|---|
 | library | `make library` | any cell or variant fails to draw, retarget or abstract, or extraction, an ngspice run, a measurement, a characterisation file or a view writer fails |
 | topology | `make topology` | a retargeted cell differs from its source in nets, device order or scaled widths, or either breaks its stick file's intent |
-| rules | `make rules` | a poly contact lies closer than licon.9 (0.11 um) to psdm, which neither of signoff's decks checks |
+| rules | `make rules` | a poly contact lies closer than licon.9 (0.11 um) to psdm, which neither of signoff's decks checks, or a cell lacks its VPB label inside the n-well or its VNB label outside it |
 | block | `make block` | ORFS cannot take blocks/add4 on the re12 platform to its final ODB, GDS, netlist and SPEF |
+| block-add32 | `make block-add32` | ORFS cannot take the dense block blocks/add32 to its final ODB, GDS and netlist |
+| antenna | `make antenna` | OpenROAD's check_antennas finds a violating net on add4 or add32, a gate pin of our LEFs has no ANTENNAGATEAREA, or its report cannot be read |
 | block-timing | `make block-timing` | OpenSTA with our Liberty and the SPEF and ngspice on the path extracted from the routed GDS disagree on the ci to co delay by more than the band of doc/block_timing.rst (0.833 to 1.2), or a file or report is missing |
 | pytest | `make test` | a test fails, or no test is collected; the routed add4 netlist is tested here (cell counts and all 512 input vectors in Icarus) |
 | signoff-re8 | `signoff run signoff/re8.toml --only drc,lvs,abutment,lef,original` | the exit status is not 0, or the last line is not SIGNOFF PASS, PARTIAL or OPEN |
 | signoff-variants | `signoff run signoff/variants.toml --only drc,lvs` | the exit status is not 0, or the last line is not SIGNOFF PARTIAL, for the study layouts (re12_fa_1_ciouter) |
-| variant-netlists | `make variant-netlists` | `signoff extract` cannot write the study layouts' netlists, which the Ci placement bench reads |
+| signoff-add32 | `signoff run signoff/add32.toml --only routed` | the exit status is not 0, or the last line is not SIGNOFF PARTIAL, for the routed check on add32 |
+| variant-netlists | `make variant-netlists` | `signoff extract` cannot write the netlists that the benches read by path: the study layout and the kit's cells with resistance, and our cells and the kit's with capacitance only |
 | signoff-re12 | `signoff run signoff/re12.toml` | the exit status is not 0, or the last line is not SIGNOFF PASS or OPEN |
 
 Every stage runs even when an earlier one has failed, so one log shows them all. The full signoff logs are written to build/logs/ and their last 40 lines are printed. CI runs the same command through `.ci/run`, which prints signoff/pending at the end and fails if the file is missing.
@@ -77,7 +80,7 @@ re12_fa_1_ciouter is a study layout, not a library cell. It has the CI device on
 
 ## Characterisation
 
-`make liberty` runs our own ngspice decks (rerow/characterise/) on the netlists that `signoff extract` writes, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), and writes the Liberty files of the library. Each cell's arcs, side states and table grid are in cells/re12/NAME.toml. Tables are 5 by 5, the transition index is five of the kit's seven points and the load index runs geometrically from 0.5 fF to the cell's max_capacitance. The Verilog models take their specify delays from the typical Liberty, and each model's first line names the table entry. `python3 -m rerow.views.kit_ratio lib/re12__tt_025C_1v80.lib lib/re12__ss_100C_1v60.lib` sets our inverter and clock buffer tables beside the kit's, and doc/kit_comparison.rst holds its output.
+`make liberty` runs our own ngspice decks (rerow/characterise/) on the netlists that `signoff extract` writes with wire resistance, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), and writes the Liberty files of the library. Each cell's arcs, side states and table grid are in cells/re12/NAME.toml. Tables are 5 by 5, the transition index is five of the kit's seven points and the load index runs geometrically from 0.5 fF to the cell's max_capacitance. The Verilog models take their specify delays from the typical Liberty, and each model's first line names the table entry. The characteriser refuses a plan of more than 2,000 transients a corner and prints its count and ngspice seconds for each cell and corner; the central four take 350 a corner. Magic's resistance extraction needs the body nets named, so the template draws VPB on the n-well (64/5) and VNB on the p-well (64/59), as the kit's cells do. `python3 -m rerow.views.kit_ratio lib/re12__tt_025C_1v80.lib lib/re12__ss_100C_1v60.lib` sets our inverter and clock buffer tables beside the kit's, and doc/kit_comparison.rst holds its output.
 
 Two points about the energy tables matter to a power tool. Where an input edge switches both outputs of re12_fa_1, the whole energy of that edge is given to each output pin, as signoff's arcs check counts it, so a tool that adds both pins counts such an edge twice. Each SUM table holds the mean over its two side states. signoff's check holds that mean to the range of the states (35.5 to 98.8 fJ at tt at its grid point, against a mean of 67.4 fJ), which it meets, but the mean is not within a factor of 1.35 of the costlier state alone.
 
@@ -85,11 +88,13 @@ Two points about the energy tables matter to a power tool. Where an input edge s
 
 re12 plugs into OpenROAD-flow-scripts as a platform of its own, platform/re12/. It reads the kit's hd technology LEF, our re12site and cell LEFs, our GDS and the typical Liberty, places taps with re12_tap at most 28 um apart in every row and fills the gaps with re12_tap until re12_fill exists. Tie cells are left out until re12_tiehilo exists, and the resizer's repair steps are replaced by a note, because re12 has no data buffer yet (platform/re12/no_resizer.tcl gives the reason).
 
-The central block add4 (blocks/add4/) is a 4-bit ripple adder of re12_fa_1 whose carry in is driven by re12_clkbuf_8 and whose carry out leaves through two re12_inv_1. Its structural netlist enters through SYNTH_NETLIST_FILES, so ORFS does not synthesise it, and its config.mk sets DONT_BUFFER_PORTS=1 and GPL_TIMING_DRIVEN=0 so that the planned cells are the ones routed. `make block` runs ORFS's own make with a fixed seed and writes build/blocks/add4/results/re12/add4/base/6_final.{odb,gds,v,spef}. signoff's routed check takes the ODB and GDS, the count test compares the routed netlist's masters with the plan, and `make exhaustive` runs all 512 input vectors through the routed netlist in Icarus with our Verilog models. `make block-timing` times the path from carry in to carry out with OpenSTA and with ngspice on the extracted layout, and doc/block_timing.rst gives the figures.
+The central block add4 (blocks/add4/) is a 4-bit ripple adder of re12_fa_1 whose carry in is driven by re12_clkbuf_8 and whose carry out leaves through two re12_inv_1. Its structural netlist enters through SYNTH_NETLIST_FILES, so ORFS does not synthesise it, and its config.mk sets DONT_BUFFER_PORTS=1 and GPL_TIMING_DRIVEN=0 so that the planned cells are the ones routed. `make block` runs ORFS's own make with a fixed seed and writes build/blocks/add4/results/re12/add4/base/6_final.{odb,gds,v,spef}. signoff's routed check takes the ODB and GDS, the count test compares the routed netlist's masters with the plan, and `make exhaustive` runs all 512 input vectors through the routed netlist in Icarus with our Verilog models. `make block-timing` times the path from carry in to carry out with OpenSTA and with ngspice on the layout extracted with wire resistance, and doc/block_timing.rst gives the figures.
+
+The dense block add32 (blocks/add32/) is not planned around the cells. It is a 32-bit ripple adder of re12_fa_1 with its carry in through re12_clkbuf_8 and five outputs through pairs of re12_inv_1, at 65% of its core before taps, and its 98 ports are shuffled with a fixed seed and dealt round all four sides, so routes reach the adders from every direction. `blocks/add32/generate.py` writes its netlist and pin placement. `make block-add32` routes it, and signoff/add32.toml runs signoff's routed check on it. `make antenna` runs OpenROAD's `check_antennas` on both routed blocks with the antenna areas of our LEFs, because signoff does not check antennas. doc/lef.rst explains what the LEF shows a router: every mcon of a cell is in OBS, the body pins have ports on the wells, and each signal pin carries its antenna area.
 
 ## Benches
 
-Our own benches live in benches/ and run as command benches of signoff/re12.toml at tt and ss, on the netlists that `signoff extract` writes, kit cells included. `kit_inv_1`, `kit_clkbuf_8` and `kit_fa_1` set each central cell beside its kit twin, and `ci_placement` compares CI to COUT of the two adder layouts in a rippling chain. `make liberty-crosscheck` compares one kit delay from our bench code with the kit's own Liberty through OpenSTA, and the pytest suite runs it.
+Our own benches live in benches/ and run as command benches of signoff/re12.toml at tt and ss, on the netlists that `signoff extract` writes. The kit's cells are extracted with resistance too, through a configuration of their own (signoff/kit.toml, only ever passed to `signoff extract --to build/extracted/kit`), and signoff/c-only.toml writes both sides with capacitance only for the resistance ratios; the benches read these by path and refuse a netlist with the wrong kind of parasitics. `kit_inv_1`, `kit_clkbuf_8` and `kit_fa_1` set each central cell beside its kit twin, with and without wire resistance, and `ci_placement` compares CI to COUT of the two adder layouts in a rippling chain. `make liberty-crosscheck` compares one kit delay from our bench code with the kit's own Liberty through OpenSTA, and the pytest suite runs it.
 
 ## Repository layout
 
@@ -101,11 +106,13 @@ Our own benches live in benches/ and run as command benches of signoff/re12.toml
 | cells/src/ | stick descriptions of the source cells |
 | cells/re8/, cells/re12/ | hand-written schematics, Verilog bodies and characterisation files (cells/re12/NAME.toml) |
 | lef/, lib/, verilog/, doc/datasheets/ | committed LEF, Liberty (tt and ss), Verilog models with specify blocks and one datasheet per cell, copied from build/ by `make views` and held to the rebuilt files by signoff |
-| signoff/ | signoff configurations (re8, re12, variants) and pending |
+| signoff/ | signoff configurations (re8, re12 with the library in re12.library.toml, variants, add32), the extraction-only configurations kit and c-only, and pending |
 | tests/ | pytest tests, with tests/cases/ for inputs we write and tests/faults/ for planted-fault patches; files taken from elsewhere would go in tests/fixtures/, and the suite has none yet |
 | platform/re12/ | the re12 platform for OpenROAD-flow-scripts (config.mk, tracks, power grid, taps) |
 | blocks/add4/ | the central block: structural Verilog, SDC, ORFS config, its Icarus testbench and the carry path timing (STA, extraction, ngspice bench and comparison) |
-| doc/ | design notes, the design review, widths, kit comparison and datasheets |
+| blocks/add32/ | the dense block: its generator, the generated netlist and pin placement, SDC and ORFS config |
+| blocks/antenna/ | the check_antennas run on every routed block |
+| doc/ | design notes, the design review, widths, the LEF abstract, kit comparison and datasheets |
 | tools/ | set-up and CI helpers |
 
 Everything a build writes goes to build/. GDS, DEF, SPEF, extraction output and logs are never committed.
@@ -120,7 +127,7 @@ The package is built in layers, and a module imports only from its own layer or 
 | PCells | rerow.pcells | stacks, diffusion breaks, straps, gate contacts, rails and taps |
 | row | rerow.row | the row template (rails with their labels, wells, implants, areaid and boundary) and the pin access grid |
 | builders | rerow.draw, rerow.retarget, rerow.lef | the source drawing, the retargeter with its compactor, and the LEF writer and reader |
-| own checks | rerow.checks | the topology check and the licon.9 check |
+| own checks | rerow.checks | the topology check, the licon.9 check and the body label check |
 | ngspice | rerow.spice | the ngspice runner, wrdata reader, crossings, slews, settling and netlist reading |
 | characteriser | rerow.characterise | characterisation files, decks, jobs and tables, and the Liberty writer |
 | views | rerow.views | the Liberty reader, Verilog models, datasheets and kit ratios |
