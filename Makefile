@@ -154,3 +154,12 @@ ADD4_RESULTS ?= $(BUILD)/blocks/add4/results/re12/add4/base
 .PHONY: block-timing
 block-timing:
 	$(PYTHON) -m blocks.add4.timing.timing --results $(ADD4_RESULTS) --folder $(BUILD)/block_timing
+
+# internal energy, leakage and input capacitance of each cell beside its kit twin, from both
+# Liberty files, and the second simulation that checks both readings at one point
+ENERGY_NETLISTS := $(BUILD)/extracted/re12_inv_1.spice $(BUILD)/extracted/re12_fa_1.spice \
+                   $(BUILD)/extracted/sky130_fd_sc_hd__inv_1.spice $(BUILD)/extracted/sky130_fd_sc_hd__fa_1.spice
+.PHONY: energy
+energy: $(ENERGY_NETLISTS)
+	$(PYTHON) -m rerow.views.energy $(LIBERTY_TT) $(LIBERTY_SS)
+	$(PYTHON) -m benches.energy_check --extracted $(BUILD)/extracted --liberty $(LIBERTY_TT) $(LIBERTY_SS) --folder $(BUILD)/energy
