@@ -183,3 +183,12 @@ ANTENNA_BLOCKS ?= add4 add32
 
 antenna:
 	$(PYTHON) -m blocks.antenna.check $(ANTENNA_BLOCKS) --folder $(BUILD)/antenna
+
+# internal energy, leakage and input capacitance of each cell beside its kit twin, from both
+# Liberty files, and the second simulation that checks both readings at one point
+ENERGY_NETLISTS := $(BUILD)/extracted/re12_inv_1.spice $(BUILD)/extracted/re12_fa_1.spice \
+                   $(BUILD)/extracted/kit/sky130_fd_sc_hd__inv_1.spice $(BUILD)/extracted/kit/sky130_fd_sc_hd__fa_1.spice
+.PHONY: energy
+energy: $(ENERGY_NETLISTS)
+	$(PYTHON) -m rerow.views.energy $(LIBERTY_TT) $(LIBERTY_SS)
+	$(PYTHON) -m benches.energy_check --extracted $(BUILD)/extracted --kit $(BUILD)/extracted/kit --liberty $(LIBERTY_TT) $(LIBERTY_SS) --folder $(BUILD)/energy
