@@ -82,7 +82,7 @@ re12_fa_1_ciouter is a study layout, not a library cell. It has the CI device on
 
 `make liberty` runs our own ngspice decks (rerow/characterise/) on the netlists that `signoff extract` writes with wire resistance, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), and writes the Liberty files of the library. Each cell's arcs, side states and table grid are in cells/re12/NAME.toml. Tables are 5 by 5, the transition index is five of the kit's seven points and the load index runs geometrically from 0.5 fF to the cell's max_capacitance. The Verilog models take their specify delays from the typical Liberty, and each model's first line names the table entry. The characteriser refuses a plan of more than 2,000 transients a corner and prints its count and ngspice seconds for each cell and corner; the central four take 350 a corner. Magic's resistance extraction needs the body nets named, so the template draws VPB on the n-well (64/5) and VNB on the p-well (64/59), as the kit's cells do. `python3 -m rerow.views.kit_ratio lib/re12__tt_025C_1v80.lib lib/re12__ss_100C_1v60.lib` sets our inverter and clock buffer tables beside the kit's, and doc/kit_comparison.rst holds its output.
 
-Two points about the energy tables matter to a power tool. Where an input edge switches both outputs of re12_fa_1, the whole energy of that edge is given to each output pin, as signoff's arcs check counts it, so a tool that adds both pins counts such an edge twice. Each SUM table holds the mean over its two side states. signoff's check holds that mean to the range of the states (35.5 to 98.8 fJ at tt at its grid point, against a mean of 67.4 fJ), which it meets, but the mean is not within a factor of 1.35 of the costlier state alone.
+Our energy tables follow one convention, which the header comment of each Liberty file repeats: an `internal_power` entry is the energy drawn from the supplies for one output edge, less leakage, with the whole CV^2 of the load taken off the rising output edge. The kit's files take half of CV^2 from each edge, so only the sum of a rise and a fall compares with theirs, and doc/energy_leakage.rst sets those sums beside the kit's (`make energy`). Three points about the energy tables matter to a power tool. Where an input edge switches both outputs of re12_fa_1, the whole energy of that edge is given to each output pin, as signoff's arcs check counts it, so a tool that adds both pins counts such an edge twice. Each SUM table holds the mean over its two side states. signoff's check holds that mean to the range of the states (35.5 to 98.8 fJ at tt at its grid point, against a mean of 67.4 fJ), which it meets, but the mean is not within a factor of 1.35 of the costlier state alone. Where a CI edge makes SUM rise while COUT falls, the CV^2 of SUM's load comes off that edge too, so the COUT fall table related to CI has it taken off.
 
 ## Blocks
 
@@ -112,7 +112,7 @@ Our own benches live in benches/ and run as command benches of signoff/re12.toml
 | blocks/add4/ | the central block: structural Verilog, SDC, ORFS config, its Icarus testbench and the carry path timing (STA, extraction, ngspice bench and comparison) |
 | blocks/add32/ | the dense block: its generator, the generated netlist and pin placement, SDC and ORFS config |
 | blocks/antenna/ | the check_antennas run on every routed block |
-| doc/ | design notes, the design review, widths, the LEF abstract, kit comparison and datasheets |
+| doc/ | design notes, the design review, widths, the LEF abstract, kit comparison, energy and leakage beside the kit, and datasheets |
 | tools/ | set-up and CI helpers |
 
 Everything a build writes goes to build/. GDS, DEF, SPEF, extraction output and logs are never committed.
@@ -130,8 +130,8 @@ The package is built in layers, and a module imports only from its own layer or 
 | own checks | rerow.checks | the topology check, the licon.9 check and the body label check |
 | ngspice | rerow.spice | the ngspice runner, wrdata reader, crossings, slews, settling and netlist reading |
 | characteriser | rerow.characterise | characterisation files, decks, jobs and tables, and the Liberty writer |
-| views | rerow.views | the Liberty reader, Verilog models, datasheets and kit ratios |
-| benches | benches | our command benches and the Liberty cross-check |
+| views | rerow.views | the Liberty reader, Verilog models, datasheets, kit ratios and the energy and leakage study |
+| benches | benches | our command benches, the Liberty cross-check and the energy study's second simulation |
 | blocks | blocks | the blocks' tests and their carry path timing |
 
 A library function raises an error of its own (DrawError, RetargetError, LefError and so on), and only a module's `main()` turns it into an exit status.
