@@ -66,7 +66,7 @@ confirm the energy unit, since their falling edge at the largest load is minus h
 Results
 -------
 
-These figures come from ``make energy`` at commit 1020f30 of branch h/energy, on the committed
+These figures come from ``make energy`` at commit f2da109 of main, on the committed
 Liberty of lib/ (characterised on the netlists with wire resistance) and the kit's Liberty files
 in $PDK_ROOT. Energy is the sum of rise and fall at the point above. Ratios are ours over the
 kit's.
@@ -75,12 +75,12 @@ kit's.
 pair                  corner  energy ours  energy kit   ratio  leakage ours   leakage kit   ratio   input      input      ratio
                               (fJ)         (fJ)                (nW)           (nW)                  ours (fF)  kit (fF)
 ====================  ======  ===========  ===========  =====  =============  ============  ======  =========  =========  =====
-inv_1                 tt      9.61         5.42         1.77   0.2804         0.0053        52.63   3.66       2.30       1.59
-clkbuf_8              tt      104.20       89.92        1.16   2.5217         0.0072        350.73  8.61       3.92       2.20
+inv_1                 tt      9.57         5.42         1.77   0.2804         0.0053        52.63   3.68       2.30       1.60
+clkbuf_8              tt      105.09       89.92        1.17   2.5217         0.0072        350.73  8.61       3.92       2.20
 fa_1                  tt      87.27        43.34        2.01   1.0717         0.0073        146.82  7.77       4.52       1.72
 fa_1, kit COUT + SUM  tt      87.27        86.58        1.01   1.0717         0.0073        146.82  7.77       4.52       1.72
-inv_1                 ss      8.17         5.05         1.62   1.4365         4.0264        0.36    3.60       2.24       1.61
-clkbuf_8              ss      84.32        74.40        1.13   12.9055        10.7547       1.20    8.48       3.94       2.16
+inv_1                 ss      8.15         5.05         1.62   1.4365         4.0264        0.36    3.62       2.24       1.61
+clkbuf_8              ss      85.04        74.40        1.14   12.9055        10.7547       1.20    8.49       3.94       2.16
 fa_1                  ss      70.54        32.37        2.18   6.2110         9.6992        0.64    7.66       4.40       1.74
 fa_1, kit COUT + SUM  ss      70.54        64.70        1.09   6.2110         9.6992        0.64    7.66       4.40       1.74
 ====================  ======  ===========  ===========  =====  =============  ============  ======  =========  =========  =====
@@ -104,7 +104,7 @@ Second simulation
 ``benches/energy_check.py`` simulates four cells in one ngspice run at tt (1.80 V, 25 C) with the
 kit's combined models, ``set num_threads=1``: re12_inv_1 and re12_fa_1 on the netlists that
 ``signoff extract signoff/re12.toml`` writes for them, and sky130_fd_sc_hd__inv_1 and __fa_1 as the
-same command extracts them (with ``parasitics = "rc"``, like ours). A second run holds the kit's
+configuration signoff/kit.toml extracts them (with ``parasitics = "rc"``, like ours). A second run holds the kit's
 inv_1 as its own SPICE file gives it, in libs.ref/sky130_fd_sc_hd/spice, since it shares the
 subcircuit name with the extracted cell. A third run gives the leakage of both inverters at ss.
 
@@ -138,35 +138,35 @@ The band is 1.1 either way for our cells and 1.35 for the kit's. Our cells run o
 were characterised on and agree within 3%. This still catches bookkeeping errors (a factor, a sign,
 an edge) in the characteriser, though not an error in the models, which both runs share. The
 kit's inverter was characterised by the kit's own flow on a netlist we do not have, and its sum
-sits 24% under ngspice on the extracted cell, so it gets the 1.35 that signoff's arcs check allows
-for energy. A halved sum would then read 2.48 and a doubled one 0.62, both outside. The leakage and
+sits 25% under ngspice on the extracted cell, so it gets the 1.35 that signoff's arcs check allows
+for energy. A halved sum would then read 2.50 and a doubled one 0.62, both outside. The leakage and
 the input capacitance of both inverters are held to the same bands at tt, and our inverter's leakage
 also at ss.
 
-Results of ``make energy`` at commit 1020f30, in the same run as the study above (the whole target
+Results of ``make energy`` at commit f2da109, in the same run as the study above (the whole target
 took 30 s, of which about 15 s go to reading the kit's Liberty files):
 
 =======================================  =========  ===========  =======  =======  =====  =============
 arc                                      netlist    figure       ngspice  Liberty  ratio  band
                                                                  (fJ)     (fJ)
 =======================================  =========  ===========  =======  =======  =====  =============
-re12_inv_1 A to Y                        ours       rise + fall  9.90     9.61     1.030  0.909 to 1.10
-re12_inv_1 A to Y                        ours       rise - fall  11.43    11.19    1.021  0.909 to 1.10
-sky130_fd_sc_hd__inv_1 A to Y            kit        rise + fall  6.73     5.42     1.242  0.741 to 1.35
-sky130_fd_sc_hd__inv_1 A to Y            kit        rise - fall  169.51   169.24   1.002  0.741 to 1.35
+re12_inv_1 A to Y                        ours       rise + fall  9.86     9.57     1.030  0.909 to 1.10
+re12_inv_1 A to Y                        ours       rise - fall  11.48    11.25    1.021  0.909 to 1.10
+sky130_fd_sc_hd__inv_1 A to Y            kit        rise + fall  6.77     5.42     1.248  0.741 to 1.35
+sky130_fd_sc_hd__inv_1 A to Y            kit        rise - fall  169.53   169.24   1.002  0.741 to 1.35
 re12_fa_1 CI to COUT                     ours       rise + fall  87.86    87.27    1.007  0.909 to 1.10
 re12_fa_1 CI to COUT                     ours       rise - fall  -21.60   -21.05   1.026  0.909 to 1.10
 sky130_fd_sc_hd__inv_1 A to Y            kit SPICE  rise + fall  3.81     5.42     0.703  printed only
 sky130_fd_sc_hd__inv_1 A to Y            kit SPICE  rise - fall  168.65   169.24   0.997  printed only
-sky130_fd_sc_hd__fa_1 CIN to COUT        kit        rise + fall  56.44    43.34    1.302  printed only
-sky130_fd_sc_hd__fa_1 CIN to COUT + SUM  kit        rise + fall  56.44    86.58    0.652  printed only
+sky130_fd_sc_hd__fa_1 CIN to COUT        kit        rise + fall  56.39    43.34    1.301  printed only
+sky130_fd_sc_hd__fa_1 CIN to COUT + SUM  kit        rise + fall  56.39    86.58    0.651  printed only
 =======================================  =========  ===========  =======  =======  =====  =============
 
 ======================  ======  =================  =======  =======  =====  =============
 cell                    corner  figure             ngspice  Liberty  ratio  band
 ======================  ======  =================  =======  =======  =====  =============
 re12_inv_1              tt      leakage (nW)       0.2804   0.2804   1.000  0.909 to 1.10
-re12_inv_1              tt      input (fF)         3.6646   3.6637   1.000  0.909 to 1.10
+re12_inv_1              tt      input (fF)         3.6847   3.6835   1.000  0.909 to 1.10
 sky130_fd_sc_hd__inv_1  tt      leakage (nW)       0.0047   0.0053   0.882  0.741 to 1.35
 sky130_fd_sc_hd__inv_1  tt      input (fF)         2.4231   2.3020   1.053  0.741 to 1.35
 re12_inv_1              ss      leakage (nW)       1.4365   1.4365   1.000  0.909 to 1.10
@@ -177,7 +177,7 @@ Every judged row lies inside its band, so the run ends with ``energy check: PASS
 
 Four rows are printed and not judged. The kit's own SPICE file gives the transistors no drain
 and source areas, so it leaves out their junction capacitance, and the kit's inverter then burns
-30% less per cycle than its Liberty says. On the extracted cell it burns 24% more. The two
+30% less per cycle than its Liberty says. On the extracted cell it burns 25% more. The two
 netlists bracket the kit's file, and the extracted one is the one that both sides of every other
 comparison use, so it is the one that is judged. The rise minus fall agrees within 0.3% on both
 netlists, since it is dominated by the load.
