@@ -137,8 +137,8 @@ so both figures are compared.
 The band is 1.1 either way for our cells and 1.35 for the kit's. Our cells run on the netlists they
 were characterised on and agree within 3%. This still catches bookkeeping errors (a factor, a sign,
 an edge) in the characteriser, though not an error in the models, which both runs share. The
-kit's inverter was characterised by the kit's own flow on a netlist we do not have, and its sum
-sits 25% under ngspice on the extracted cell, so it gets the 1.35 that signoff's arcs check allows
+kit's inverter was characterised by the kit's own flow on a netlist we do not have, and ngspice
+on the extracted cell gives 25% more than its sum, so it gets the 1.35 that signoff's arcs check allows
 for energy. A halved sum would then read 2.50 and a doubled one 0.62, both outside. The leakage and
 the input capacitance of both inverters are held to the same bands at tt, and our inverter's leakage
 also at ss.
