@@ -66,19 +66,22 @@ $(BUILD)/variants/lef/re12_%.lef: $(BUILD)/re12/gds/re12_%.gds rerow/*.py templa
 $(BUILD)/re12/lef/re12site.lef: rerow/*.py templates/re12.toml
 	$(PYTHON) -m rerow.lef --site -o $@
 
-# add4 through ORFS's own make, from the structural netlist to the final ODB, GDS, netlist and SPEF.
-# The flow reads the layouts of build/re12/gds and starts afresh under build/blocks/add4, so no
-# result of an earlier run is left to be read after a failed one.
-BLOCK_WORK := $(CURDIR)/$(BUILD)/blocks/add4
+# A block through ORFS's own make, from its structural netlist to the final ODB, GDS, netlist and
+# SPEF: `make block` routes the central block add4, `make block-add32` the dense block. The flow
+# reads the layouts of build/re12/gds and starts afresh under build/blocks/BLOCK, so no result of
+# an earlier run is left to be read after a failed one.
 BLOCK_CORES ?= $(shell nproc)
 
-block: $(RE12_GDS)
-	@test -n "$(FLOW_HOME)" -a -f "$(FLOW_HOME)/Makefile" || { echo "block: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2; exit 2; }
-	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/sky130A" || { echo "block: PDK_ROOT does not hold sky130A" >&2; exit 2; }
-	rm -rf $(BLOCK_WORK)
+block: block-add4
+
+block-%: $(RE12_GDS)
+	@test -f blocks/$*/config.mk || { echo "block-$*: blocks/$* has no config.mk" >&2; exit 2; }
+	@test -n "$(FLOW_HOME)" -a -f "$(FLOW_HOME)/Makefile" || { echo "block-$*: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2; exit 2; }
+	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/sky130A" || { echo "block-$*: PDK_ROOT does not hold sky130A" >&2; exit 2; }
+	rm -rf $(CURDIR)/$(BUILD)/blocks/$*
 	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
-		DESIGN_CONFIG=$(CURDIR)/blocks/add4/config.mk PLATFORM_DIR=$(CURDIR)/platform/re12 \
-		WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(BLOCK_CORES) finish
+		DESIGN_CONFIG=$(CURDIR)/blocks/$*/config.mk PLATFORM_DIR=$(CURDIR)/platform/re12 \
+		WORK_HOME=$(CURDIR)/$(BUILD)/blocks/$* NUM_CORES=$(BLOCK_CORES) finish
 
 verilog: $(RE12_VERILOG)
 datasheets: $(DATASHEETS)
@@ -163,19 +166,6 @@ ADD4_RESULTS ?= $(BUILD)/blocks/add4/results/re12/add4/base
 .PHONY: block-timing
 block-timing:
 	$(PYTHON) -m blocks.add4.timing.timing --results $(ADD4_RESULTS) --folder $(BUILD)/block_timing
-
-# add32, the dense block: a 32-bit ripple adder at 65% of its core with its ports scattered on all
-# four sides, through ORFS as add4 is, under build/blocks/add32
-ADD32_WORK := $(CURDIR)/$(BUILD)/blocks/add32
-.PHONY: block-add32
-
-block-add32: $(RE12_GDS)
-	@test -n "$(FLOW_HOME)" -a -f "$(FLOW_HOME)/Makefile" || { echo "block-add32: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2; exit 2; }
-	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/sky130A" || { echo "block-add32: PDK_ROOT does not hold sky130A" >&2; exit 2; }
-	rm -rf $(ADD32_WORK)
-	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
-		DESIGN_CONFIG=$(CURDIR)/blocks/add32/config.mk PLATFORM_DIR=$(CURDIR)/platform/re12 \
-		WORK_HOME=$(ADD32_WORK) NUM_CORES=$(BLOCK_CORES) finish
 
 # OpenROAD's check_antennas on each routed block, read with the platform's technology and cell LEFs
 ANTENNA_BLOCKS ?= add4 add32

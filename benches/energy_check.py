@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from benches.spice import BenchError, netlist_of
+from benches.spice import BenchError, instance as spice_instance, netlist_of
 from rerow.spice import waves
 from rerow.spice.netlist import NetlistError, model_library, model_section
 from rerow.spice.run import SimulationError, ngspice, read_log
@@ -107,18 +107,8 @@ def instance_line(k, instance, ports):
     nodes = {instance.input: f"in{k}"}
     nodes.update((pin, f"out{k}_{pin.lower()}") for pin in instance.outputs)
     nodes.update((pin, f"vdd{k}" if level else "0") for pin, level in instance.held.items())
-    connected = []
-    for port in ports:
-        if port in nodes:
-            connected.append(nodes[port])
-        elif port in SUPPLY_PORTS:
-            connected.append(SUPPLY_PORTS[port].format(k=k))
-        else:
-            raise BenchError(f"{instance.cell} port {port} is not connected")
-    unknown = set(nodes) - set(ports)
-    if unknown:
-        raise BenchError(f"{instance.cell} has no port {', '.join(sorted(unknown))}")
-    return f"x{k} {' '.join(connected)} {instance.cell}"
+    supplies = {port: node.format(k=k) for port, node in SUPPLY_PORTS.items()}
+    return spice_instance(k, instance.cell, ports, nodes, supplies)
 
 
 def ramp(corner, transition):

@@ -107,14 +107,14 @@ def renamed(path, cell, name, folder):
     return copy
 
 
-def instance(name, cell, ports, nodes):
+def instance(name, cell, ports, nodes, supplies=SUPPLY_PORTS):
     """One X line, with each port taken from nodes or from the supplies."""
     connected = []
     for port in ports:
         if port in nodes:
             connected.append(nodes[port])
-        elif port in SUPPLY_PORTS:
-            connected.append(SUPPLY_PORTS[port])
+        elif port in supplies:
+            connected.append(supplies[port])
         else:
             raise BenchError(f"{cell} port {port} of {name} is not connected")
     unknown = set(nodes) - set(ports)

@@ -330,7 +330,7 @@ def test_printed_leakage_is_read_once(tmp_path):
 def test_instance_follows_the_ports_and_holds_the_side_inputs():
     line = energy_check.instance_line(3, ADDER, ["A", "B", "CI", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"])
     assert line == "x3 vdd3 0 in3 0 0 vdd3 vdd3 out3_cout out3_sum re12_fa_1"
-    with pytest.raises(energy_check.BenchError, match="port X is not connected"):
+    with pytest.raises(energy_check.BenchError, match="port X of 0 is not connected"):
         energy_check.instance_line(0, INVERTER, ["A", "X", "VGND", "VNB", "VPB", "VPWR", "Y"])
     with pytest.raises(energy_check.BenchError, match="has no port Y"):
         energy_check.instance_line(0, INVERTER, ["A", "VGND", "VNB", "VPB", "VPWR"])

@@ -5,11 +5,11 @@ extracted with wire resistance. VPB must lie at least 1 nm inside the merged n-w
 least 1 nm outside it; a label on the well's edge names neither well for certain and fails.
 """
 
-import argparse
 import sys
 
 import klayout.db as db
 
+from rerow.checks import command
 from rerow.checks.licon9 import CheckError
 from rerow.layout import open_cell
 from rerow.rules import LAYERS
@@ -49,22 +49,7 @@ def check(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="rerow.checks.body", description="check the VPB and VNB body labels")
-    parser.add_argument("layouts", nargs="+", metavar="GDS")
-    args = parser.parse_args(argv)
-    failed = 0
-    for path in args.layouts:
-        try:
-            name, line = check(path)
-        except CheckError as error:
-            print(f"body: {error}", file=sys.stderr)
-            failed += 1
-            continue
-        print(f"body: {name}: {line}")
-    if failed:
-        print(f"body: {failed} of {len(args.layouts)} layouts failed", file=sys.stderr)
-        return 1
-    return 0
+    return command("body", "check the VPB and VNB body labels", check, CheckError, argv)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,11 @@
 """licon.9 check: every poly licon keeps 0.11 um from psdm, a rule that neither signoff deck makes."""
 
-import argparse
 import math
 import sys
 
 import klayout.db as db
 
+from rerow.checks import command
 from rerow.layout import open_cell
 from rerow.rules import LAYERS, rule
 
@@ -73,22 +73,7 @@ def check(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="rerow.checks.licon9", description="check licon.9 (poly licon to psdm)")
-    parser.add_argument("layouts", nargs="+", metavar="GDS")
-    args = parser.parse_args(argv)
-    failed = 0
-    for path in args.layouts:
-        try:
-            name, line = check(path)
-        except CheckError as error:
-            print(f"licon9: {error}", file=sys.stderr)
-            failed += 1
-            continue
-        print(f"licon9: {name}: {line}")
-    if failed:
-        print(f"licon9: {failed} of {len(args.layouts)} layouts failed", file=sys.stderr)
-        return 1
-    return 0
+    return command("licon9", "check licon.9 (poly licon to psdm)", check, CheckError, argv)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from rerow.views import liberty
-from rerow.views.kit_ratio import RatioError, corner_of, kit_path, value_at
+from rerow.views.kit_ratio import RatioError, library_pairs, value_at
 from rerow.views.liberty import LibertyError
 
 # the point, in ns and fF; 0.1224745 ns lies on both transition indices
@@ -240,15 +240,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        if arguments.kit and len(arguments.kit) != len(arguments.liberty):
-            raise EnergyError(f"{len(arguments.liberty)} of our Liberty files but {len(arguments.kit)} of the kit's")
         results, unit_lines = [], []
-        for number, path in enumerate(arguments.liberty):
-            ours = liberty.read(path)
-            corner = corner_of(ours)
-            kit = liberty.read(arguments.kit[number] if arguments.kit else kit_path(corner))
-            if corner_of(kit) != corner:
-                raise EnergyError(f"{path} is {corner}, the kit's file is {corner_of(kit)}")
+        for corner, ours, kit in library_pairs(arguments.liberty, arguments.kit):
             unit_lines += [unit_text(ours), unit_text(kit)]
             for pair in arguments.pairs:
                 results.append((corner, compare(ours, kit, pair, arguments.transition, arguments.load)))

@@ -153,6 +153,21 @@ def table_text(results):
     return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule])
 
 
+def library_pairs(ours_paths, kit_paths):
+    """(corner, our library, the kit's library) for each of our files; the kit's default to $PDK_ROOT."""
+    if kit_paths and len(kit_paths) != len(ours_paths):
+        raise RatioError(f"{len(ours_paths)} of our Liberty files but {len(kit_paths)} of the kit's")
+    pairs = []
+    for number, path in enumerate(ours_paths):
+        ours = liberty.read(path)
+        corner = corner_of(ours)
+        kit = liberty.read(kit_paths[number] if kit_paths else kit_path(corner))
+        if corner_of(kit) != corner:
+            raise RatioError(f"{path} is {corner}, the kit's file is {corner_of(kit)}")
+        pairs.append((corner, ours, kit))
+    return pairs
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rerow.views.kit_ratio")
     parser.add_argument("liberty", type=Path, nargs="+", help="our Liberty files, one per corner")
@@ -161,15 +176,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        if arguments.kit and len(arguments.kit) != len(arguments.liberty):
-            raise RatioError(f"{len(arguments.liberty)} of our Liberty files but {len(arguments.kit)} of the kit's")
         results = []
-        for number, path in enumerate(arguments.liberty):
-            ours = liberty.read(path)
-            corner = corner_of(ours)
-            kit = liberty.read(arguments.kit[number] if arguments.kit else kit_path(corner))
-            if corner_of(kit) != corner:
-                raise RatioError(f"{path} is {corner}, the kit's file is {corner_of(kit)}")
+        for corner, ours, kit in library_pairs(arguments.liberty, arguments.kit):
             for pair in arguments.pairs:
                 results += [(pair, corner, row) for row in compare(ours, kit, pair)]
     except (RatioError, LibertyError) as error:
