@@ -325,23 +325,28 @@ A slow input into a light load can give a delay of zero or less, because the out
 50% point before the input does. A ratio means nothing there, so such points are counted in their
 own column and left out of the median, least and greatest.
 
-The table below is the script's output on lib/ at the commit that added the characteriser's
-Liberty files (our tables at tt and ss against the kit's tt_025C_1v80 and ss_100C_1v60).
+The table below is the script's output on lib/ at commit 64545cf, whose tables were characterised
+on the netlists with wire resistance (our tables at tt and ss against the kit's tt_025C_1v80 and
+ss_100C_1v60).
 
 ========  ====  ======  ======  ============  ============  ======  =====  ========  ===============
 cell      edge  corner  points  interpolated  not positive  median  least  greatest  kit's own error
 ========  ====  ======  ======  ============  ============  ======  =====  ========  ===============
-inv_1     rise  tt      25      20            0             0.817   0.743  0.960     -10.8 to +1.3%
-inv_1     fall  tt      24      20            1             0.654   0.202  0.788     -15.4 to +0.5%
-clkbuf_8  rise  tt      25      20            0             0.623   0.556  0.673     -9.9 to +0.3%
-clkbuf_8  fall  tt      25      20            0             0.626   0.479  0.752     -7.9 to +0.6%
-inv_1     rise  ss      25      24            0             0.720   0.625  0.861     -17.4 to +1.1%
-inv_1     fall  ss      25      24            0             0.567   0.393  0.699     -12.9 to +1.0%
-clkbuf_8  rise  ss      25      24            0             0.516   0.457  0.606     -12.8 to +0.6%
-clkbuf_8  fall  ss      25      24            0             0.528   0.412  0.656     -13.0 to +0.3%
+inv_1     rise  tt      25      20            0             0.884   0.798  1.080     -10.8 to +1.3%
+inv_1     fall  tt      24      20            1             0.715   0.273  0.879     -15.4 to +0.5%
+clkbuf_8  rise  tt      25      20            0             0.701   0.662  0.744     -9.9 to +0.3%
+clkbuf_8  fall  tt      25      20            0             0.696   0.514  0.838     -7.9 to +0.6%
+inv_1     rise  ss      25      24            0             0.766   0.684  0.920     -17.4 to +1.1%
+inv_1     fall  ss      25      24            0             0.600   0.410  0.742     -12.9 to +1.0%
+clkbuf_8  rise  ss      25      24            0             0.570   0.520  0.644     -12.8 to +0.6%
+clkbuf_8  fall  ss      25      24            0             0.581   0.436  0.711     -13.0 to +0.3%
 ========  ====  ======  ======  ============  ============  ======  =====  ========  ===============
 
-Our cells are faster than the kit's at every point compared, by a median of 18 to 48%. The one
-point left out is re12_inv_1's fall at 1.5 ns and 0.5 fF, where our delay is -16.1 ps and the
-kit's 31.7 ps. Our inverter's nfet is the stronger device, so its output falls through 50%
-before a slow input reaches 50%.
+Our cells are faster than the kit's by a median of 12 to 43%. With resistance in our tables, three
+points of re12_inv_1's rise at tt are slower than the kit's, all at the lightest loads: 1.080 at
+0.01 ns and 0.5 fF, 1.006 at 0.01 ns and 2.2 fF, and 1.002 at 0.053 ns and 0.5 fF. At those
+loads the cell's own drain capacitance and wiring weigh most, though we have not traced which
+counts for more. The
+one point left out is re12_inv_1's fall at 1.5 ns and 0.5 fF, where our delay is negative, because
+our inverter's nfet is the stronger device and its output falls through 50% before a slow input
+reaches 50%.

@@ -8,8 +8,10 @@ import sys
 import klayout.db as db
 import pytest
 
-from rerow.retarget import RetargetError, retarget
+from rerow.lef import LefError, macro
+from rerow.retarget import RetargetError, retarget, write
 from rerow.retarget.__main__ import main as retarget_main
+from rerow.stick import load_stick
 from rerow.template import ROOT
 
 
@@ -110,7 +112,7 @@ def test_extract_without_signoff_fails(tmp_path):
 def test_pin_label_off_li1_fails_after_the_write(library, source, target, edit_layout, tmp_path, capsys):
     def move_label(layout, top, layer):
         labels = top.shapes(layer("li1_label"))
-        moved = [db.Text(text.string, db.Trans(230, 600)) if text.string == "A" else text
+        moved = [db.Text(text.string, db.Trans(60, 600)) if text.string == "A" else text
                  for text in (shape.text for shape in labels.each())]
         labels.clear()
         for text in moved:
@@ -146,3 +148,22 @@ def test_unknown_template_fails_with_a_message(library, tmp_path, command):
     assert "nokit" in result.stderr
     assert "Traceback" not in result.stderr, result.stderr
     assert not out.exists()
+
+
+def test_pin_label_on_a_rail_stub_is_refused_by_the_lef_writer(library, source, target, edit_layout, tmp_path):
+    # A's label on VGND's stub of li1 names the wrong net; the retargeter keeps it, because the
+    # label is on li1, and the LEF writer finds that A reaches no gate
+    def move_label(layout, top, layer):
+        labels = top.shapes(layer("li1_label"))
+        moved = [db.Text(text.string, db.Trans(230, 600)) if text.string == "A" else text
+                 for text in (shape.text for shape in labels.each())]
+        labels.clear()
+        for text in moved:
+            labels.insert(text)
+    stray = edit_layout(library["re8_inv_1"], move_label, name="re8_inv_1.gds")
+    geometry, taps, _, problem = retarget(stray, source, target)
+    assert problem is None
+    output = tmp_path / "re12_inv_1.gds"
+    write(geometry, taps, target, output, "re12_inv_1")
+    with pytest.raises(LefError, match="input A reaches no gate"):
+        macro(output, load_stick("inv_1"), target)
