@@ -39,12 +39,14 @@ parasitics (read_spef only warns about nets it cannot find, so ``report_parasiti
 is checked), when there is no path for an edge, or when the path passes other cells than the
 table above.
 
-For ngspice, Magic flattens the GDS with the kit's tech file, extracts it with every coupling
-capacitance (``ext2spice cthresh 0``) and writes one flat netlist. Wire resistance is not
-extracted. The SPEF's resistors on this block are 4.5 to 49 ohms, well under a picosecond
-against the 10 fF load. Every nfet body
-must land on the ground net and every pfet body on the supply net, which holds only when the taps
-are in place. The deck uses the kit's combined models, ``set num_threads=1``, and these settings:
+For ngspice, Magic flattens the GDS with the kit's tech file, extracts it with wire resistance
+(``extresist`` after ``ext2sim``) and every coupling capacitance (``ext2spice cthresh 0``), and
+writes one flat netlist. Resistance splits a net into nodes named after it (``VSS.t74``,
+``co.n2``), and the run fails when the netlist holds no resistor. Every nfet body must land on a
+node of the ground net and every pfet body on a node of the supply net, which holds only when the
+taps are in place. The testbench holds every node of the two supply nets at its rail, because
+OpenSTA's SPEF gives the rails no resistance either, so only the signal wires add resistance to
+the path. The deck uses the kit's combined models, ``set num_threads=1``, and these settings:
 
 ==================  ===========================================================================
 setting             value
@@ -61,7 +63,8 @@ delay               50% of ``ci`` to the next 50% crossing of ``co``, which must
 ==================  ===========================================================================
 
 The time step was checked once against a 2 ps step with ten delays per edge, and no delay moved by
-more than 0.3 ps.
+more than 0.3 ps. That check was run on the netlist with capacitance only and has not been repeated
+on the netlist with resistance.
 
 The band
 --------
@@ -70,7 +73,7 @@ The ngspice delay over the STA delay must lie between 0.833 and 1.2 on every edg
 edge must be the same in both. Our Liberty is made by ngspice from the same cells with the same
 models, so the cells agree within a few percent, and what remains is the wiring (Magic against
 OpenRCX) and the choice of side state. A factor of 2 lies far outside the band. A swapped edge
-sets a fall delay against a rise delay, and on this path the fall is 1.35 to 1.47 times the rise
+sets a fall delay against a rise delay, and on this path the fall is 1.30 to 1.45 times the rise
 in either tool, which also lies outside. The check does not take that on trust. On every run it also
 compares the ngspice figures with their rise and fall swapped, and fails when those would pass.
 
@@ -80,20 +83,22 @@ Results
 ======  ============  ========  ============  =====  =================
 corner  ci edge       STA (ps)  ngspice (ps)  ratio  slower side state
 ======  ============  ========  ============  =====  =================
-tt      rise to rise  795.9     840.3         1.056  a=0000 b=1111
-tt      fall to fall  1170.8    1177.5        1.006  a=1111 b=0000
-ss      rise to rise  1187.9    1253.6        1.055  a=0000 b=1111
-ss      fall to fall  1672.3    1690.9        1.011  a=1111 b=0000
+tt      rise to rise  925.0     962.0         1.040  a=0000 b=1111
+tt      fall to fall  1343.6    1286.8        0.958  a=1111 b=0000
+ss      rise to rise  1326.2    1393.7        1.051  a=0000 b=1111
+ss      fall to fall  1866.9    1814.5        0.972  a=1111 b=0000
 ======  ============  ========  ============  =====  =================
 
-The other side state is faster by 6.1 ps (tt rise), 56.6 ps (tt fall), 11.9 ps (ss rise) and
-56.8 ps (ss fall). With the ngspice rise and fall swapped the ratios would be 0.718 and 1.479 at
-tt, and 0.750 and 1.423 at ss, so the swap fails as it should.
+The other side state is faster by 6.6 ps (tt rise), 130.3 ps (tt fall), 12.1 ps (ss rise) and
+138.0 ps (ss fall). With the ngspice rise and fall swapped the ratios would be 0.716 and 1.391 at
+tt, and 0.747 and 1.368 at ss, so the swap fails as it should.
 
-These figures come from one run of ``make block-timing`` on main, after the commit that merged
-the block-timing work, on the add4 block that ``make block`` had routed from the same sources
-(re12_clkbuf_8 with its mid net joined on met1 over the bands). It took 19 s: 7.8 s (tt) and
-10.2 s (ss) of ngspice for two transients each, and well under a second each of OpenSTA and Magic.
+These figures come from the block-timing stage of a clean-clone CI run of commit f2da109 on two
+cores, on the add4 block that the same run had routed, with the Liberty characterised on the
+netlists with wire resistance. The stage took 133 s: 57.7 s (tt) and 70.9 s (ss) of ngspice for
+two transients each on the netlist with resistance, 4.0 s of Magic, and well under a second each
+of OpenSTA. Before the path was extracted with resistance, and with the Liberty characterised on
+netlists with capacitance only, STA gave 795.9 and 1170.8 ps at tt, and the stage took 33 s.
 
 Tests
 -----

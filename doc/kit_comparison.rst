@@ -93,8 +93,8 @@ are 1.5 times as tall as the kit's, so an area ratio of 1.5 means the same width
 Results
 -------
 
-Every figure below comes from one run: ``signoff run signoff/re12.toml --only spec -v`` (signoff
-1.6c) on commit 05bcd34, after ``make layouts variant-netlists``, with re12_inv_1, re12_tap,
+Every figure below comes from one run: the signoff-re12 stage (``signoff run signoff/re12.toml``,
+signoff 1.6c) of a clean-clone CI run of commit f2da109 on two cores, with re12_inv_1, re12_tap,
 re12_clkbuf_8 and re12_fa_1 in the library. The figures are those of
 ``build/signoff/re12/spec/values.csv`` rounded for the tables. Both sides carry wire resistance.
 
@@ -103,14 +103,14 @@ Delays at the stated point (0.1 ns input, 50 fF), in ps:
 =============  ===========  ====  ======  =======  =======  ===========
 cell           arc          edge  corner  ours     kit's    ratio
 =============  ===========  ====  ======  =======  =======  ===========
-inv_1          A to Y       rise  tt      290.6    458.4    0.634
-inv_1          A to Y       fall  tt      142.1    220.2    0.645
-inv_1          A to Y       rise  ss      357.5    615.9    0.581
-inv_1          A to Y       fall  ss      194.7    315.5    0.617
-clkbuf_8       A to X       rise  tt      141.8    195.2    0.727
-clkbuf_8       A to X       fall  tt      149.5    213.8    0.699
-clkbuf_8       A to X       rise  ss      184.0    282.6    0.651
-clkbuf_8       A to X       fall  ss      193.0    299.9    0.644
+inv_1          A to Y       rise  tt      287.2    458.4    0.627
+inv_1          A to Y       fall  tt      140.2    220.2    0.637
+inv_1          A to Y       rise  ss      353.8    615.9    0.574
+inv_1          A to Y       fall  ss      192.6    315.5    0.610
+clkbuf_8       A to X       rise  tt      137.4    195.2    0.704
+clkbuf_8       A to X       fall  tt      145.0    213.8    0.678
+clkbuf_8       A to X       rise  ss      179.3    282.6    0.635
+clkbuf_8       A to X       fall  ss      187.9    299.9    0.626
 fa_1           CI to COUT   rise  tt      390.9    603.6    0.648
 fa_1           CI to COUT   fall  tt      424.5    681.4    0.623
 fa_1           CI to COUT   rise  ss      520.7    865.4    0.602
@@ -122,14 +122,14 @@ Delays at fanout of four (0.1 ns input), in ps:
 =============  ===========  ====  ======  =======  =======  ===========
 cell           arc          edge  corner  ours     kit's    ratio
 =============  ===========  ====  ======  =======  =======  ===========
-inv_1          A to Y       rise  tt      117.3    136.0    0.862
-inv_1          A to Y       fall  tt      68.6     73.0     0.940
-inv_1          A to Y       rise  ss      135.6    168.4    0.805
-inv_1          A to Y       fall  ss      88.8     95.8     0.927
-clkbuf_8       A to X       rise  tt      123.5    149.9    0.824
-clkbuf_8       A to X       fall  tt      131.4    175.6    0.749
-clkbuf_8       A to X       rise  ss      160.4    219.3    0.731
-clkbuf_8       A to X       fall  ss      167.1    241.5    0.692
+inv_1          A to Y       rise  tt      116.8    136.0    0.858
+inv_1          A to Y       fall  tt      68.1     73.0     0.934
+inv_1          A to Y       rise  ss      135.1    168.4    0.802
+inv_1          A to Y       fall  ss      88.4     95.8     0.923
+clkbuf_8       A to X       rise  tt      120.0    149.9    0.800
+clkbuf_8       A to X       fall  tt      127.9    175.6    0.729
+clkbuf_8       A to X       rise  ss      156.8    219.3    0.715
+clkbuf_8       A to X       fall  ss      163.1    241.5    0.675
 fa_1           CI to COUT   rise  tt      291.3    333.6    0.873
 fa_1           CI to COUT   fall  tt      366.5    518.4    0.707
 fa_1           CI to COUT   rise  ss      391.1    491.9    0.795
@@ -148,7 +148,7 @@ fa_1           35.6592  20.0192  1.78
 
 Our inverter is faster than the kit's at the stated point because its devices are wider (an nfet
 of 1.14 um and a pfet of 1.32 um, against 0.65 um and an hvt pfet of 1.00 um). At fanout of four
-the load grows with the input capacitance, and the gap narrows to 6 to 20%.
+the load grows with the input capacitance, and the gap narrows to 7 to 20%.
 
 re12_fa_1 carries its carry in 35 to 46% faster than the kit's fa_1 at the stated point and 13 to
 40% faster at fanout of four. Its logic devices are 0.74 um (n) and 0.83 um (p) against the kit's
@@ -170,14 +170,14 @@ At the stated point (0.1 ns input, 50 fF):
 cell       edge  corner  ours C   ours      kit's C  kit's     ours over
                                   RC/C               RC/C      kit's
 =========  ====  ======  =======  ========  =======  ========  ==============
-inv_1      rise  tt      261.5    1.112     432.9    1.059     1.050
-inv_1      fall  tt      131.4    1.081     207.5    1.061     1.019
-inv_1      rise  ss      326.4    1.095     585.9    1.051     1.042
-inv_1      fall  ss      182.4    1.068     300.9    1.049     1.018
-clkbuf_8   rise  tt      120.2    1.180     172.3    1.133     1.042
-clkbuf_8   fall  tt      128.4    1.165     196.1    1.091     1.068
-clkbuf_8   rise  ss      161.1    1.142     256.4    1.102     1.036
-clkbuf_8   fall  ss      169.1    1.141     278.1    1.078     1.058
+inv_1      rise  tt      261.5    1.098     432.9    1.059     1.037
+inv_1      fall  tt      131.4    1.068     207.5    1.061     1.006
+inv_1      rise  ss      326.4    1.084     585.9    1.051     1.031
+inv_1      fall  ss      182.4    1.056     300.9    1.049     1.007
+clkbuf_8   rise  tt      120.5    1.140     172.3    1.133     1.006
+clkbuf_8   fall  tt      128.8    1.126     196.1    1.091     1.033
+clkbuf_8   rise  ss      161.6    1.110     256.4    1.102     1.007
+clkbuf_8   fall  ss      169.6    1.108     278.1    1.078     1.027
 fa_1       rise  tt      343.7    1.137     536.5    1.125     1.011
 fa_1       fall  tt      374.5    1.134     627.3    1.086     1.044
 fa_1       rise  ss      470.5    1.107     787.4    1.099     1.007
@@ -190,26 +190,41 @@ At fanout of four (0.1 ns input):
 cell       edge  corner  ours C   ours      kit's C  kit's     ours over
                                   RC/C               RC/C      kit's
 =========  ====  ======  =======  ========  =======  ========  ==============
-inv_1      rise  tt      108.7    1.080     130.4    1.043     1.035
-inv_1      fall  tt      64.9     1.057     70.3     1.039     1.018
-inv_1      rise  ss      126.7    1.071     162.2    1.038     1.031
-inv_1      fall  ss      85.3     1.040     93.0     1.029     1.011
-clkbuf_8   rise  tt      106.6    1.158     136.9    1.095     1.058
-clkbuf_8   fall  tt      114.8    1.145     162.7    1.079     1.061
-clkbuf_8   rise  ss      142.7    1.124     204.3    1.074     1.047
-clkbuf_8   fall  ss      148.1    1.128     225.6    1.071     1.054
+inv_1      rise  tt      109.0    1.071     130.4    1.043     1.027
+inv_1      fall  tt      65.1     1.047     70.3     1.039     1.008
+inv_1      rise  ss      127.1    1.063     162.2    1.038     1.024
+inv_1      fall  ss      85.6     1.033     93.0     1.029     1.004
+clkbuf_8   rise  tt      107.0    1.121     136.9    1.095     1.024
+clkbuf_8   fall  tt      115.2    1.111     162.7    1.079     1.029
+clkbuf_8   rise  ss      143.2    1.095     204.3    1.074     1.019
+clkbuf_8   fall  ss      148.7    1.097     225.6    1.071     1.025
 fa_1       rise  tt      256.4    1.136     302.1    1.104     1.029
 fa_1       fall  tt      323.8    1.132     479.8    1.080     1.047
 fa_1       rise  ss      354.3    1.104     456.8    1.077     1.025
 fa_1       fall  ss      453.8    1.107     793.4    1.057     1.047
 =========  ====  ======  =======  ========  =======  ========  ==============
 
-Resistance costs our cells more than the kit's on every edge, at both points and both corners, by
-0.7 to 6.8%. re12_clkbuf_8 loses most, 12 to 18% against the kit's 7 to 13%, and its fall at the
-stated point and tt is the worst case (1.165 against 1.091). The least is on re12_fa_1's rise at
-the stated point (1.137 against 1.125 at tt, 1.107 against 1.099 at ss). We expect some of this
-from the taller row, whose gate and output runs in li1 are longer than the kit's, but we have not
-traced which wires carry the difference. With resistance on both sides our cells are still faster
+Resistance still costs our cells more than the kit's on every edge, at both points and both
+corners, by 0.4 to 4.7%. The worst case is re12_fa_1's fall at fanout of four and tt (1.132
+against 1.080), and the least is re12_inv_1's fall at fanout of four and ss (1.033 against 1.029).
+signoff/pending keeps one row for each of the three cells with both figures.
+
+Two cells were redrawn to cut their resistance where it costs no width. Magic gives each p
+diffusion contact 585 ohms and each n contact 185 ohms, so the contacts on a column weigh more than
+its li1, and a stretched column takes as many contacts as its li1 covers with 0.08 um to spare
+(li.5), unless the li1 is 0.33 um wide. In re12_inv_1 both rail stubs now run 0.40 um wide, out to
+the A pad's left edge, which gives the p source a fourth contact. In re12_clkbuf_8 the p sources
+are 0.33 um wide and the p drains and n sources reach 15 nm past their diffusion, which gives 15 of
+the 18 short columns one contact more. At the stated point and tt, the bench's run on commit
+05bcd34 (before the change) and the run above give re12_inv_1 3.4 ps faster rising and 1.9 ps
+falling, and re12_clkbuf_8 4.4 ps faster rising and 4.5 ps falling, while the delays with
+capacitance only stayed within 0.4 ps. This took our ratio over the kit's from 1.050
+to 1.037 (inv_1 rise) and from 1.068 to 1.033 (clkbuf_8 fall). In re12_fa_1 the columns of the
+carry stage that hold one contact where two would fit are hemmed in by COBAR's and B's li1 in the
+dense source layout, so it was left as it was. There, the node between the B and CI pfets runs
+through one p contact at each end, about 1,190 ohms, and setting the resistors of that node to zero
+takes 25 ps off the COUT fall at the stated point. The taller row's longer li1 runs account for
+the rest, though we have not traced each wire. With resistance on both sides our cells are still faster
 than the kit's everywhere, so none of the ratio rows above is lost to it.
 
 The kit's netlists with capacitance only are the ones that signoff handed these benches before the
@@ -222,8 +237,8 @@ re12_clkbuf_8
 Three rows of the ``kit_clkbuf_8`` bench are binding. At the stated point, at tt and ss, the A to X
 delay of re12_clkbuf_8 must be no larger than the kit's on each edge (``ratio_rise`` and
 ``ratio_fall`` at most 1), and the difference of rise and fall over their mean must be at most
-10%. In the run above re12_clkbuf_8 is 27 to 36% faster than the kit's cell at the stated point,
-and its rise and fall are 5.3% apart at tt and 4.8% at ss. The kit's own clkbuf_8 has its rise
+10%. In the run above re12_clkbuf_8 is 30 to 37% faster than the kit's cell at the stated point,
+and its rise and fall are 5.4% apart at tt and 4.7% at ss. The kit's own clkbuf_8 has its rise
 and fall 9.1% apart at tt and 5.9% at ss. With capacitance only, its tt figure was 13%.
 
 Cross-check with the kit's Liberty

@@ -51,21 +51,26 @@ Every stage runs even when an earlier one has failed, so one log shows them all.
 
 ### Stage times
 
-A clean clone of commit bef5202, run as `taskset -c 0,1 bash .ci/run` with an empty HOME (so on two cores), took 449 s in all. Stage times have varied by up to a quarter from run to run on this machine. The run recorded before the package was split into layers (commit d2f1701) took 294 s, with the characteriser at 74 s. Here the characteriser's ngspice runs added up to 242 s on two workers, and the cause of the difference was not traced. The architecture's budget for the whole run is 50 minutes on two cores, with 8 minutes for routing and streaming a block.
+A clean clone of commit f2da109, run as `taskset -c 0,1 bash .ci/run` with an empty HOME (so on two cores), took 799 s in all. One test failed in that run (a bad-input case whose probe point the wider VGND stub of re12_inv_1 now covers), which the next commit mends; the stage times are from that run. Stage times have varied by up to a quarter from run to run on this machine. The architecture's budget for the whole run is 50 minutes on two cores, with 8 minutes for routing and streaming a block.
 
 | stage | wall time |
 |---|---|
-| setup (a fresh .venv) | 14 s |
-| library (extraction and characterisation on two workers included, 122 s of it) | 138 s |
+| setup (a fresh .venv) | 11 s |
+| library (extraction with resistance and characterisation on two workers included, 151 s of it) | 165 s |
 | topology | 2 s |
-| rules | 1 s |
-| block (ORFS, add4) | 60 s |
-| block-timing | 33 s |
-| pytest | 70 s |
-| signoff-re8 | 27 s |
-| signoff-variants | 10 s |
-| variant-netlists | 2 s |
-| signoff-re12 (routed, faults and benches included) | 92 s |
+| rules | 0 s |
+| block (ORFS, add4) | 52 s |
+| block-add32 (ORFS, add32, four detailed-route iterations) | 61 s |
+| antenna | 3 s |
+| block-timing (ngspice on the path with resistance, 129 s of it) | 133 s |
+| pytest | 113 s |
+| signoff-re8 | 20 s |
+| signoff-variants | 8 s |
+| signoff-add32 | 10 s |
+| variant-netlists (the variant, the kit's cells with resistance, and both with capacitance only) | 8 s |
+| signoff-re12 (routed, faults and benches included; arcs on the netlists with resistance took 195 s) | 213 s |
+
+The characteriser ran 350 transients a corner (re12_fa_1 300, re12_inv_1 and re12_clkbuf_8 25 each, re12_tap none) in 10 ngspice runs, against a budget of 2,000 a corner. Its ngspice time added up to 151 s at tt and 148 s at ss, of which re12_fa_1 took 126 s and 119 s.
 
 ## Cells
 
