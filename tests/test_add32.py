@@ -25,16 +25,9 @@ class RoutedError(RuntimeError):
 def master_counts(path):
     """Count each master instantiated in module add32 of a structural netlist."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise RoutedError(f"cannot read {path}: {error}") from error
-    try:
-        _, instances = exhaustive.parse(text, "add32")
+        return exhaustive.master_counts(path, "add32")
     except exhaustive.ExhaustiveError as error:
-        raise RoutedError(f"{path}: {error}") from None
-    if not instances:
-        raise RoutedError(f"{path} instantiates no cell")
-    return Counter(master for master, _, _ in instances)
+        raise RoutedError(str(error)) from None
 
 
 def component_counts(path):

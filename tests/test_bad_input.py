@@ -109,15 +109,20 @@ def test_extract_without_signoff_fails(tmp_path):
     assert not (build / "extracted").exists()
 
 
-def test_pin_label_off_li1_fails_after_the_write(library, source, target, edit_layout, tmp_path, capsys):
-    def move_label(layout, top, layer):
+def label_moved(name, x, y):
+    """A layout edit that moves the li1 label of one net to (x, y) nm."""
+    def move(layout, top, layer):
         labels = top.shapes(layer("li1_label"))
-        moved = [db.Text(text.string, db.Trans(60, 600)) if text.string == "A" else text
+        moved = [db.Text(text.string, db.Trans(x, y)) if text.string == name else text
                  for text in (shape.text for shape in labels.each())]
         labels.clear()
         for text in moved:
             labels.insert(text)
-    stray = edit_layout(library["re8_inv_1"], move_label, name="re8_inv_1.gds")
+    return move
+
+
+def test_pin_label_off_li1_fails_after_the_write(library, source, target, edit_layout, tmp_path, capsys):
+    stray = edit_layout(library["re8_inv_1"], label_moved("A", 60, 600), name="re8_inv_1.gds")
 
     _, _, _, problem = retarget(stray, source, target)
     assert isinstance(problem, RetargetError) and "pin A" in str(problem)
@@ -153,14 +158,7 @@ def test_unknown_template_fails_with_a_message(library, tmp_path, command):
 def test_pin_label_on_a_rail_stub_is_refused_by_the_lef_writer(library, source, target, edit_layout, tmp_path):
     # A's label on VGND's stub of li1 names the wrong net; the retargeter keeps it, because the
     # label is on li1, and the LEF writer finds that A reaches no gate
-    def move_label(layout, top, layer):
-        labels = top.shapes(layer("li1_label"))
-        moved = [db.Text(text.string, db.Trans(230, 600)) if text.string == "A" else text
-                 for text in (shape.text for shape in labels.each())]
-        labels.clear()
-        for text in moved:
-            labels.insert(text)
-    stray = edit_layout(library["re8_inv_1"], move_label, name="re8_inv_1.gds")
+    stray = edit_layout(library["re8_inv_1"], label_moved("A", 230, 600), name="re8_inv_1.gds")
     geometry, taps, _, problem = retarget(stray, source, target)
     assert problem is None
     output = tmp_path / "re12_inv_1.gds"

@@ -1,6 +1,5 @@
 """The routed add4 keeps the planned netlist, master by master."""
 
-from collections import Counter
 from pathlib import Path
 
 import pytest
@@ -20,18 +19,10 @@ class NetlistError(RuntimeError):
 
 def master_counts(path):
     """Count each master instantiated in module add4 of a structural netlist."""
-    path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise NetlistError(f"cannot read {path}: {error}") from error
-    try:
-        _, instances = exhaustive.parse(text, "add4")
+        return exhaustive.master_counts(path, "add4")
     except exhaustive.ExhaustiveError as error:
-        raise NetlistError(f"{path}: {error}") from None
-    if not instances:
-        raise NetlistError(f"{path} instantiates no cell")
-    return Counter(master for master, _, _ in instances)
+        raise NetlistError(str(error)) from None
 
 
 def differences(planned, routed):

@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import sys
 import time
+from collections import Counter
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -142,6 +143,21 @@ def parse(text, top):
 
 
 # power
+def master_counts(path, top):
+    """Count each master instantiated in module top of a structural netlist."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ExhaustiveError(f"cannot read {path}: {error}") from error
+    try:
+        _, instances = parse(text, top)
+    except ExhaustiveError as error:
+        raise ExhaustiveError(f"{path}: {error}") from None
+    if not instances:
+        raise ExhaustiveError(f"{path} instantiates no cell")
+    return Counter(master for master, _, _ in instances)
+
+
 def power_pins(models):
     """Power pins of each model, taken from its inout declarations."""
     pins = {}
