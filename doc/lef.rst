@@ -76,7 +76,7 @@ the diffusion runs from the gate edge at x 0.765 to the diffusion edge at 1.045,
 the sum of w times l over the devices of the cell's schematic, which is written apart from the
 layout.
 
-The figures below are from ``make lef`` on this version, beside the kit's LEF.
+The figures below are from ``make lef`` at commit f2da109, beside the kit's LEF.
 
 ===============  =====  ====================  ==============  =========  =========
 cell             pin    kit twin pin          area            re12       kit
