@@ -4,7 +4,7 @@ import os
 import re
 from pathlib import Path
 
-from rerow.spice.netlist import read, subckt_ports
+from rerow.spice.netlist import read, subckt_elements, subckt_ports
 
 SUPPLY_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
@@ -28,37 +28,14 @@ def netlist_of(cell, sources):
     return holders[0]
 
 
-def elements(path, cell):
-    """The element lines of one subcircuit, continuation lines joined and comments left out."""
-    lines = re.sub(r"\n\+", " ", read(path)).splitlines()
-    found = None
-    inside = False
-    for line in lines:
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt" and len(fields) > 1 and fields[1] == cell:
-            if found is not None:
-                raise BenchError(f"{path}: {cell} is defined twice")
-            found, inside = [], True
-        elif keyword == ".ends":
-            inside = False
-        elif inside:
-            found.append(line)
-    if found is None:
-        raise BenchError(f"{path} does not define {cell}")
-    return found
-
-
 def resistors(path, cell):
-    return [line for line in elements(path, cell) if line[0] in "Rr"]
+    return [line for line in subckt_elements(path, cell) if line[0] in "Rr"]
 
 
 def devices(path, cell):
     """Model and parameters of every subcircuit call of a cell, without its nodes, sorted."""
     found = []
-    for line in elements(path, cell):
+    for line in subckt_elements(path, cell):
         if line[0] not in "Xx":
             continue
         fields = line.split()

@@ -14,8 +14,8 @@ from benches import ci_placement, kit_compare, liberty_crosscheck
 from benches.kit_compare import Arc
 from benches.liberty_crosscheck import FACTOR, judge, read_dcalc
 from benches.measure import MeasureError, arc_delays, arcs_measured, figure_line, imbalance, mean, ratio
-from benches.spice import BenchError, devices, elements, instance, netlist_of, renamed, resistors, with_resistance, without_resistance
-from rerow.spice.netlist import NetlistError, subckt_ports
+from benches.spice import BenchError, devices, instance, netlist_of, renamed, resistors, with_resistance, without_resistance
+from rerow.spice.netlist import NetlistError, subckt_elements, subckt_ports
 from rerow.spice.run import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -352,12 +352,12 @@ def test_a_capacitance_only_netlist_of_another_layout_is_refused():
 
 
 def test_a_cell_the_netlist_does_not_define_fails(tmp_path):
-    with pytest.raises(BenchError, match="does not define re12_inv_1"):
+    with pytest.raises(NetlistError, match="does not define re12_inv_1"):
         resistors(CASES / "re12_rc.spice", "re12_inv_1")
     twice = tmp_path / "twice.spice"
     twice.write_text((CASES / "re12_clkbuf_8_c.spice").read_text() * 2)
-    with pytest.raises(BenchError, match="defined twice"):
-        elements(twice, "re12_clkbuf_8")
+    with pytest.raises(NetlistError, match="defined twice"):
+        subckt_elements(twice, "re12_clkbuf_8")
     with pytest.raises(NetlistError, match="No such file"):
         with_resistance(tmp_path / "missing.spice", "re12_clkbuf_8")
 

@@ -44,6 +44,16 @@ def table(lines, depth, kind, template, index_1, index_2, values):
     lines.append(f"{pad}}}")
 
 
+def arc_group(lines, group, arc, head, kinds, template, cell, tables):
+    """One timing or internal_power group of an output pin, with a table of each kind."""
+    lines.append(f"            {group} () {{")
+    lines.append(f'                related_pin : "{arc.related}";')
+    lines += [f"                {line}" for line in head]
+    for kind in kinds:
+        table(lines, 4, kind, template, cell.transitions, cell.loads, tables[kind])
+    lines.append("            }")
+
+
 def header(lines, name, corner, transitions):
     vdd, temperature = corner["vdd"], corner["temp"]
     condition = corner["library"]
@@ -142,26 +152,14 @@ def write(name, corner, cells, results, areas):
             lines.append(f"            max_capacitance : {number(cell.max_capacitance)};")
             lines.append('            related_power_pin : "VPWR";')
             lines.append('            related_ground_pin : "VGND";')
-            for arc in cell.arcs:
-                if arc.pin != pin:
-                    continue
-                tables = result["timing"][(arc.related, pin)]
-                lines.append("            timing () {")
-                lines.append(f'                related_pin : "{arc.related}";')
-                lines.append(f"                timing_sense : {arc.sense};")
-                lines.append("                timing_type : combinational;")
-                for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    table(lines, 4, kind, delay, cell.transitions, cell.loads, tables[kind])
-                lines.append("            }")
-            for arc in cell.arcs:
-                if arc.pin != pin:
-                    continue
-                energies = result["power"][(arc.related, pin)]
-                lines.append("            internal_power () {")
-                lines.append(f'                related_pin : "{arc.related}";')
-                for kind in ("rise_power", "fall_power"):
-                    table(lines, 4, kind, power, cell.transitions, cell.loads, energies[kind])
-                lines.append("            }")
+            arcs = [arc for arc in cell.arcs if arc.pin == pin]
+            for arc in arcs:
+                head = [f"timing_sense : {arc.sense};", "timing_type : combinational;"]
+                kinds = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+                arc_group(lines, "timing", arc, head, kinds, delay, cell, result["timing"][(arc.related, pin)])
+            for arc in arcs:
+                arc_group(lines, "internal_power", arc, [], ("rise_power", "fall_power"), power, cell,
+                          result["power"][(arc.related, pin)])
             lines.append("        }")
         lines.append("    }")
     lines.append("}")

@@ -1,4 +1,4 @@
-"""Reading SPICE files: the ports of subcircuits and one section of a model library."""
+"""Reading SPICE files: the ports and elements of subcircuits and one section of a model library."""
 
 import os
 import re
@@ -38,6 +38,27 @@ def subckt_ports(path):
             if "=" not in field:
                 ports.append(field)
         found[name] = ports
+    return found
+
+
+def subckt_elements(path, cell):
+    """The element lines of one subcircuit, continuation lines joined and comments left out."""
+    found, inside = None, False
+    for line in re.sub(r"\n\+", " ", read(path)).splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1] == cell:
+            if found is not None:
+                raise NetlistError(f"{path}: {cell} is defined twice")
+            found, inside = [], True
+        elif keyword == ".ends":
+            inside = False
+        elif inside:
+            found.append(line)
+    if found is None:
+        raise NetlistError(f"{path} does not define {cell}")
     return found
 
 
