@@ -210,3 +210,27 @@ def test_netlist_of_another_module_fails(tmp_path):
     (tmp_path / "other.v").write_text("module add4 (a);\n  input a;\nendmodule\n")
     with pytest.raises(RoutedError, match="no complete module add32"):
         master_counts(tmp_path / "other.v")
+
+
+def test_pin_tracks_are_the_platforms():
+    assert generate.track_grid("met2", "x") == (0.23, 0.46)
+    assert generate.track_grid("met3", "y") == (0.34, 0.68)
+
+
+@pytest.mark.parametrize("text, says", [
+    ("make_tracks met2 -x_offset 0.23 -x_pitch 0.46\n", "0 make_tracks lines for met3"),
+    ("make_tracks met3 -x_offset 0.34 -x_pitch 0.68\n", "no y offset and pitch"),
+    ("make_tracks met3 -y_offset 0.34 -y_pitch wide\n", "no y offset and pitch"),
+    ("make_tracks met3 -y_offset 0.34 -y_pitch 0.68\nmake_tracks met3 -y_offset 0.34 -y_pitch 0.68\n",
+     "2 make_tracks lines for met3"),
+])
+def test_bad_track_file_fails(tmp_path, text, says):
+    tracks = tmp_path / "make_tracks.tcl"
+    tracks.write_text(text)
+    with pytest.raises(generate.GenerateError, match=says):
+        generate.track_grid("met3", "y", tracks)
+
+
+def test_missing_track_file_fails(tmp_path):
+    with pytest.raises(generate.GenerateError, match="cannot read"):
+        generate.track_grid("met3", "y", tmp_path / "none.tcl")

@@ -14,10 +14,10 @@ SEED = 12
 # sums that leave through two re12_inv_1 in series, as carry out does
 BUFFERED_SUMS = (7, 15, 23, 31)
 
-# pin tracks of the re12 platform (make_tracks.tcl): met2 pins on the top and bottom edges,
-# met3 pins on the left and right
-VERTICAL = ("met2", 0.23, 0.46)
-HORIZONTAL = ("met3", 0.34, 0.68)
+# met2 pins on the top and bottom edges, met3 pins on the left and right, on the platform's tracks
+TRACKS = HERE.parents[1] / "platform" / "re12" / "make_tracks.tcl"
+VERTICAL = ("met2", "x")
+HORIZONTAL = ("met3", "y")
 SIDES = ("left", "top", "right", "bottom")
 
 # pins start this far in from each die corner, about where the core begins
@@ -46,6 +46,22 @@ def die_size(config=CONFIG):
     if (left, bottom) != (0.0, 0.0) or right <= 0 or top <= 0:
         raise GenerateError(f"{config}: DIE_AREA must run from 0 0 to a positive corner: {found[0]}")
     return right, top
+
+
+def track_grid(layer, axis, tracks=TRACKS):
+    """(offset, pitch) in um of one layer's tracks along axis x or y, as make_tracks.tcl sets them."""
+    try:
+        text = Path(tracks).read_text()
+    except OSError as error:
+        raise GenerateError(f"cannot read {tracks}: {error}") from error
+    found = re.findall(rf"^make_tracks {layer} (.*)$", text, flags=re.M)
+    if len(found) != 1:
+        raise GenerateError(f"{tracks}: {len(found)} make_tracks lines for {layer}, one is needed")
+    options = dict(re.findall(r"-(\w+) (\S+)", found[0]))
+    try:
+        return float(options[f"{axis}_offset"]), float(options[f"{axis}_pitch"])
+    except (KeyError, ValueError):
+        raise GenerateError(f"{tracks}: the {layer} tracks give no {axis} offset and pitch") from None
 
 
 def ports():
@@ -110,11 +126,13 @@ def pin_placement(width, height, seed=SEED):
     for side in SIDES:
         lines.append(f"# {side}")
         if side in ("left", "right"):
-            layer, offset, pitch = HORIZONTAL
+            layer, axis = HORIZONTAL
+            offset, pitch = track_grid(layer, axis)
             x = 0.0 if side == "left" else width
             places = [(x, y) for y in track_positions(height, offset, pitch, len(dealt[side]))]
         else:
-            layer, offset, pitch = VERTICAL
+            layer, axis = VERTICAL
+            offset, pitch = track_grid(layer, axis)
             y = 0.0 if side == "bottom" else height
             places = [(x, y) for x in track_positions(width, offset, pitch, len(dealt[side]))]
         for name, (x, y) in zip(dealt[side], places):
