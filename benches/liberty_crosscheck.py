@@ -37,14 +37,14 @@ def ngspice_delays(netlist, folder):
 
 
 # OpenSTA
-def sta_script(liberty):
+def sta_script(liberty, slew=SLEW, load=LOAD):
     return (
         f"read_liberty {liberty}\n"
         "read_verilog crosscheck.v\n"
         "link_design crosscheck\n"
         "set_cmd_units -time ns -capacitance pF\n"
-        f"set_input_transition {SLEW * 1e9:.6g} [get_ports a]\n"
-        f"set_load {LOAD * 1e12:.6g} [get_ports y]\n"
+        f"set_input_transition {slew * 1e9:.9g} [get_ports a]\n"
+        f"set_load {load * 1e12:.9g} [get_ports y]\n"
         "report_dcalc -from [get_pins dut/A] -to [get_pins dut/Y] -digits 6\n"
         "exit\n"
     )
@@ -76,16 +76,18 @@ def read_dcalc(text):
     return delays
 
 
-def liberty_delays(folder):
-    liberty = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LIBERTY
+def liberty_delays(folder, liberty=None, cell=CELL, slew=SLEW, load=LOAD):
+    """Rise and fall of an inverter from A to Y in OpenSTA, by default the kit's at the stated point."""
+    liberty = Path(liberty or Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LIBERTY).resolve()
     if not liberty.is_file():
         raise BenchError(f"{liberty} does not exist")
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "crosscheck.v").write_text(
         "module crosscheck (a, y);\n  input a;\n  output y;\n"
-        f"  {CELL} dut (.A(a), .Y(y));\nendmodule\n"
+        f"  {cell} dut (.A(a), .Y(y));\nendmodule\n"
     )
-    (folder / "crosscheck.tcl").write_text(sta_script(liberty))
+    (folder / "crosscheck.tcl").write_text(sta_script(liberty, slew, load))
     try:
         result = subprocess.run(
             ["sta", "-no_init", "-no_splash", "-exit", "crosscheck.tcl"],

@@ -641,7 +641,9 @@ def test_covers_reads_wildcards():
 WHOLE = {"rise": 20 * PS, "fall": 30 * PS}
 
 
-@pytest.mark.parametrize("bench", [bench["name"] for bench in CONFIG["bench"] if "command" in bench])
+# the between-point benches count items instead, in tests/test_between.py
+@pytest.mark.parametrize("bench", [bench["name"] for bench in CONFIG["bench"]
+                                   if "command" in bench and not bench["name"].startswith("between_")])
 def test_command_bench_has_a_binding_arc_count(bench):
     rows = [row for row in CONFIG["spec"] if row["figure"] == f"{bench}.arcs_measured"]
     assert len(rows) == 1

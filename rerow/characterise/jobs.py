@@ -18,6 +18,8 @@ CELLS = ["re12_inv_1", "re12_tap", "re12_clkbuf_8", "re12_fa_1"]
 # pin capacitance comes from the grid's input slew nearest 50 ps, at the least load
 CAPACITANCE_SLEW = 0.05
 POINTS_PER_RUN = 150
+TIMING = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER = ("rise_power", "fall_power")
 # budget of the netlists with wire resistance: 2,000 transients a corner for the whole core
 TRANSIENTS_PER_CORNER = 2000
 
@@ -41,13 +43,23 @@ def check_budget(counts, limit=TRANSIENTS_PER_CORNER):
 
 def jobs_of(cell, corner, netlist, models, work):
     """ngspice runs for one cell at one corner, each of at most POINTS_PER_RUN transients."""
+    grid = itertools.product(enumerate(cell.transitions), enumerate(cell.loads))
+    targets = [(row * len(cell.loads) + column, transition, load) for (row, transition), (column, load) in grid]
+    return batches(cell, corner, netlist, models, work, targets, leakage=True)
+
+
+def batches(cell, corner, netlist, models, work, targets, leakage=False, header=None):
+    """ngspice runs that measure every needed edge at each (table, transition, load) of targets.
+
+    Returns the jobs, the transient count and the edges a target. Leakage states go with the
+    first run where asked for; header, where given, replaces the model library and temperature.
+    """
     vdd = corner["vdd"]
     states = [tuple(state[pin] for pin in cell.inputs) for state in cell.legal_states()] if cell.inputs else [()]
+    states = states if leakage else []
     groups = simulate.transients(simulate.needed_edges(cell)) if cell.outputs else []
     points = []
-    grid = itertools.product(enumerate(cell.transitions), enumerate(cell.loads))
-    for (row, transition), (column, load) in grid:
-        table = row * len(cell.loads) + column
+    for table, transition, load in targets:
         for walk in groups:
             points.append(simulate.plan(cell, len(points), table, transition, load, walk, vdd))
 
@@ -55,10 +67,11 @@ def jobs_of(cell, corner, netlist, models, work):
     jobs = []
     for number, chosen in enumerate(runs):
         folder = Path(work) / corner["name"] / cell.name / f"run{number}"
-        text, vectors = simulate.deck(cell, corner, netlist, models, states if number == 0 else [], chosen, vdd)
+        first = states if number == 0 else []
+        text, vectors = simulate.deck(cell, corner, netlist, models, first, chosen, vdd, header)
         cost = sum(point.stop / point.step for point in chosen) + 1
         jobs.append({"cell": cell, "corner": corner, "folder": folder, "deck": text, "vectors": vectors,
-                     "points": chosen, "states": states if number == 0 else [], "cost": cost})
+                     "points": chosen, "states": first, "cost": cost})
     return jobs, len(points), sum(len(walk) for walk in groups)
 
 
@@ -130,26 +143,36 @@ def tables(cell, corner, leakage, events):
         result["inputs"][pin] = figures
 
     for arc in cell.arcs:
-        timing = {kind: [[0.0] * size for _ in cell.transitions] for kind in
-                  ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
-        power = {kind: [[0.0] * size for _ in cell.transitions] for kind in ("rise_power", "fall_power")}
+        timing = {kind: [[0.0] * size for _ in cell.transitions] for kind in TIMING}
+        power = {kind: [[0.0] * size for _ in cell.transitions] for kind in POWER}
         for row, column in itertools.product(range(len(cell.transitions)), range(size)):
-            for rising, edge in ((True, "rise"), (False, "fall")):
-                chosen = arc_events(cell, arc, events[row * size + column], rising)
-                expected = len(arc.sides)
-                if len(chosen) != expected:
-                    raise CharacteriseError(
-                        f"{cell.name} {arc.related} to {arc.pin} {edge}: {len(chosen)} edges measured, {expected} expected"
-                    )
-                candidates = [(side_label(cell, event["before"]), event["outputs"][arc.pin]["delay"],
-                               event["outputs"][arc.pin]["slew"]) for event in chosen]
-                _, delay, _ = slowest(candidates)
-                timing[f"cell_{edge}"][row][column] = delay * 1e9
-                timing[f"{edge}_transition"][row][column] = max(slew for _, _, slew in candidates) * 1e9
-                power[f"{edge}_power"][row][column] = sum(event["energy"] for event in chosen) / len(chosen) * 1e12
+            figures = point_figures(cell, arc, events[row * size + column])
+            for kind in TIMING:
+                timing[kind][row][column] = figures[kind]
+            for kind in POWER:
+                power[kind][row][column] = figures[kind]
         result["timing"][(arc.related, arc.pin)] = timing
         result["power"][(arc.related, arc.pin)] = power
     return result
+
+
+def point_figures(cell, arc, events):
+    """Delay, slew and energy of one arc at one table point, in ns and pJ, from that point's edges."""
+    figures = {}
+    for rising, edge in ((True, "rise"), (False, "fall")):
+        chosen = arc_events(cell, arc, events, rising)
+        expected = len(arc.sides)
+        if len(chosen) != expected:
+            raise CharacteriseError(
+                f"{cell.name} {arc.related} to {arc.pin} {edge}: {len(chosen)} edges measured, {expected} expected"
+            )
+        candidates = [(side_label(cell, event["before"]), event["outputs"][arc.pin]["delay"],
+                       event["outputs"][arc.pin]["slew"]) for event in chosen]
+        _, delay, _ = slowest(candidates)
+        figures[f"cell_{edge}"] = delay * 1e9
+        figures[f"{edge}_transition"] = max(slew for _, _, slew in candidates) * 1e9
+        figures[f"{edge}_power"] = sum(event["energy"] for event in chosen) / len(chosen) * 1e12
+    return figures
 
 
 # whole library

@@ -118,7 +118,8 @@ def node(pin):
     return pin.lower()
 
 
-def deck(cell, corner, netlist, models, states, points, vdd):
+def deck(cell, corner, netlist, models, states, points, vdd, header=None):
+    """One ngspice deck; the models come from a section of the model library, or from a header that holds them and the temperature."""
     ports = subckt_ports(netlist).get(cell.name)
     if ports is None:
         raise SimulationError(f"{netlist}: no .subckt {cell.name}")
@@ -131,8 +132,7 @@ def deck(cell, corner, netlist, models, states, points, vdd):
     lines = [
         f"* {cell.name} at {corner['name']}, {vdd:g} V, {corner['temp']:g} C: {len(states)} leakage states, "
         f"{len(points)} transients",
-        f".lib {models} {corner['process']}",
-        f".temp {corner['temp']:g}",
+        *([f".include {header}"] if header else [f".lib {models} {corner['process']}", f".temp {corner['temp']:g}"]),
         f".include {netlist}",
         f"xcell {' '.join(node(port) for port in ports)} {cell.name}",
     ]

@@ -277,3 +277,19 @@ def arcs(pin):
         if not group.get("related_pin"):
             raise LibertyError(f"line {group.line}: timing of pin {pin.name} has no related_pin")
     return found
+
+
+def interpolate(table, transition, load):
+    """A 2-D table's value at one point inside its index range, bilinear as OpenSTA reads it."""
+    if len(table.index_1) < 2 or len(table.index_2) < 2:
+        raise LibertyError(f"line {table.line}: {table.kind} needs two points on each index to interpolate")
+    weights = []
+    for index, value, key in ((table.index_1, transition, "index_1"), (table.index_2, load, "index_2")):
+        if not index[0] <= value <= index[-1]:
+            raise LibertyError(f"line {table.line}: {table.kind} {key} runs from {index[0]} to {index[-1]}, not to {value}")
+        lower = max(position for position in range(len(index) - 1) if index[position] <= value)
+        weights.append((lower, (value - index[lower]) / (index[lower + 1] - index[lower])))
+    (row, across), (column, up) = weights
+    values = table.values
+    return ((1 - across) * (1 - up) * values[row][column] + across * (1 - up) * values[row + 1][column]
+            + (1 - across) * up * values[row][column + 1] + across * up * values[row + 1][column + 1])
