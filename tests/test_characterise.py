@@ -179,7 +179,7 @@ def test_a_missing_side_state_fails(adder):
     for walk in simulate.transients(simulate.needed_edges(adder))[1:]:
         point = first_point(adder, walk)
         found += simulate.events(adder, point, waveforms(adder, point, lambda edge, output: 80 * PS), VDD)
-    events = dict.fromkeys(range(25), found)
+    events = dict.fromkeys(range(len(adder.transitions) * len(adder.loads)), found)
     with pytest.raises(CharacteriseError, match="expected"):
         tables(adder, CORNERS["tt"], dict.fromkeys(range(8), 1e-9), events)
 
@@ -253,7 +253,14 @@ def test_central_cells_read():
         ("wrong_sense.toml", "negative_unate"),
         ("missing_side.toml", "misses side state"),
         ("dead_side.toml", "does not follow"),
-        ("off_grid.toml", "kit's points"),
+        ("off_grid.toml", "neither a kit point nor one of the midpoints"),
+        ("kit_point_missing.toml", "hold all of the kit's points"),
+        ("transitions_unordered.toml", "must rise"),
+        ("loads_missing.toml", "loads must be a whole number"),
+        ("loads_one.toml", "from 2 to 13"),
+        ("loads_fourteen.toml", "from 2 to 13"),
+        ("loads_fraction.toml", "loads must be a whole number"),
+        ("loads_text.toml", "loads must be a whole number"),
         ("unknown_key.toml", "unknown key max_cap"),
         ("bad_function.toml", "no input"),
         ("no_arc.toml", "no arc says so"),
@@ -262,6 +269,19 @@ def test_central_cells_read():
 def test_bad_cell_file_fails(name, says):
     with pytest.raises(CellFileError, match=says):
         cellfile.read(CASES / name)
+
+
+@pytest.mark.parametrize("name, count", [("loads_two.toml", 2), ("loads_thirteen.toml", 13)])
+def test_load_counts_at_the_limits_are_read(name, count):
+    cell = cellfile.read(CASES / name)
+    assert len(cell.loads) == count
+    assert cell.loads[0] == cellfile.LEAST_LOAD and cell.loads[-1] == cell.max_capacitance
+
+
+def test_midpoints_of_kit_points_are_read():
+    cell = cellfile.read(CASES / "midpoints.toml")
+    assert len(cell.transitions) == 9 and len(cell.loads) == 9
+    assert cell.transitions[5] == pytest.approx(math.sqrt(0.282311 * 0.650743), rel=1e-6)
 
 
 def test_function_precedence():
@@ -276,9 +296,25 @@ def test_number_format_has_no_negative_zero():
     assert writer.number(0.12345678) == "0.1234568"
 
 
-def test_a_table_that_is_not_five_by_five_fails():
-    with pytest.raises(writer.LibertyError):
-        writer.table([], 1, "cell_rise", "del_5x5", [1] * 5, [1] * 5, [[0.0] * 5] * 4)
+@pytest.mark.parametrize("rows, columns", [(4, 5), (5, 4), (6, 5), (5, 6)])
+def test_a_table_that_does_not_fill_its_index_fails(rows, columns):
+    with pytest.raises(writer.LibertyError, match="not 5 by 5"):
+        writer.table([], 1, "cell_rise", "del_5x5", [1] * 5, [1] * 5, [[0.0] * columns] * rows)
+
+
+def test_a_table_that_fills_its_index_is_written():
+    lines = []
+    writer.table(lines, 1, "cell_rise", "del_9x7", list(range(1, 10)), list(range(1, 8)), [[0.0] * 7] * 9)
+    assert lines[1].count(",") == 8 and lines[2].count(",") == 6
+    assert sum(line.count('"') for line in lines[3:]) == 2 * 9
+
+
+def test_each_table_size_gets_its_own_templates(inverter, adder):
+    lines = []
+    writer.templates(lines, [inverter, adder, inverter])
+    names = [line.split('"')[1] for line in lines if "_template" in line]
+    sizes = sorted({f"{len(cell.transitions)}x{len(cell.loads)}" for cell in (inverter, adder)})
+    assert names == [f"{prefix}_{size}" for size in sizes for prefix in ("del", "pwr")]
 
 
 # one figure against a second simulation
@@ -348,7 +384,7 @@ def test_central_cells_stay_within_their_share_of_transients(tmp_path):
         cell = cellfile.read(CELLS / f"{name}.toml")
         netlist = ROOT / "cells" / "re12" / f"{name}.spice"
         _, counts[name], _ = jobs_of(cell, CORNERS["ss"], netlist, "models", tmp_path)
-    assert counts == {"re12_inv_1": 25, "re12_tap": 0, "re12_clkbuf_8": 25, "re12_fa_1": 300}
+    assert counts == {"re12_inv_1": 81, "re12_tap": 0, "re12_clkbuf_8": 49, "re12_fa_1": 480}
     # the central four of the eleven core cells take at most a third of the corner's budget
     assert sum(counts.values()) <= jobs.TRANSIENTS_PER_CORNER / 3
 

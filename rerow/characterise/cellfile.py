@@ -8,8 +8,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 KIT_TRANSITIONS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
+# a grid may add the geometric midpoint of two neighbouring kit points where delay bends sharply
+MIDPOINTS = tuple(round(math.sqrt(low * high), 7) for low, high in zip(KIT_TRANSITIONS, KIT_TRANSITIONS[1:]))
 LEAST_LOAD = 0.0005
-GRID = 5
+LOADS = (2, 13)
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 NAME = re.compile(r"[A-Z][A-Z0-9_]*")
 
@@ -110,7 +112,7 @@ def read(path):
     outputs = data.get("outputs", {})
     if not isinstance(outputs, dict) or not all(isinstance(text, str) for text in outputs.values()):
         raise CellFileError(f"{path}: outputs must map each output pin to its function")
-    known = {"cell", "inputs", "outputs", "arc", "legal", "max_capacitance", "transitions", "settle"}
+    known = {"cell", "inputs", "outputs", "arc", "legal", "max_capacitance", "transitions", "loads", "settle"}
     unknown = sorted(set(data) - known)
     if unknown:
         raise CellFileError(f"{path}: unknown key {', '.join(unknown)}")
@@ -133,17 +135,23 @@ def read(path):
     if not isinstance(capacitance, (int, float)) or not math.isfinite(capacitance) or capacitance <= LEAST_LOAD:
         raise CellFileError(f"{path}: max_capacitance must be a number of pF above {LEAST_LOAD}")
     transitions = data.get("transitions")
-    if not isinstance(transitions, list) or len(transitions) != GRID:
-        raise CellFileError(f"{path}: transitions must list {GRID} points")
-    if any(point not in KIT_TRANSITIONS for point in transitions) or transitions != sorted(set(transitions)):
-        raise CellFileError(f"{path}: transitions must be {GRID} of the kit's points {KIT_TRANSITIONS}, rising")
+    if not isinstance(transitions, list) or not all(isinstance(point, (int, float)) for point in transitions):
+        raise CellFileError(f"{path}: transitions must be a list of times in ns")
+    if transitions != sorted(set(transitions)) or not set(KIT_TRANSITIONS) <= set(transitions):
+        raise CellFileError(f"{path}: transitions must rise and hold all of the kit's points {KIT_TRANSITIONS}")
+    extra = [point for point in transitions if point not in KIT_TRANSITIONS and point not in MIDPOINTS]
+    if extra:
+        raise CellFileError(f"{path}: transition {extra[0]} is neither a kit point nor one of the midpoints {MIDPOINTS}")
+    loads = data.get("loads")
+    if isinstance(loads, bool) or not isinstance(loads, int) or not LOADS[0] <= loads <= LOADS[1]:
+        raise CellFileError(f"{path}: loads must be a whole number of load points from {LOADS[0]} to {LOADS[1]}")
     settle = data.get("settle", 0.3)
     if not isinstance(settle, (int, float)) or not 0 < settle < 100:
         raise CellFileError(f"{path}: settle must be a time in ns above 0")
     cell.settle = float(settle)
     cell.max_capacitance = float(capacitance)
     cell.transitions = [float(point) for point in transitions]
-    cell.loads = geometric(LEAST_LOAD, cell.max_capacitance, GRID)
+    cell.loads = geometric(LEAST_LOAD, cell.max_capacitance, loads)
 
     # arcs
     for number, entry in enumerate(data.get("arc", []), start=1):

@@ -16,8 +16,6 @@ PAIRS = {
     "clkbuf_8": ("re12_clkbuf_8", "sky130_fd_sc_hd__clkbuf_8", "A", "X"),
 }
 EDGES = (("rise", "cell_rise"), ("fall", "cell_fall"))
-# index points closer than this share a point; the kit prints 0.0531329 and 0.05313293 for the same one
-SAME = 1e-5
 
 
 class RatioError(ValueError):
@@ -39,30 +37,13 @@ def arc(library, cell_name, related, output):
     return found[0]
 
 
-def locate(index, point):
-    """(lower, upper, weight) for linear interpolation; an exact point has weight 0 and lower == upper."""
-    for k, value in enumerate(index):
-        if abs(value - point) <= SAME * max(abs(value), abs(point)):
-            return k, k, 0.0
-    if not index[0] < point < index[-1]:
-        return None
-    upper = next(k for k, value in enumerate(index) if value > point)
-    lower = upper - 1
-    return lower, upper, (point - index[lower]) / (index[upper] - index[lower])
-
-
 def value_at(table, slew, load):
     """The table at (slew, load), bilinear between its points; None outside it. Also whether it was interpolated."""
-    rows = locate(table.index_1, slew)
-    columns = locate(table.index_2, load)
+    rows = liberty.locate(table.index_1, slew)
+    columns = liberty.locate(table.index_2, load)
     if rows is None or columns is None:
         return None, False
-    r0, r1, u = rows
-    c0, c1, v = columns
-    values = table.values
-    low = values[r0][c0] * (1 - v) + values[r0][c1] * v
-    high = values[r1][c0] * (1 - v) + values[r1][c1] * v
-    return low * (1 - u) + high * u, (r0 != r1 or c0 != c1)
+    return liberty.interpolate(table, slew, load), (rows[0] != rows[1] or columns[0] != columns[1])
 
 
 def ratios(ours, kit):

@@ -10,6 +10,10 @@ class LibertyError(ValueError):
     pass
 
 
+# index points closer than this share a point; the kit prints 0.0531329 and 0.05313293 for the same one
+SAME = 1e-5
+
+
 TOKEN = re.compile(
     r"(?P<space>[ \t\r\n]+|\\[ \t]*\r?\n)"
     r'|(?P<comment>/\*.*?\*/|//[^\n]*)'
@@ -279,17 +283,29 @@ def arcs(pin):
     return found
 
 
+def locate(index, point):
+    """(lower, upper, weight) for linear interpolation; an index point has weight 0 and lower == upper, outside is None."""
+    for position, value in enumerate(index):
+        if abs(value - point) <= SAME * max(abs(value), abs(point)):
+            return position, position, 0.0
+    if not index or not index[0] < point < index[-1]:
+        return None
+    upper = next(position for position, value in enumerate(index) if value > point)
+    lower = upper - 1
+    return lower, upper, (point - index[lower]) / (index[upper] - index[lower])
+
+
 def interpolate(table, transition, load):
     """A 2-D table's value at one point inside its index range, bilinear as OpenSTA reads it."""
-    if len(table.index_1) < 2 or len(table.index_2) < 2:
-        raise LibertyError(f"line {table.line}: {table.kind} needs two points on each index to interpolate")
-    weights = []
+    places = []
     for index, value, key in ((table.index_1, transition, "index_1"), (table.index_2, load, "index_2")):
-        if not index[0] <= value <= index[-1]:
-            raise LibertyError(f"line {table.line}: {table.kind} {key} runs from {index[0]} to {index[-1]}, not to {value}")
-        lower = max(position for position in range(len(index) - 1) if index[position] <= value)
-        weights.append((lower, (value - index[lower]) / (index[lower + 1] - index[lower])))
-    (row, across), (column, up) = weights
+        place = locate(index, value)
+        if place is None:
+            span = f"runs from {index[0]} to {index[-1]}" if index else "is empty"
+            raise LibertyError(f"line {table.line}: {table.kind} {key} {span}, not to {value}")
+        places.append(place)
+    (row, next_row, across), (column, next_column, up) = places
     values = table.values
-    return ((1 - across) * (1 - up) * values[row][column] + across * (1 - up) * values[row + 1][column]
-            + (1 - across) * up * values[row][column + 1] + across * up * values[row + 1][column + 1])
+    low = values[row][column] * (1 - up) + values[row][next_column] * up
+    high = values[next_row][column] * (1 - up) + values[next_row][next_column] * up
+    return low * (1 - across) + high * across

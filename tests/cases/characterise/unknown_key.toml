@@ -2,7 +2,8 @@
 cell = "re12_inv_1"
 inputs = ["A"]
 max_cap = 0.18
-transitions = [0.01, 0.0531329, 0.122474, 0.282311, 1.5]
+transitions = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
+loads = 5
 
 [outputs]
 Y = "!A"

@@ -1,0 +1,14 @@
+# a load count given as text
+cell = "re12_inv_1"
+inputs = ["A"]
+max_capacitance = 0.18
+transitions = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
+loads = "7"
+
+[outputs]
+Y = "!A"
+
+[[arc]]
+from = "A"
+to = "Y"
+sense = "negative_unate"

@@ -22,13 +22,13 @@ Power pins: VGND, VNB, VPB, VPWR.
 
 ## Delay and transition
 
-At tt the figures are the table entries at an input transition of 0.0531329 ns and a load of 21.2 fF.
-At ss the figures are the table entries at an input transition of 0.0531329 ns and a load of 21.2 fF.
+At tt the figures are the table entries at an input transition of 0.0531329 ns and a load of 6.08 fF.
+At ss the figures are the table entries at an input transition of 0.0531329 ns and a load of 6.08 fF.
 Delays are taken from 50% of the input to 50% of the output, transitions from 20% to 80%, all in ps.
 
 | arc | sense | delay rise tt | delay fall tt | transition rise tt | transition fall tt | delay rise ss | delay fall ss | transition rise ss | transition fall ss |
 |---|---|---|---|---|---|---|---|---|---|
-| A to X | positive_unate | 96.0 | 105.3 | 40.2 | 33.3 | 128.5 | 138.2 | 52.2 | 47.3 |
+| A to X | positive_unate | 80.4 | 90.7 | 23.0 | 20.4 | 108.2 | 117.8 | 30.9 | 28.6 |
 
 ## Leakage
 
@@ -44,7 +44,7 @@ Internal energy per edge, drawn from the supplies less leakage and less the ener
 
 | pin | related pin | rise tt (fJ) | fall tt (fJ) | rise ss (fJ) | fall ss (fJ) |
 |---|---|---|---|---|---|
-| X | A | 40.02 | 65.89 | 33.2 | 52.93 |
+| X | A | 38.75 | 64.06 | 32.08 | 51.29 |
 
 ## Layout
 
