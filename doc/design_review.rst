@@ -326,7 +326,7 @@ the characteriser, and 25 and 26 to the block.
      - Multi-output cells use one load index so that each transient serves both outputs, a
        transient carries a falling and a rising edge, and the characteriser prints its transient
        count per cell and corner. The budget is a count, 4,000 transients per corner for the whole
-       core. The central cells take 350 per corner (re12_fa_1 300, 12 per table point).
+       core. The central cells take 610 per corner (re12_fa_1 480, 12 per table point).
      - the counts printed by the characterise stage of ``make check``, and
        ``test_central_cells_stay_within_their_share_of_transients`` in tests/test_characterise.py.
    * - 25
@@ -399,7 +399,7 @@ platform with the resizer, which are not built yet, so signoff/pending carries t
        ngspice seconds for each cell and corner.
      - ``test_budget_at_the_limit_passes`` and
        ``test_budget_one_past_the_limit_fails_in_either_order`` in tests/test_characterise.py,
-       ``test_central_cells_stay_within_their_share_of_transients`` (350 a corner, within a
+       ``test_central_cells_stay_within_their_share_of_transients`` (610 a corner, within a
        third of the budget), and the counts printed by the library stage of every CI log.
    * - 30
      - Icarus prints "Timing checks are not supported" for every ``$setup`` and ``$hold``, so a
@@ -445,3 +445,59 @@ cover.
      - draw refuses a stack wider than its band, naming the stack and the band.
      - ``test_stack_past_its_band_is_refused_by_draw`` (0.655, 0.70 and 0.675 um) and
        ``test_stack_that_fills_its_band_is_drawn`` in tests/test_draw.py.
+
+Liberty between its index points
+--------------------------------
+
+OpenSTA reads a table bilinearly between its index points, and the first tables held only at
+those points. The plan was changed to per-cell grids that hold between them and to a bench that
+shows it. A reviewer who had no part in the change got the requirements and the changed plan, and
+worked cases through it with the characteriser's own code on the netlists with resistance.
+Finding 34 is the fault itself, and 35 to 38 are the review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 34
+     - The 5 by 5 tables were up to 19% optimistic between index points (re12_inv_1 fall at
+       0.651 ns and 4.5 fF, tt).
+     - high
+     - Denser grids for each cell, from sweeps.
+     - the between-point benches at tt and ss.
+   * - 35
+     - The kit's seven transitions cannot make re12_inv_1 hold with any load count. Its fall at
+       0.988 ns and 2.2 fF is 2.55 ps off against 2 ps, and more loads leave a grid load inside
+       the failing band.
+     - high
+     - A grid may add the geometric midpoint of two neighbouring kit points. re12_inv_1 takes
+       0.4286 and 0.988 ns, and re12_fa_1 takes 0.4286 ns.
+     - ``between_inv_1`` and ``between_fa_1`` rows; the cell file cases midpoints.toml and
+       off_grid.toml in tests/test_characterise.py.
+   * - 36
+     - At 7 by 7 for every cell, the planned core needs about 2,800 transients a corner against
+       the cap of 2,000.
+     - high
+     - Grids are set per cell, and the central four take 610 a corner, within their third of the
+       cap. The rest of the core does not fit at this density without cheaper transients, which
+       stays open.
+     - ``test_central_cells_stay_within_their_share_of_transients``; the pending row
+       ``library:budget:core``.
+   * - 37
+     - The between-point benches over the whole core at 7 by 7 cost 69 to 96 core-minutes, past
+       CI's 60 minutes on two cores. For the central four they add about 26.
+     - high
+     - For the central four, per-cell grids, measured in a clean-clone run on two cores. For the
+       whole core, open with 36.
+     - the stage times in the README; the pending row ``library:budget:core``.
+   * - 38
+     - The rows that count the items compared kept the 5 by 5 counts, so a table that fell back
+       to 5 by 5 would still pass them.
+     - low
+     - Each count follows its cell's grid.
+     - ``test_item_rows_match_the_cell_files`` in tests/test_between.py.

@@ -37,7 +37,7 @@ each edge, so its falling edge goes negative as the load grows. At 0.181 pF the 
 a fall is the same quantity in both files, so that sum is what the study compares.
 
 The point is 0.1224745 ns input transition and 50 fF load. The transition is one of the kit's
-seven points and one of our five, so no table is interpolated in that direction. 50 fF lies
+seven points, which every table of ours holds, so no table is interpolated in that direction. 50 fF lies
 between load points in every table of both files, and the study interpolates linearly between the
 two loads around it. That is close to exact here, because the energy of a table row is nearly
 linear in the load (the kit's rows are dominated by the half CV^2). The command states which files
@@ -66,7 +66,7 @@ confirm the energy unit, since their falling edge at the largest load is minus h
 Results
 -------
 
-These figures come from ``make energy`` at commit f2da109 of main, on the committed
+These figures come from ``make energy`` at commit 204200e of main, on the committed
 Liberty of lib/ (characterised on the netlists with wire resistance) and the kit's Liberty files
 in $PDK_ROOT. Energy is the sum of rise and fall at the point above. Ratios are ours over the
 kit's.
@@ -75,12 +75,12 @@ kit's.
 pair                  corner  energy ours  energy kit   ratio  leakage ours   leakage kit   ratio   input      input      ratio
                               (fJ)         (fJ)                (nW)           (nW)                  ours (fF)  kit (fF)
 ====================  ======  ===========  ===========  =====  =============  ============  ======  =========  =========  =====
-inv_1                 tt      9.57         5.42         1.77   0.2804         0.0053        52.63   3.68       2.30       1.60
-clkbuf_8              tt      105.09       89.92        1.17   2.5217         0.0072        350.73  8.61       3.92       2.20
+inv_1                 tt      9.61         5.42         1.77   0.2804         0.0053        52.63   3.68       2.30       1.60
+clkbuf_8              tt      105.85       89.92        1.18   2.5217         0.0072        350.73  8.61       3.92       2.20
 fa_1                  tt      87.27        43.34        2.01   1.0717         0.0073        146.82  7.77       4.52       1.72
 fa_1, kit COUT + SUM  tt      87.27        86.58        1.01   1.0717         0.0073        146.82  7.77       4.52       1.72
-inv_1                 ss      8.15         5.05         1.62   1.4365         4.0264        0.36    3.62       2.24       1.61
-clkbuf_8              ss      85.04        74.40        1.14   12.9055        10.7547       1.20    8.49       3.94       2.16
+inv_1                 ss      8.18         5.05         1.62   1.4365         4.0264        0.36    3.62       2.24       1.61
+clkbuf_8              ss      85.72        74.40        1.15   12.9055        10.7547       1.20    8.49       3.94       2.16
 fa_1                  ss      70.54        32.37        2.18   6.2110         9.6992        0.64    7.66       4.40       1.74
 fa_1, kit COUT + SUM  ss      70.54        64.70        1.09   6.2110         9.6992        0.64    7.66       4.40       1.74
 ====================  ======  ===========  ===========  =====  =============  ============  ======  =========  =========  =====
@@ -143,15 +143,15 @@ for energy. A halved sum would then read 2.50 and a doubled one 0.62, both outsi
 the input capacitance of both inverters are held to the same bands at tt, and our inverter's leakage
 also at ss.
 
-Results of ``make energy`` at commit f2da109, in the same run as the study above (the whole target
-took 30 s, of which about 15 s go to reading the kit's Liberty files):
+Results of ``make energy`` at commit 204200e, in the same run as the study above (the whole target
+took 39 s, of which about 15 s go to reading the kit's Liberty files):
 
 =======================================  =========  ===========  =======  =======  =====  =============
 arc                                      netlist    figure       ngspice  Liberty  ratio  band
                                                                  (fJ)     (fJ)
 =======================================  =========  ===========  =======  =======  =====  =============
-re12_inv_1 A to Y                        ours       rise + fall  9.86     9.57     1.030  0.909 to 1.10
-re12_inv_1 A to Y                        ours       rise - fall  11.48    11.25    1.021  0.909 to 1.10
+re12_inv_1 A to Y                        ours       rise + fall  9.86     9.61     1.026  0.909 to 1.10
+re12_inv_1 A to Y                        ours       rise - fall  11.48    11.26    1.020  0.909 to 1.10
 sky130_fd_sc_hd__inv_1 A to Y            kit        rise + fall  6.77     5.42     1.248  0.741 to 1.35
 sky130_fd_sc_hd__inv_1 A to Y            kit        rise - fall  169.53   169.24   1.002  0.741 to 1.35
 re12_fa_1 CI to COUT                     ours       rise + fall  87.86    87.27    1.007  0.909 to 1.10

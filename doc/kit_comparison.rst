@@ -320,13 +320,14 @@ greatest ratio. A ratio below 1 means our cell is faster at that point. The scri
 or its arc is missing on either side, when the two arcs have different timing senses, or when our
 file and the kit's name different corners.
 
-At tt our transition index is five of the kit's seven points, so every transition is shared. The
-kit's ss tables use another transition index (0.01 to 5 ns), which shares only 0.01 ns with ours.
-Our load index runs from 0.5 fF to our own max_capacitance, so apart from 0.5 fF our loads fall
-between the kit's at both corners. Wherever a point is not shared, the kit's table is interpolated
-linearly between its neighbouring points on each index, and the point is counted as interpolated.
-Points beyond the kit's table are left out and never extrapolated, so the points column can be less
-than 25.
+At tt our transition index holds the kit's seven points, so those transitions are shared, and the
+two midpoints that re12_inv_1 adds (0.4286 and 0.988 ns) fall between the kit's. The kit's ss
+tables use another transition index (0.01 to 5 ns), which shares only 0.01 ns with ours. Our load
+index runs from 0.5 fF to our own max_capacitance, so apart from 0.5 fF our loads fall between the
+kit's at both corners. Wherever a point is not shared, the kit's table is interpolated linearly
+between its neighbouring points on each index, and the point is counted as interpolated. Points
+beyond the kit's table are left out and never extrapolated, so the points column can be less than
+the size of our table (81 points for re12_inv_1 and 49 for re12_clkbuf_8).
 
 To show how much the interpolation itself can move a ratio, the last column takes each inner point
 of the kit's own table, interpolates it from its two neighbours on either index across a double
@@ -340,28 +341,28 @@ A slow input into a light load can give a delay of zero or less, because the out
 50% point before the input does. A ratio means nothing there, so such points are counted in their
 own column and left out of the median, least and greatest.
 
-The table below is the script's output on lib/ at commit 64545cf, whose tables were characterised
+The table below is the script's output on lib/ at commit 204200e, whose tables were characterised
 on the netlists with wire resistance (our tables at tt and ss against the kit's tt_025C_1v80 and
 ss_100C_1v60).
 
 ========  ====  ======  ======  ============  ============  ======  =====  ========  ===============
 cell      edge  corner  points  interpolated  not positive  median  least  greatest  kit's own error
 ========  ====  ======  ======  ============  ============  ======  =====  ========  ===============
-inv_1     rise  tt      25      20            0             0.884   0.798  1.080     -10.8 to +1.3%
-inv_1     fall  tt      24      20            1             0.715   0.273  0.879     -15.4 to +0.5%
-clkbuf_8  rise  tt      25      20            0             0.701   0.662  0.744     -9.9 to +0.3%
-clkbuf_8  fall  tt      25      20            0             0.696   0.514  0.838     -7.9 to +0.6%
-inv_1     rise  ss      25      24            0             0.766   0.684  0.920     -17.4 to +1.1%
-inv_1     fall  ss      25      24            0             0.600   0.410  0.742     -12.9 to +1.0%
-clkbuf_8  rise  ss      25      24            0             0.570   0.520  0.644     -12.8 to +0.6%
-clkbuf_8  fall  ss      25      24            0             0.581   0.436  0.711     -13.0 to +0.3%
+inv_1     rise  tt      81      74            0             0.874   0.798  1.080     -10.8 to +1.3%
+inv_1     fall  tt      80      74            1             0.692   0.012  0.897     -15.4 to +0.5%
+clkbuf_8  rise  tt      49      42            0             0.698   0.661  0.744     -9.9 to +0.3%
+clkbuf_8  fall  tt      49      42            0             0.685   0.514  0.838     -7.9 to +0.6%
+inv_1     rise  ss      81      80            0             0.764   0.682  0.920     -17.4 to +1.1%
+inv_1     fall  ss      81      80            0             0.576   0.410  0.742     -12.9 to +1.0%
+clkbuf_8  rise  ss      49      48            0             0.570   0.519  0.644     -12.8 to +0.6%
+clkbuf_8  fall  ss      49      48            0             0.570   0.436  0.711     -13.0 to +0.3%
 ========  ====  ======  ======  ============  ============  ======  =====  ========  ===============
 
-Our cells are faster than the kit's by a median of 12 to 43%. With resistance in our tables, three
-points of re12_inv_1's rise at tt are slower than the kit's, all at the lightest loads: 1.080 at
-0.01 ns and 0.5 fF, 1.006 at 0.01 ns and 2.2 fF, and 1.002 at 0.053 ns and 0.5 fF. At those
-loads the cell's own drain capacitance and wiring weigh most, though we have not traced which
-counts for more. The
-one point left out is re12_inv_1's fall at 1.5 ns and 0.5 fF, where our delay is negative, because
-our inverter's nfet is the stronger device and its output falls through 50% before a slow input
-reaches 50%.
+Our cells are faster than the kit's by a median of 13 to 43%. With resistance in our tables, six
+points of re12_inv_1's rise at tt are slower than the kit's, all at input transitions up to
+0.053 ns and loads up to 2.2 fF. The largest is 1.080 at 0.01 ns and 0.5 fF, and the others lie
+between 1.002 and 1.048. At those loads the cell's own drain capacitance and wiring weigh most,
+though we have not traced which counts for more. The one point left out is re12_inv_1's fall at
+1.5 ns and 0.5 fF, where our delay is negative, because our inverter's nfet is the stronger device
+and its output falls through 50% before a slow input reaches 50%. Next to it, at 1.5 ns and
+1.04 fF, our fall delay is 0.6 ps, which gives the least ratio of 0.012.

@@ -57,8 +57,9 @@ def synthetic_liberty(folder, cells, corner=TT, value=plane):
     return path
 
 
-def synthetic_events(cell, points, delay):
-    """Measured edges at each point, every side state with delay(transition, load, side) and that as its slew."""
+def synthetic_events(cell, points, delay, slew=None):
+    """Measured edges at each point, every side state with delay(transition, load, side) and slew, by default the delay."""
+    slew = slew or delay
     events = {}
     for number, (_, transition, load) in enumerate(points):
         found = []
@@ -69,8 +70,9 @@ def synthetic_events(cell, points, delay):
                     after = tuple(side.get(pin, 1 if rising else 0) for pin in cell.inputs)
                     output = cell.logic(cell.outputs[arc.pin], dict(zip(cell.inputs, after)))
                     value = delay(transition, load, side) * 1e-9
+                    width = slew(transition, load, side) * 1e-9
                     found.append({"pin": arc.related, "rising": rising, "before": before, "after": after,
-                                  "outputs": {arc.pin: {"rising": bool(output), "delay": value, "slew": value}},
+                                  "outputs": {arc.pin: {"rising": bool(output), "delay": value, "slew": width}},
                                   "energy": 0.0, "capacitance": 0.0})
         events[number] = found
     return events
@@ -210,6 +212,23 @@ def test_delay_is_the_slowest_side_state(tmp_path, adder, slow):
     assert max(item.over for item in carry) < 1e-3
 
 
+@pytest.mark.parametrize("slow, wide", [({"A": 0, "B": 1}, {"A": 1, "B": 0}), ({"A": 1, "B": 0}, {"A": 0, "B": 1})])
+def test_slew_is_the_widest_edge_whatever_side_is_slowest(tmp_path, adder, slow, wide):
+    path = synthetic_liberty(tmp_path, [adder])
+    tables, index_1, index_2 = liberty_tables(path, adder, TT)
+    points = between_points(index_1, index_2)
+
+    def delay(transition, load, side):
+        return plane(transition, load) * (1.0 if side == slow else 0.7)
+
+    def slew(transition, load, side):
+        return plane(transition, load) * (1.0 if side == wide else 0.7)
+
+    found = compare(adder, tables, points, synthetic_events(adder, points, delay, slew))
+    carry = [item for item in found if item.related == "CI" and item.pin == "COUT"]
+    assert max(item.over for item in carry) < 1e-3
+
+
 def test_a_missing_measurement_fails(tmp_path, inverter):
     path = synthetic_liberty(tmp_path, [inverter])
     tables, index_1, index_2 = liberty_tables(path, inverter, TT)
@@ -319,3 +338,22 @@ def test_item_rows_match_the_cell_files():
         assert not any(covers(key, items["name"]) for key in pending_keys())
         assert rows[f"{bench['name']}.delay_over_allowance"]["max"] == 1
         assert rows[f"{bench['name']}.slew_over_allowance"]["max"] == 1
+
+
+def test_bench_finds_the_five_by_five_tables_optimistic(tmp_path, inverter):
+    """The tt tables as they were before the grids were mended, at their worst point and beside the committed ones."""
+    netlist = ROOT / "build" / "extracted" / "re12_inv_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} does not exist; `make library` writes it")
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n{model_section(model_library(), 'tt')}.temp 25\n")
+    points = [("both", math.sqrt(0.282311 * 1.5), math.sqrt(0.0021779 * 0.0094868))]
+    events = between.simulate(inverter, TT, header, netlist, tmp_path / "work", points, 1)
+
+    coarse, _, _ = liberty_tables(CASES / "five_by_five" / "re12__tt_025C_1v80.lib", inverter, TT)
+    worst_coarse = worst(compare(inverter, coarse, points, events), between.DELAYS)
+    assert worst_coarse.kind == "cell_fall" and worst_coarse.over > 3
+    assert worst_coarse.error < 0
+
+    mended, _, _ = liberty_tables(ROOT / "lib" / "re12__tt_025C_1v80.lib", inverter, TT)
+    assert worst(compare(inverter, mended, points, events), between.DELAYS).over < 1

@@ -85,7 +85,15 @@ re12_fa_1_ciouter is a study layout, not a library cell. It has the CI device on
 
 ## Characterisation
 
-`make liberty` runs our own ngspice decks (rerow/characterise/) on the netlists that `signoff extract` writes with wire resistance, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), and writes the Liberty files of the library. Each cell's arcs, side states and table grid are in cells/re12/NAME.toml. Tables are 5 by 5, the transition index is five of the kit's seven points and the load index runs geometrically from 0.5 fF to the cell's max_capacitance. The Verilog models take their specify delays from the typical Liberty, and each model's first line names the table entry. The characteriser refuses a plan of more than 2,000 transients a corner and prints its count and ngspice seconds for each cell and corner; the central four take 350 a corner. Magic's resistance extraction needs the body nets named, so the template draws VPB on the n-well (64/5) and VNB on the p-well (64/59), as the kit's cells do. `python3 -m rerow.views.kit_ratio lib/re12__tt_025C_1v80.lib lib/re12__ss_100C_1v60.lib` sets our inverter and clock buffer tables beside the kit's, and doc/kit_comparison.rst holds its output.
+`make liberty` runs our own ngspice decks (rerow/characterise/) on the netlists that `signoff extract` writes with wire resistance, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), and writes the Liberty files of the library. Each cell's arcs, side states and table grid are in cells/re12/NAME.toml. Every delay, slew and energy table holds the kit's seven transition points (0.01 to 1.5 ns), so our tables read beside the kit's. Where a cell's delay bends too sharply between two of them for OpenSTA's bilinear interpolation, the table also takes their geometric midpoint. The load index runs geometrically from 0.5 fF to the cell's max_capacitance, in as many points as the cell needs. Each grid was chosen from sweeps of its cell's tables on a much finer grid, and the between-point benches hold every interpolated delay and slew of it within 5% or 2 ps of ngspice at both corners.
+
+| cell | transition points (ns) | load points | transients a corner |
+|---|---|---|---|
+| re12_inv_1 | the kit's seven, 0.4286 and 0.988 | 9 | 81 |
+| re12_clkbuf_8 | the kit's seven | 7 | 49 |
+| re12_fa_1 | the kit's seven and 0.4286 | 5 | 480 |
+
+The Verilog models take their specify delays from the typical Liberty, and each model's first line names the table entry. The characteriser refuses a plan of more than 2,000 transients a corner and prints its count and ngspice seconds for each cell and corner. The central four take 610 a corner. Magic's resistance extraction needs the body nets named, so the template draws VPB on the n-well (64/5) and VNB on the p-well (64/59), as the kit's cells do. `python3 -m rerow.views.kit_ratio lib/re12__tt_025C_1v80.lib lib/re12__ss_100C_1v60.lib` sets our inverter and clock buffer tables beside the kit's, and doc/kit_comparison.rst holds its output.
 
 Our energy tables follow one convention, which the header comment of each Liberty file repeats: an `internal_power` entry is the energy drawn from the supplies for one output edge, less leakage, with the whole CV^2 of the load taken off the rising output edge. The kit's files take half of CV^2 from each edge, so only the sum of a rise and a fall compares with theirs, and doc/energy_leakage.rst sets those sums beside the kit's (`make energy`). Three points about the energy tables matter to a power tool. Where an input edge switches both outputs of re12_fa_1, the whole energy of that edge is given to each output pin, as signoff's arcs check counts it, so a tool that adds both pins counts such an edge twice. Each SUM table holds the mean over its two side states. signoff's check holds that mean to the range of the states (35.5 to 98.8 fJ at tt at its grid point, against a mean of 67.4 fJ), which it meets, but the mean is not within a factor of 1.35 of the costlier state alone. Where a CI edge makes SUM rise while COUT falls, the CV^2 of SUM's load comes off that edge too, so the COUT fall table related to CI has it taken off.
 
