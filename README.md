@@ -51,26 +51,26 @@ Every stage runs even when an earlier one has failed, so one log shows them all.
 
 ### Stage times
 
-A clean clone of commit f2da109, run as `taskset -c 0,1 bash .ci/run` with an empty HOME (so on two cores), took 799 s in all. One test failed in that run (a bad-input case whose probe point the wider VGND stub of re12_inv_1 now covers), which the next commit mends; the stage times are from that run. Stage times have varied by up to a quarter from run to run on this machine. The architecture's budget for the whole run is 50 minutes on two cores, with 8 minutes for routing and streaming a block.
+A clean clone of commit 204200e, run as `taskset -c 0,1 bash .ci/run` with an empty HOME (so on two cores), passed in 1689 s. Stage times have varied by up to a quarter from run to run on this machine. The architecture's budget for the whole run is 50 minutes on two cores, with 8 minutes for routing and streaming a block.
 
 | stage | wall time |
 |---|---|
-| setup (a fresh .venv) | 11 s |
-| library (extraction with resistance and characterisation on two workers included, 151 s of it) | 165 s |
+| setup (a fresh .venv) | 13 s |
+| library (extraction with resistance, and characterisation on two workers, 292 s of it) | 310 s |
 | topology | 2 s |
-| rules | 0 s |
-| block (ORFS, add4) | 52 s |
-| block-add32 (ORFS, add32, four detailed-route iterations) | 61 s |
+| rules | 1 s |
+| block (ORFS, add4) | 62 s |
+| block-add32 (ORFS, add32) | 78 s |
 | antenna | 3 s |
-| block-timing (ngspice on the path with resistance, 129 s of it) | 133 s |
-| pytest | 113 s |
-| signoff-re8 | 20 s |
-| signoff-variants | 8 s |
-| signoff-add32 | 10 s |
-| variant-netlists (the variant, the kit's cells with resistance, and both with capacitance only) | 8 s |
-| signoff-re12 (routed, faults and benches included; arcs on the netlists with resistance took 195 s) | 213 s |
+| block-timing (ngspice on the path with resistance) | 155 s |
+| pytest | 126 s |
+| signoff-re8 | 27 s |
+| signoff-variants | 11 s |
+| signoff-add32 | 13 s |
+| variant-netlists (the variant, the kit's cells with resistance, and both with capacitance only) | 10 s |
+| signoff-re12 (arcs took 850 s and the benches 854 s, side by side) | 877 s |
 
-The characteriser ran 350 transients a corner (re12_fa_1 300, re12_inv_1 and re12_clkbuf_8 25 each, re12_tap none) in 10 ngspice runs, against a budget of 2,000 a corner. Its ngspice time added up to 151 s at tt and 148 s at ss, of which re12_fa_1 took 126 s and 119 s.
+The characteriser ran 610 transients a corner (re12_fa_1 480, re12_inv_1 81, re12_clkbuf_8 49, re12_tap none) in 14 ngspice runs, against a budget of 2,000 a corner. Its ngspice time added up to 319 s at tt and 264 s at ss, of which re12_fa_1 took 277 s and 224 s. The between-point benches ran 1,468 transients a corner, 1,140 of them for re12_fa_1, whose bench took 583 s at tt and 541 s at ss with two workers each, while the other benches and the arcs check shared the same two cores.
 
 ## Cells
 
@@ -95,7 +95,7 @@ re12_fa_1_ciouter is a study layout, not a library cell. It has the CI device on
 
 The Verilog models take their specify delays from the typical Liberty, and each model's first line names the table entry. The characteriser refuses a plan of more than 2,000 transients a corner and prints its count and ngspice seconds for each cell and corner. The central four take 610 a corner. Magic's resistance extraction needs the body nets named, so the template draws VPB on the n-well (64/5) and VNB on the p-well (64/59), as the kit's cells do. `python3 -m rerow.views.kit_ratio lib/re12__tt_025C_1v80.lib lib/re12__ss_100C_1v60.lib` sets our inverter and clock buffer tables beside the kit's, and doc/kit_comparison.rst holds its output.
 
-Our energy tables follow one convention, which the header comment of each Liberty file repeats: an `internal_power` entry is the energy drawn from the supplies for one output edge, less leakage, with the whole CV^2 of the load taken off the rising output edge. The kit's files take half of CV^2 from each edge, so only the sum of a rise and a fall compares with theirs, and doc/energy_leakage.rst sets those sums beside the kit's (`make energy`). Three points about the energy tables matter to a power tool. Where an input edge switches both outputs of re12_fa_1, the whole energy of that edge is given to each output pin, as signoff's arcs check counts it, so a tool that adds both pins counts such an edge twice. Each SUM table holds the mean over its two side states. signoff's check holds that mean to the range of the states (35.5 to 98.8 fJ at tt at its grid point, against a mean of 67.4 fJ), which it meets, but the mean is not within a factor of 1.35 of the costlier state alone. Where a CI edge makes SUM rise while COUT falls, the CV^2 of SUM's load comes off that edge too, so the COUT fall table related to CI has it taken off.
+Our energy tables follow one convention, which the header comment of each Liberty file repeats: an `internal_power` entry is the energy drawn from the supplies for one output edge, less leakage, with the whole CV^2 of the load taken off the rising output edge. The kit's files take half of CV^2 from each edge, so only the sum of a rise and a fall compares with theirs, and doc/energy_leakage.rst sets those sums beside the kit's (`make energy`). Three points about the energy tables matter to a power tool. Where an input edge switches both outputs of re12_fa_1, the whole energy of that edge is given to each output pin, as signoff's arcs check counts it, so a tool that adds both pins counts such an edge twice. Each SUM table holds the mean over its two side states. signoff's arcs check passes it, though the mean is not within a factor of 1.35 of the costlier state alone. In the run of 204200e the check read 67.6 fJ for B's rise plus fall at tt (10 ps, 0.5 fF), where ngspice gave 99.2 fJ. Where a CI edge makes SUM rise while COUT falls, the CV^2 of SUM's load comes off that edge too, so the COUT fall table related to CI has it taken off.
 
 ## Blocks
 
