@@ -501,3 +501,21 @@ Finding 34 is the fault itself, and 35 to 38 are the review's.
      - low
      - Each count follows its cell's grid.
      - ``test_item_rows_match_the_cell_files`` in tests/test_between.py.
+
+One more fault was found in the documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 39
+     - At 1.60 V the cells slow down when cold, so the ss file (100 C) does not bound a slow part
+       at room temperature.
+     - medium
+     - The README says so. No cold corner is characterised.
+     - the README's Characterisation section.

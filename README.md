@@ -77,7 +77,7 @@ The characteriser ran 610 transients a corner (re12_fa_1 480, re12_inv_1 81, re1
 | cell | function | re12 width | notes |
 |---|---|---|---|
 | re12_inv_1 | Y = !A | 3 sites | |
-| re12_clkbuf_8 | X = A | 11 sites | three input and six output fingers, faster than sky130_fd_sc_hd__clkbuf_8 with rise and fall within 10% |
+| re12_clkbuf_8 | X = A | 11 sites | three input and six output fingers, faster than sky130_fd_sc_hd__clkbuf_8, with rise and fall within 10% at 0.1 ns input and 50 fF; elsewhere in its tables they lie further apart |
 | re12_fa_1 | COUT = maj(A, B, CI), SUM = A ^ B ^ CI | 19 sites | 28-transistor complementary adder, CI next to the COBAR node in both networks, the sum stage reuses COBAR |
 | re12_tap | well ties | 1 site | |
 
@@ -85,7 +85,7 @@ re12_fa_1_ciouter is a study layout, not a library cell. It has the CI device on
 
 ## Characterisation
 
-`make liberty` runs our own ngspice decks (rerow/characterise/) on the netlists that `signoff extract` writes with wire resistance, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), and writes the Liberty files of the library. Each cell's arcs, side states and table grid are in cells/re12/NAME.toml. Every delay, slew and energy table holds the kit's seven transition points (0.01 to 1.5 ns), so our tables read beside the kit's. Where a cell's delay bends too sharply between two of them for OpenSTA's bilinear interpolation, the table also takes their geometric midpoint. The load index runs geometrically from 0.5 fF to the cell's max_capacitance, in as many points as the cell needs. Each grid was chosen from sweeps of its cell's tables on a much finer grid, and the between-point benches hold every interpolated delay and slew of it within 5% or 2 ps of ngspice at both corners.
+`make liberty` runs our own ngspice decks (rerow/characterise/) on the netlists that `signoff extract` writes with wire resistance, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), and writes the Liberty files of the library. The ss file holds at 100 C only. At 1.60 V the cells are slower at lower temperatures, so it does not bound a slow part at room temperature or below, and no cold corner is characterised. Each cell's arcs, side states and table grid are in cells/re12/NAME.toml. Every delay, slew and energy table holds the kit's seven transition points (0.01 to 1.5 ns), so our tables read beside the kit's. Where a cell's delay bends too sharply between two of them for OpenSTA's bilinear interpolation, the table also takes their geometric midpoint. The load index runs geometrically from 0.5 fF to the cell's max_capacitance, in as many points as the cell needs. Each grid was chosen from sweeps of its cell's tables on a much finer grid, and the between-point benches hold every interpolated delay and slew of it within 5% or 2 ps of ngspice at both corners.
 
 | cell | transition points (ns) | load points | transients a corner |
 |---|---|---|---|
