@@ -1,4 +1,4 @@
-# Shared fixtures: the templates, a library built once into pytest's temporary folder, layout edits and the routed add4 netlist
+# Shared fixtures: the templates, the characterisation files of the inverter and the adder, a library built once into pytest's temporary folder, layout edits and the routed add4 netlist
 
 import os
 import re
@@ -8,6 +8,7 @@ import klayout.db as db
 import pytest
 
 from blocks.add4.test import exhaustive
+from rerow.characterise import cellfile
 from rerow.draw import draw
 from rerow.retarget import retarget, write
 from rerow.rules import LAYERS
@@ -16,6 +17,16 @@ from rerow.template import named
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("inv_1", "tap", "clkbuf_8", "fa_1")
+
+
+@pytest.fixture(scope="session")
+def inverter():
+    return cellfile.read(ROOT / "cells" / "re12" / "re12_inv_1.toml")
+
+
+@pytest.fixture(scope="session")
+def adder():
+    return cellfile.read(ROOT / "cells" / "re12" / "re12_fa_1.toml")
 
 
 @pytest.fixture(scope="session")

@@ -25,16 +25,6 @@ CASES = ROOT / "tests" / "cases" / "between"
 TT = CORNERS["tt"]
 
 
-@pytest.fixture(scope="module")
-def inverter():
-    return cellfile.read(CELLS / "re12_inv_1.toml")
-
-
-@pytest.fixture(scope="module")
-def adder():
-    return cellfile.read(CELLS / "re12_fa_1.toml")
-
-
 def plane(transition, load):
     """A delay in ns that is linear in both indices, so bilinear interpolation is exact."""
     return 0.02 + 0.3 * transition + 4.0 * load

@@ -64,16 +64,6 @@ def first_point(cell, walk, transition=0.0531329, load=0.0005):
     return simulate.plan(cell, 0, 0, transition, load, walk, VDD)
 
 
-@pytest.fixture(scope="module")
-def inverter():
-    return cellfile.read(CELLS / "re12_inv_1.toml")
-
-
-@pytest.fixture(scope="module")
-def adder():
-    return cellfile.read(CELLS / "re12_fa_1.toml")
-
-
 # the slowest side state
 def test_slowest_in_both_orders():
     early, late = ("B=0 CI=1", 100 * PS, 30 * PS), ("B=1 CI=0", 120 * PS, 20 * PS)
