@@ -12,7 +12,7 @@ from pathlib import Path
 
 from benches.measure import figure_line
 from benches.spice import BenchError, corner, environment_path
-from rerow.characterise import cellfile
+from rerow.characterise import cellfile, simulate as decks
 from rerow.characterise.cellfile import CellFileError
 from rerow.characterise.jobs import CORNERS, TIMING, CharacteriseError, batches, point_figures, run_job
 from rerow.spice.netlist import NetlistError
@@ -160,10 +160,15 @@ def compare(cell, tables, points, events):
 
 # simulation
 def simulate(cell, conditions, header, netlist, folder, points, workers):
-    """The measured edges at each point, keyed by its position in points."""
+    """The measured edges at each point, keyed by its position in points.
+
+    Every edge has a transient of its own and starts from the operating point, as signoff's arcs
+    check starts, whatever the characteriser puts together in one transient.
+    """
     targets = [(number, transition, load) for number, (_, transition, load) in enumerate(points)]
+    groups = decks.alone(decks.needed_edges(cell))
     jobs, transients, _ = batches(cell, conditions, Path(netlist).resolve(), None, Path(folder).resolve(), targets,
-                                  header=Path(header).resolve())
+                                  header=Path(header).resolve(), groups=groups)
     started = time.monotonic()
     events = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -13,7 +13,7 @@ from benches.between import Item, between_points, compare, figures, liberty_tabl
 from benches.liberty_crosscheck import liberty_delays
 from benches.spice import BenchError
 from test_benches import covers, pending_keys
-from rerow.characterise import cellfile, writer
+from rerow.characterise import cellfile, simulate, writer
 from rerow.characterise.jobs import CORNERS, TIMING
 from rerow.spice.netlist import model_library, model_section
 from rerow.views import liberty
@@ -23,6 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells" / "re12"
 CASES = ROOT / "tests" / "cases" / "between"
 TT = CORNERS["tt"]
+SS = CORNERS["ss"]
 
 
 def plane(transition, load):
@@ -347,3 +348,33 @@ def test_bench_finds_the_five_by_five_tables_optimistic(tmp_path, inverter):
 
     mended, _, _ = liberty_tables(ROOT / "lib" / "re12__tt_025C_1v80.lib", inverter, TT)
     assert worst(compare(inverter, mended, points, events), between.DELAYS).over < 1
+
+
+def test_bench_runs_every_edge_in_a_transient_of_its_own(tmp_path, monkeypatch, adder):
+    """Each edge starts from the operating point, as signoff's arcs check starts, whatever the characteriser does."""
+    seen = []
+
+    def planned(*arguments, groups=None, **keywords):
+        seen.append(groups)
+        return [], 0, 0
+
+    monkeypatch.setattr(between, "batches", planned)
+    between.simulate(adder, SS, tmp_path / "header", tmp_path / "netlist", tmp_path, [("both", 0.1, 0.001)], 1)
+    assert seen == [[[edge] for edge in simulate.needed_edges(adder)]]
+
+
+def test_bench_finds_the_rise_after_a_fall_optimistic(tmp_path, adder):
+    """The ss tables as the characteriser made them with each rise right after a fall on one cell, at their worst point."""
+    netlist = ROOT / "build" / "extracted" / "re12_fa_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} does not exist; `make library` writes it")
+    header = tmp_path / "header.spice"
+    header.write_text(f"* ss\n{model_section(model_library(), 'ss')}.temp 100\n")
+    old, index_1, index_2 = liberty_tables(CASES / "after_a_fall" / "re12__ss_100C_1v60.lib", adder, SS)
+    points = [("both", math.sqrt(index_1[-2] * index_1[-1]), math.sqrt(index_2[0] * index_2[1]))]
+    events = between.simulate(adder, SS, header, netlist, tmp_path / "work", points, 1)
+
+    found = worst(compare(adder, old, points, events), between.SLEWS)
+    assert (found.related, found.pin, found.kind) == ("CI", "COUT", "rise_transition")
+    assert found.over > 1 and found.error < 0
+    shutil.rmtree(tmp_path / "work")

@@ -48,16 +48,18 @@ def jobs_of(cell, corner, netlist, models, work):
     return batches(cell, corner, netlist, models, work, targets, leakage=True)
 
 
-def batches(cell, corner, netlist, models, work, targets, leakage=False, header=None):
+def batches(cell, corner, netlist, models, work, targets, leakage=False, header=None, groups=None):
     """ngspice runs that measure every needed edge at each (table, transition, load) of targets.
 
     Returns the jobs, the transient count and the edges a target. Leakage states go with the
-    first run where asked for; header, where given, replaces the model library and temperature.
+    first run where asked for; header, where given, replaces the model library and temperature;
+    groups, where given, replaces the characteriser's edges of each transient.
     """
     vdd = corner["vdd"]
     states = [tuple(state[pin] for pin in cell.inputs) for state in cell.legal_states()] if cell.inputs else [()]
     states = states if leakage else []
-    groups = simulate.transients(simulate.needed_edges(cell)) if cell.outputs else []
+    if groups is None:
+        groups = simulate.transients(simulate.needed_edges(cell)) if cell.outputs else []
     points = []
     for table, transition, load in targets:
         for walk in groups:

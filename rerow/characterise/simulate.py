@@ -81,6 +81,11 @@ def transients(edges):
     return groups
 
 
+def alone(edges):
+    """Every edge in a transient of its own, so that each starts from the operating point."""
+    return [[edge] for edge in edges]
+
+
 # timing of one point
 def plan(cell, index, table, transition, load, walk, vdd):
     """Times of every edge of one transient at one table point, scaled to its slew and load.

@@ -107,7 +107,7 @@ The dense block add32 (blocks/add32/) is not planned around the cells. It is a 3
 
 ## Benches
 
-Our own benches live in benches/ and run as command benches of signoff/re12.toml at tt and ss, on the netlists that `signoff extract` writes. The kit's cells are extracted with resistance too, through a configuration of their own (signoff/kit.toml, only ever passed to `signoff extract --to build/extracted/kit`), and signoff/c-only.toml writes both sides with capacitance only for the resistance ratios; the benches read these by path and refuse a netlist with the wrong kind of parasitics. `kit_inv_1`, `kit_clkbuf_8` and `kit_fa_1` set each central cell beside its kit twin, with and without wire resistance, and `ci_placement` compares CI to COUT of the two adder layouts in a rippling chain. `between_inv_1`, `between_clkbuf_8` and `between_fa_1` hold our Liberty between its index points, where OpenSTA interpolates. Each re-simulates every delay and slew table of its cell at the geometric midpoints of neighbouring transitions, of neighbouring loads and of both, with the slowest side state for delays and the widest edge for slews, and compares the value OpenSTA reads from the committed Liberty with ngspice. A row fails where any item is off by more than 5% or 2 ps, and every item is written to between.csv in the bench's run folder. `make liberty-crosscheck` compares one kit delay from our bench code with the kit's own Liberty through OpenSTA, and the pytest suite runs it. `make energy` sets the internal energy over a rise and a fall, the leakage and the input capacitance of each cell beside its kit twin, and checks both Liberty readings once in ngspice; doc/energy_leakage.rst holds its output, and the pytest suite runs it.
+Our own benches live in benches/ and run as command benches of signoff/re12.toml at tt and ss, on the netlists that `signoff extract` writes. The kit's cells are extracted with resistance too, through a configuration of their own (signoff/kit.toml, only ever passed to `signoff extract --to build/extracted/kit`), and signoff/c-only.toml writes both sides with capacitance only for the resistance ratios; the benches read these by path and refuse a netlist with the wrong kind of parasitics. `kit_inv_1`, `kit_clkbuf_8` and `kit_fa_1` set each central cell beside its kit twin, with and without wire resistance, and `ci_placement` compares CI to COUT of the two adder layouts in a rippling chain. `between_inv_1`, `between_clkbuf_8` and `between_fa_1` hold our Liberty between its index points, where OpenSTA interpolates. Each re-simulates every delay and slew table of its cell at the geometric midpoints of neighbouring transitions, of neighbouring loads and of both, with the slowest side state for delays and the widest edge for slews, each edge in a transient of its own from the operating point as signoff's arcs check starts, and compares the value OpenSTA reads from the committed Liberty with ngspice. A row fails where any item is off by more than 5% or 2 ps, and every item is written to between.csv in the bench's run folder. `make liberty-crosscheck` compares one kit delay from our bench code with the kit's own Liberty through OpenSTA, and the pytest suite runs it. `make energy` sets the internal energy over a rise and a fall, the leakage and the input capacitance of each cell beside its kit twin, and checks both Liberty readings once in ngspice; doc/energy_leakage.rst holds its output, and the pytest suite runs it.
 
 ## Repository layout
 
