@@ -502,7 +502,7 @@ Finding 34 is the fault itself, and 35 to 38 are the review's.
      - Each count follows its cell's grid.
      - ``test_item_rows_match_the_cell_files`` in tests/test_between.py.
 
-One more fault was found in the documents.
+Two more faults were found, one in the documents and one in the characteriser.
 
 .. list-table::
    :header-rows: 1
@@ -519,3 +519,9 @@ One more fault was found in the documents.
      - medium
      - The README says so. No cold corner is characterised.
      - the README's Characterisation section.
+   * - 40
+     - Each rise followed a fall on one cell. re12_fa_1's COUT rise at ss came out 3% narrower,
+       1.08 times the allowance between points.
+     - medium
+     - Every edge on its own copy, from the operating point.
+     - the between-point benches.

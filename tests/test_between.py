@@ -364,7 +364,7 @@ def test_bench_runs_every_edge_in_a_transient_of_its_own(tmp_path, monkeypatch, 
 
 
 def test_bench_finds_the_rise_after_a_fall_optimistic(tmp_path, adder):
-    """The ss tables as the characteriser made them with each rise right after a fall on one cell, at their worst point."""
+    """The ss tables as the characteriser made them with each rise right after a fall on one copy, at their worst point, and the committed ones."""
     netlist = ROOT / "build" / "extracted" / "re12_fa_1.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} does not exist; `make library` writes it")
@@ -377,4 +377,7 @@ def test_bench_finds_the_rise_after_a_fall_optimistic(tmp_path, adder):
     found = worst(compare(adder, old, points, events), between.SLEWS)
     assert (found.related, found.pin, found.kind) == ("CI", "COUT", "rise_transition")
     assert found.over > 1 and found.error < 0
+
+    mended, _, _ = liberty_tables(ROOT / "lib" / "re12__ss_100C_1v60.lib", adder, SS)
+    assert worst(compare(adder, mended, points, events), between.SLEWS).over < 1
     shutil.rmtree(tmp_path / "work")

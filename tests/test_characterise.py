@@ -29,34 +29,36 @@ NS = 1e-9
 def waveforms(cell, point, delays, slew=40 * PS, reach=1.0):
     """Inputs as the deck drives them and outputs that cross 50% a given delay after their input.
 
-    delays(edge, output) gives the delay of an output that switches on that edge. The outputs
-    move as straight ramps with the given 20 to 80% slew and stop at reach of the swing.
+    Every copy of the cell in the deck gets its own waveforms. delays(edge, output) gives the
+    delay of an output that switches on that edge. The outputs move as straight ramps with the
+    given 20 to 80% slew and stop at reach of the swing.
     """
     times = [index * PS for index in range(int(point.stop / PS) + 1)]
     if times[-1] < point.stop:
         times.append(point.stop)
     data = {"time": times}
-    for pin in cell.inputs:
-        levels = [float(value) for value in simulate.pwl(cell, pin, point, VDD).split()]
-        data[f"v({pin.lower()})"] = piecewise(list(zip(levels[0::2], levels[1::2])), times)
-        data[f"i(v{pin.lower()})"] = [0.0] * len(times)
-    for name, _ in simulate.SUPPLIES:
-        data[f"i(v{name.lower()})"] = [0.0] * len(times)
-
     full = slew / 0.6
-    for output, function in cell.outputs.items():
-        state = dict(zip(cell.inputs, point.edges[0].before))
-        level = cell.logic(function, state) * VDD
-        points = [(0.0, level)]
-        for edge in point.edges:
-            new = cell.logic(function, dict(zip(cell.inputs, edge.after))) * VDD
-            if new != level:
-                middle = edge.start + point.ramp / 2 + delays(edge, output)
-                target = level + (new - level) * reach
-                points += [(middle - full / 2, level), (middle - full / 2 + full * reach, target)]
-                level = target
-        points.append((point.stop, level))
-        data[f"v({output.lower()})"] = piecewise(points, times)
+    for copy in range(simulate.copies([point])):
+        for pin in cell.inputs:
+            levels = [float(value) for value in simulate.pwl(cell, pin, point, VDD, copy).split()]
+            data[f"v({simulate.node(pin, copy)})"] = piecewise(list(zip(levels[0::2], levels[1::2])), times)
+            data[f"i(v{simulate.node(pin, copy)})"] = [0.0] * len(times)
+        for name, _ in simulate.SUPPLIES:
+            data[f"i(v{simulate.node(name, copy)})"] = [0.0] * len(times)
+
+        mine = [edge for edge in point.edges if edge.copy == copy]
+        for output, function in cell.outputs.items():
+            level = cell.logic(function, dict(zip(cell.inputs, mine[0].before))) * VDD
+            points = [(0.0, level)]
+            for edge in mine:
+                new = cell.logic(function, dict(zip(cell.inputs, edge.after))) * VDD
+                if new != level:
+                    middle = edge.start + point.ramp / 2 + delays(edge, output)
+                    target = level + (new - level) * reach
+                    points += [(middle - full / 2, level), (middle - full / 2 + full * reach, target)]
+                    level = target
+            points.append((point.stop, level))
+            data[f"v({simulate.node(output, copy)})"] = piecewise(points, times)
     return data
 
 
@@ -394,3 +396,79 @@ def test_budget_one_past_the_limit_fails_in_either_order(first, second):
 def test_legal_rule_drops_states():
     cell = cellfile.read(CASES / "legal.toml")
     assert cell.legal_states() == [{"S": 0, "S_N": 1}, {"S": 1, "S_N": 0}]
+
+
+# every edge from the operating point
+def carry_edges(adder):
+    """CI's fall and rise with A=1 and B=0, the wider of COUT's two side states."""
+    edges = [edge for edge in simulate.needed_edges(adder) if edge.pin == "CI" and edge.before[:2] == (1, 0)]
+    fall, rise = sorted(edges, key=lambda edge: edge.rising)
+    return fall, rise
+
+
+def test_each_edge_of_a_transient_has_its_own_copy(adder):
+    fall, rise = carry_edges(adder)
+    point = simulate.plan(adder, 0, 0, 1.5, 0.0005, [fall, rise], 1.6)
+    assert [edge.copy for edge in point.edges] == [0, 1]
+    assert [edge.start for edge in point.edges] == [simulate.FIRST_EDGE] * 2
+    assert point.stop == pytest.approx(simulate.FIRST_EDGE + point.window)
+    # each copy's CI starts where its own edge starts: high before the fall, low before the rise
+    assert simulate.pwl(adder, "CI", point, 1.6, 0).split()[1] == f"{1.6:.9e}"
+    assert simulate.pwl(adder, "CI", point, 1.6, 1).split()[1] == f"{0.0:.9e}"
+    assert simulate.pwl(adder, "A", point, 1.6, 1).split()[1] == f"{1.6:.9e}"
+
+
+def test_a_copy_without_an_edge_holds_the_first_edges_state(adder):
+    fall, _ = carry_edges(adder)
+    point = simulate.plan(adder, 0, 0, 1.5, 0.0005, [fall], 1.6)
+    held = [simulate.pwl(adder, pin, point, 1.6, 1).split() for pin in adder.inputs]
+    assert [values[1::2] for values in held] == [[f"{1.6:.9e}"] * 2, [f"{0.0:.9e}"] * 2, [f"{1.6:.9e}"] * 2]
+
+
+def test_deck_has_a_cell_sources_and_loads_for_each_copy_and_leakage_from_the_first(adder):
+    fall, rise = carry_edges(adder)
+    point = simulate.plan(adder, 0, 0, 1.5, 0.0005, [fall, rise], 1.6)
+    text, vectors = simulate.deck(adder, CORNERS["ss"], CELLS / "re12_fa_1.spice", "models", [(0, 0, 0)], [point], 1.6)
+    assert re.search(r"^xcell a b ci cout sum ", text, re.M) and re.search(r"^xcell_1 a_1 b_1 ci_1 cout_1 sum_1 ", text, re.M)
+    for name in ("vvpwr_1 vpwr_1 0 1.6", "vci_1 ci_1 0", "cload_cout_1 cout_1 0", "alter cload_sum_1 = 5.000000e-16"):
+        assert name in text
+    leakage = re.search(r"^let leakage0 = (.*)$", text, re.M)[1]
+    assert "i(vvpwr)" in leakage and "_1" not in leakage
+    assert vectors == simulate.vectors_of(adder, 0) + simulate.vectors_of(adder, 1)
+    assert "v(cout_1)" in vectors and "i(vvpwr_1)" in vectors
+
+
+def test_events_read_each_edge_on_its_own_copy(adder):
+    fall, rise = carry_edges(adder)
+    point = simulate.plan(adder, 0, 0, 0.0531329, 0.0005, [fall, rise], VDD)
+    delays = {True: 70 * PS, False: 40 * PS}
+    found = simulate.events(adder, point, waveforms(adder, point, lambda edge, output: delays[edge.rising]), VDD)
+    assert [event["rising"] for event in found] == [False, True]
+    assert found[0]["outputs"]["COUT"]["delay"] == pytest.approx(40 * PS, abs=0.01 * PS)
+    assert found[1]["outputs"]["COUT"]["delay"] == pytest.approx(70 * PS, abs=0.01 * PS)
+
+
+def test_copies_measure_as_each_edge_alone_and_a_rise_after_a_fall_does_not(tmp_path, adder):
+    """ngspice at ss, 1.5 ns and 0.5 fF: CI's fall and rise on two copies, the rise alone, and the rise after the fall on one copy."""
+    netlist = ROOT / "build" / "extracted" / "re12_fa_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} does not exist; `make library` writes it")
+    fall, rise = carry_edges(adder)
+    vdd = CORNERS["ss"]["vdd"]
+    copies = simulate.plan(adder, 0, 0, 1.5, 0.0005, [fall, rise], vdd)
+    alone = simulate.plan(adder, 1, 0, 1.5, 0.0005, [rise], vdd)
+    after = simulate.plan(adder, 2, 0, 1.5, 0.0005, [fall, rise], vdd)
+    # the arrangement the characteriser no longer uses: the rise on the first copy, one window after the fall
+    after.edges[1].copy = 0
+    after.edges[1].start, after.edges[1].end = after.edges[0].end, after.edges[0].end + after.window
+    after.stop = after.edges[1].end
+    after.step = after.window / simulate.SAMPLES_PER_WINDOW
+    text, vectors = simulate.deck(adder, CORNERS["ss"], netlist.resolve(), model_library(), [], [copies, alone, after], vdd)
+    simulate.run(tmp_path, text)
+    width = {point.index: [event["outputs"]["COUT"]["slew"] for event in
+                           simulate.read_point(tmp_path, adder, point, vectors, vdd) if event["rising"]][0]
+             for point in (copies, alone, after)}
+    print(f"COUT rise transition: {width[0] * 1e12:.2f} ps on two copies, {width[1] * 1e12:.2f} ps alone, "
+          f"{width[2] * 1e12:.2f} ps after the fall")
+    assert width[0] == pytest.approx(width[1], rel=0.005)
+    assert width[2] < 0.98 * width[1]

@@ -9,6 +9,6 @@ module re12_clkbuf_8 (A, VGND, VNB, VPB, VPWR, X);
   assign X = A;
 
   specify
-    (A +=> X) = (0.0804162, 0.0907043);
+    (A +=> X) = (0.080382, 0.0907091);
   endspecify
 endmodule

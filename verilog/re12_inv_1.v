@@ -9,6 +9,6 @@ module re12_inv_1 (A, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~A;
 
   specify
-    (A -=> Y) = (0.0812104, 0.0463845);
+    (A -=> Y) = (0.0811824, 0.0463788);
   endspecify
 endmodule

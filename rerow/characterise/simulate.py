@@ -26,6 +26,7 @@ class Edge:
     after: tuple
     start: float = 0.0
     end: float = 0.0
+    copy: int = 0
 
 
 @dataclass
@@ -63,12 +64,13 @@ def needed_edges(cell):
 
 
 def transients(edges):
-    """The edges grouped two to a transient: an input falls and then rises, in one side state.
+    """The edges two to a transient: an input's fall and its rise in one side state.
 
-    The fall must start from the operating point. In re12_fa_1 at tt, floating stack nodes left
-    by an earlier edge made falling delays up to 7% faster than from the operating point, which
-    is where signoff's arcs check starts. A rise right after the fall stayed within 0.25% of a
-    rise from the operating point, so it can share the transient.
+    Each edge of a transient runs on its own copy of the cell, so every edge starts from the
+    operating point, where signoff's arcs check starts. An edge that follows another on the same
+    copy starts from the stack nodes that the first one left: in re12_fa_1 that made falls up to
+    7% faster at tt, and the COUT rise after a CI fall 3% narrower at ss (1.5 ns, 0.5 fF). Two
+    copies for one edge's time cost about what one copy for two edges' time does.
     """
     groups = []
     for edge in edges:
@@ -82,35 +84,44 @@ def transients(edges):
 
 
 def alone(edges):
-    """Every edge in a transient of its own, so that each starts from the operating point."""
+    """Every edge in a transient of its own, on one copy of the cell."""
     return [[edge] for edge in edges]
 
 
 # timing of one point
 def plan(cell, index, table, transition, load, walk, vdd):
-    """Times of every edge of one transient at one table point, scaled to its slew and load.
+    """Times of the edges of one transient at one table point, scaled to its slew and load.
 
-    Each edge gets a window long enough for the output to settle: the cell's own settling time at
-    no load, and an estimate of the output slew that grows with the load up to 1.6 ns at
-    max_capacitance (at 1.8 V; it grows as 1/V^2 at a lower supply).
+    The edges of walk start together, each on its own copy of the cell. The window is long
+    enough for the outputs to settle: the cell's own settling time at no load, and an estimate of
+    the output slew that grows with the load up to 1.6 ns at max_capacitance (at 1.8 V; it grows
+    as 1/V^2 at a lower supply).
     """
     ramp = transition * 1e-9 / 0.6
     estimate = 0.05e-9 + 1.6e-9 * load / cell.max_capacitance * (1.8 / vdd) ** 2
     window = ramp + cell.settle * 1e-9 * (1.8 / vdd) ** 2 + 5 * estimate
-    edges = []
-    moment = FIRST_EDGE
-    for edge in walk:
-        edges.append(Edge(edge.pin, edge.rising, edge.before, edge.after, moment, moment + window))
-        moment += window
-    step = window / SAMPLES_PER_WINDOW
-    return Point(index, table, transition, load, ramp, window, moment, step, edges)
+    edges = [Edge(edge.pin, edge.rising, edge.before, edge.after, FIRST_EDGE, FIRST_EDGE + window, copy)
+             for copy, edge in enumerate(walk)]
+    stop = FIRST_EDGE + window
+    return Point(index, table, transition, load, ramp, window, stop, window / SAMPLES_PER_WINDOW, edges)
 
 
-def pwl(cell, pin, point, vdd):
+def copies(points):
+    """Copies of the cell that a deck needs: one for each edge of its largest transient."""
+    return max([len(point.edges) for point in points] + [1])
+
+
+def pwl(cell, pin, point, vdd, copy=0):
+    """The source of one input of one copy: held at the before state of that copy's edge, then its ramp.
+
+    A copy without an edge at this point holds the before state of the point's first edge.
+    """
     position = cell.inputs.index(pin)
-    level = point.edges[0].before[position] if point.edges else 0
+    mine = [edge for edge in point.edges if edge.copy == copy]
+    held = mine[0] if mine else (point.edges[0] if point.edges else None)
+    level = held.before[position] if held else 0
     values = [0.0, level * vdd]
-    for edge in point.edges:
+    for edge in mine:
         if edge.pin != pin:
             continue
         values += [edge.start, (1 - edge.after[position]) * vdd, edge.start + point.ramp, edge.after[position] * vdd]
@@ -119,12 +130,21 @@ def pwl(cell, pin, point, vdd):
 
 
 # deck
-def node(pin):
-    return pin.lower()
+def node(pin, copy=0):
+    """The node of a port on a copy of the cell: the first copy keeps the port's name."""
+    return pin.lower() if copy == 0 else f"{pin.lower()}_{copy}"
+
+
+def vectors_of(cell, copy):
+    names = [f"v({node(pin, copy)})" for pin in cell.inputs + list(cell.outputs)]
+    return names + [f"i(v{node(pin, copy)})" for pin in cell.inputs] + [f"i(v{node(pin, copy)})" for pin, _ in SUPPLIES]
 
 
 def deck(cell, corner, netlist, models, states, points, vdd, header=None):
-    """One ngspice deck; the models come from a section of the model library, or from a header that holds them and the temperature."""
+    """One ngspice deck; the models come from a section of the model library, or from a header that holds them and the temperature.
+
+    Leakage is measured on the first copy of the cell; every copy holds the same state.
+    """
     ports = subckt_ports(netlist).get(cell.name)
     if ports is None:
         raise SimulationError(f"{netlist}: no .subckt {cell.name}")
@@ -134,26 +154,29 @@ def deck(cell, corner, netlist, models, states, points, vdd, header=None):
             f"{netlist}: {cell.name} has ports {' '.join(ports)}, the characterisation file {' '.join(sorted(known))}"
         )
     outputs = list(cell.outputs)
+    count = copies(points)
     lines = [
         f"* {cell.name} at {corner['name']}, {vdd:g} V, {corner['temp']:g} C: {len(states)} leakage states, "
-        f"{len(points)} transients",
+        f"{len(points)} transients on {count} {'copy' if count == 1 else 'copies'} of the cell",
         *([f".include {header}"] if header else [f".lib {models} {corner['process']}", f".temp {corner['temp']:g}"]),
         f".include {netlist}",
-        f"xcell {' '.join(node(port) for port in ports)} {cell.name}",
     ]
-    for pin, high in SUPPLIES:
-        lines.append(f"v{node(pin)} {node(pin)} 0 {vdd if high else 0:g}")
-    for pin in cell.inputs:
-        lines.append(f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)")
-    for pin in outputs:
-        lines.append(f"cload_{node(pin)} {node(pin)} 0 1f")
+    for copy in range(count):
+        lines.append(f"{node('xcell', copy)} {' '.join(node(port, copy) for port in ports)} {cell.name}")
+        for pin, high in SUPPLIES:
+            lines.append(f"v{node(pin, copy)} {node(pin, copy)} 0 {vdd if high else 0:g}")
+        for pin in cell.inputs:
+            lines.append(f"v{node(pin, copy)} {node(pin, copy)} 0 pwl(0 0 1 0)")
+        for pin in outputs:
+            lines.append(f"cload_{node(pin, copy)} {node(pin, copy)} 0 1f")
     lines.append(OPTIONS)
 
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
     supplies = [f"{vdd if high else 0:g}*i(v{node(pin)})" for pin, high in SUPPLIES]
     for number, state in enumerate(states):
-        for pin, level in zip(cell.inputs, state):
-            lines.append(f"alter @v{node(pin)}[pwl] = [ 0 {level * vdd:g} 1 {level * vdd:g} ]")
+        for copy in range(count):
+            for pin, level in zip(cell.inputs, state):
+                lines.append(f"alter @v{node(pin, copy)}[pwl] = [ 0 {level * vdd:g} 1 {level * vdd:g} ]")
         # every source counts, the input drivers too, since gate leakage flows through them
         drivers = [f"{level * vdd:g}*i(v{node(pin)})" for pin, level in zip(cell.inputs, state)]
         lines.append("op")
@@ -161,15 +184,15 @@ def deck(cell, corner, netlist, models, states, points, vdd, header=None):
         lines.append(f"print leakage{number}")
         lines.append("destroy all")
 
-    vectors = [f"v({node(pin)})" for pin in cell.inputs + outputs]
-    vectors += [f"i(v{node(pin)})" for pin in cell.inputs] + [f"i(v{node(pin)})" for pin, _ in SUPPLIES]
+    vectors = [name for copy in range(count) for name in vectors_of(cell, copy)]
     if points:
         lines.append(f"save {' '.join(vectors)}")
     for point in points:
-        for pin in cell.inputs:
-            lines.append(f"alter @v{node(pin)}[pwl] = [ {pwl(cell, pin, point, vdd)} ]")
-        for pin in outputs:
-            lines.append(f"alter cload_{node(pin)} = {point.load * 1e-12:.6e}")
+        for copy in range(count):
+            for pin in cell.inputs:
+                lines.append(f"alter @v{node(pin, copy)}[pwl] = [ {pwl(cell, pin, point, vdd, copy)} ]")
+            for pin in outputs:
+                lines.append(f"alter cload_{node(pin, copy)} = {point.load * 1e-12:.6e}")
         lines.append(f"tran {point.step:.6e} {point.stop:.9e} 0 {point.step:.6e}")
         lines.append(f"wrdata point{point.index}.txt {' '.join(vectors)}")
         lines.append("destroy all")
@@ -207,7 +230,7 @@ def events(cell, point, data, vdd):
     found = []
     for edge in point.edges:
         direction = "rise" if edge.rising else "fall"
-        pin = node(edge.pin)
+        pin = node(edge.pin, edge.copy)
         start = waves.crossing(time, data[f"v({pin})"], vdd / 2, direction, edge.start, edge.end)
         record = {
             "pin": edge.pin,
@@ -223,7 +246,7 @@ def events(cell, point, data, vdd):
         supply = [0.0] * len(time)
         for name, high in SUPPLIES:
             if high:
-                current = data[f"i(v{node(name)})"]
+                current = data[f"i(v{node(name, edge.copy)})"]
                 supply = [total - vdd * value for total, value in zip(supply, current)]
         energy = waves.integral(time, supply, edge.start, edge.end)
         energy -= waves.value_at(time, supply, edge.end) * (edge.end - edge.start)
@@ -232,7 +255,7 @@ def events(cell, point, data, vdd):
         after = dict(zip(cell.inputs, edge.after))
         for output, function in cell.outputs.items():
             old, new = cell.logic(function, before), cell.logic(function, after)
-            values = data[f"v({node(output)})"]
+            values = data[f"v({node(output, edge.copy)})"]
             waves.settle(time, values, vdd, "rise" if new else "fall", edge.end, edge.end, SETTLED)
             if old == new:
                 continue

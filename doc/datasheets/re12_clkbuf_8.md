@@ -28,7 +28,7 @@ Delays are taken from 50% of the input to 50% of the output, transitions from 20
 
 | arc | sense | delay rise tt | delay fall tt | transition rise tt | transition fall tt | delay rise ss | delay fall ss | transition rise ss | transition fall ss |
 |---|---|---|---|---|---|---|---|---|---|
-| A to X | positive_unate | 80.4 | 90.7 | 23.0 | 20.4 | 108.2 | 117.8 | 30.9 | 28.6 |
+| A to X | positive_unate | 80.4 | 90.7 | 22.9 | 20.4 | 108.2 | 117.8 | 30.9 | 28.5 |
 
 ## Leakage
 
@@ -44,7 +44,7 @@ Internal energy per edge, drawn from the supplies less leakage and less the ener
 
 | pin | related pin | rise tt (fJ) | fall tt (fJ) | rise ss (fJ) | fall ss (fJ) |
 |---|---|---|---|---|---|
-| X | A | 38.75 | 64.06 | 32.08 | 51.29 |
+| X | A | 38.79 | 64.06 | 32.11 | 51.29 |
 
 ## Layout
 

@@ -12,9 +12,9 @@ Every figure on this page is read from the Liberty files at tt (1.80 V, 25 C) an
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 10.16 | 10.00 |  |
-| B | input | 10.04 | 9.88 |  |
-| CI | input | 7.77 | 7.66 |  |
+| A | input | 10.17 | 10.02 |  |
+| B | input | 10.07 | 9.91 |  |
+| CI | input | 7.74 | 7.63 |  |
 | COUT | output |  |  | 150.00 |
 | SUM | output |  |  | 150.00 |
 
@@ -32,12 +32,12 @@ Delays are taken from 50% of the input to 50% of the output, transitions from 20
 
 | arc | sense | delay rise tt | delay fall tt | transition rise tt | transition fall tt | delay rise ss | delay fall ss | transition rise ss | transition fall ss |
 |---|---|---|---|---|---|---|---|---|---|
-| A to COUT | positive_unate | 175.1 | 353.3 | 87.5 | 80.7 | 251.2 | 498.6 | 116.6 | 111.6 |
-| B to COUT | positive_unate | 181.4 | 360.5 | 85.6 | 80.7 | 261.4 | 506.3 | 113.0 | 111.6 |
-| CI to COUT | positive_unate | 175.4 | 281.8 | 87.7 | 73.4 | 250.4 | 390.9 | 116.9 | 104.2 |
-| A to SUM | non_unate | 486.0 | 399.2 | 89.8 | 83.3 | 683.3 | 562.1 | 119.6 | 115.0 |
-| B to SUM | non_unate | 495.9 | 418.9 | 90.1 | 82.8 | 694.7 | 591.4 | 120.6 | 114.6 |
-| CI to SUM | non_unate | 413.4 | 393.6 | 87.2 | 82.8 | 576.3 | 560.8 | 117.3 | 114.6 |
+| A to COUT | positive_unate | 179.2 | 353.3 | 87.6 | 80.6 | 257.4 | 498.7 | 116.6 | 111.5 |
+| B to COUT | positive_unate | 183.9 | 360.6 | 85.6 | 80.6 | 265.8 | 506.4 | 113.1 | 111.6 |
+| CI to COUT | positive_unate | 175.4 | 281.8 | 87.7 | 73.4 | 250.2 | 390.9 | 117.4 | 104.2 |
+| A to SUM | non_unate | 486.0 | 399.3 | 89.8 | 83.3 | 683.3 | 562.2 | 119.5 | 115.0 |
+| B to SUM | non_unate | 495.9 | 418.8 | 90.0 | 82.8 | 694.7 | 591.5 | 120.6 | 114.6 |
+| CI to SUM | non_unate | 413.3 | 393.6 | 87.0 | 82.8 | 576.3 | 560.8 | 117.1 | 114.6 |
 
 ## Leakage
 
@@ -59,12 +59,12 @@ Internal energy per edge, drawn from the supplies less leakage and less the ener
 
 | pin | related pin | rise tt (fJ) | fall tt (fJ) | rise ss (fJ) | fall ss (fJ) |
 |---|---|---|---|---|---|
-| COUT | A | 29.57 | 57.09 | 24.17 | 45.68 |
-| COUT | B | 27.75 | 58.82 | 22.91 | 46.96 |
-| COUT | CI | 32.28 | 53.71 | 26.01 | 43.12 |
-| SUM | A | 32.11 | 32.59 | 25.98 | 26.22 |
-| SUM | B | 33.14 | 33.49 | 26.79 | 27.06 |
-| SUM | CI | 31.64 | 32.37 | 25.63 | 26.06 |
+| COUT | A | 29.82 | 57.07 | 24.43 | 45.66 |
+| COUT | B | 27.81 | 58.82 | 22.95 | 46.95 |
+| COUT | CI | 33.11 | 53.69 | 26.91 | 43.1 |
+| SUM | A | 32.5 | 32.71 | 26.3 | 26.35 |
+| SUM | B | 33.18 | 33.52 | 26.83 | 27.08 |
+| SUM | CI | 32.47 | 32.78 | 26.31 | 26.51 |
 
 ## Layout
 

@@ -28,7 +28,7 @@ Delays are taken from 50% of the input to 50% of the output, transitions from 20
 
 | arc | sense | delay rise tt | delay fall tt | transition rise tt | transition fall tt | delay rise ss | delay fall ss | transition rise ss | transition fall ss |
 |---|---|---|---|---|---|---|---|---|---|
-| A to Y | negative_unate | 81.2 | 46.4 | 80.0 | 32.1 | 99.1 | 61.0 | 101.3 | 43.8 |
+| A to Y | negative_unate | 81.2 | 46.4 | 79.9 | 32.1 | 99.0 | 61.0 | 101.2 | 43.7 |
 
 ## Leakage
 
@@ -44,7 +44,7 @@ Internal energy per edge, drawn from the supplies less leakage and less the ener
 
 | pin | related pin | rise tt (fJ) | fall tt (fJ) | rise ss (fJ) | fall ss (fJ) |
 |---|---|---|---|---|---|
-| Y | A | 10.2 | -1.061 | 8.458 | -0.5818 |
+| Y | A | 10.21 | -1.062 | 8.463 | -0.5804 |
 
 ## Layout
 
