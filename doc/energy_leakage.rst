@@ -66,7 +66,7 @@ confirm the energy unit, since their falling edge at the largest load is minus h
 Results
 -------
 
-These figures come from ``make energy`` at commit 204200e of main, on the committed
+These figures come from ``make energy`` at commit 9be7bae of main, on the committed
 Liberty of lib/ (characterised on the netlists with wire resistance) and the kit's Liberty files
 in $PDK_ROOT. Energy is the sum of rise and fall at the point above. Ratios are ours over the
 kit's.
@@ -75,14 +75,14 @@ kit's.
 pair                  corner  energy ours  energy kit   ratio  leakage ours   leakage kit   ratio   input      input      ratio
                               (fJ)         (fJ)                (nW)           (nW)                  ours (fF)  kit (fF)
 ====================  ======  ===========  ===========  =====  =============  ============  ======  =========  =========  =====
-inv_1                 tt      9.61         5.42         1.77   0.2804         0.0053        52.63   3.68       2.30       1.60
-clkbuf_8              tt      105.85       89.92        1.18   2.5217         0.0072        350.73  8.61       3.92       2.20
-fa_1                  tt      87.27        43.34        2.01   1.0717         0.0073        146.82  7.77       4.52       1.72
-fa_1, kit COUT + SUM  tt      87.27        86.58        1.01   1.0717         0.0073        146.82  7.77       4.52       1.72
-inv_1                 ss      8.18         5.05         1.62   1.4365         4.0264        0.36    3.62       2.24       1.61
-clkbuf_8              ss      85.72        74.40        1.15   12.9055        10.7547       1.20    8.49       3.94       2.16
-fa_1                  ss      70.54        32.37        2.18   6.2110         9.6992        0.64    7.66       4.40       1.74
-fa_1, kit COUT + SUM  ss      70.54        64.70        1.09   6.2110         9.6992        0.64    7.66       4.40       1.74
+inv_1                 tt      9.64         5.42         1.78   0.2804         0.0053        52.63   3.68       2.30       1.60
+clkbuf_8              tt      106.10       89.92        1.18   2.5217         0.0072        350.73  8.61       3.92       2.20
+fa_1                  tt      87.91        43.34        2.03   1.0717         0.0073        146.82  7.74       4.52       1.71
+fa_1, kit COUT + SUM  tt      87.91        86.58        1.02   1.0717         0.0073        146.82  7.74       4.52       1.71
+inv_1                 ss      8.21         5.05         1.63   1.4365         4.0264        0.36    3.62       2.24       1.61
+clkbuf_8              ss      85.89        74.40        1.15   12.9055        10.7547       1.20    8.49       3.94       2.16
+fa_1                  ss      71.36        32.37        2.20   6.2110         9.6992        0.64    7.63       4.40       1.73
+fa_1, kit COUT + SUM  ss      71.36        64.70        1.10   6.2110         9.6992        0.64    7.63       4.40       1.73
 ====================  ======  ===========  ===========  =====  =============  ============  ======  =========  =========  =====
 
 Our cells take more energy per cycle and load their inputs more than the kit's, because their
@@ -143,19 +143,19 @@ for energy. A halved sum would then read 2.50 and a doubled one 0.62, both outsi
 the input capacitance of both inverters are held to the same bands at tt, and our inverter's leakage
 also at ss.
 
-Results of ``make energy`` at commit 204200e, in the same run as the study above (the whole target
-took 39 s, of which about 15 s go to reading the kit's Liberty files):
+Results of ``make energy`` at commit 9be7bae, in the same run as the study above (the whole target
+took 19 s):
 
 =======================================  =========  ===========  =======  =======  =====  =============
 arc                                      netlist    figure       ngspice  Liberty  ratio  band
                                                                  (fJ)     (fJ)
 =======================================  =========  ===========  =======  =======  =====  =============
-re12_inv_1 A to Y                        ours       rise + fall  9.86     9.61     1.026  0.909 to 1.10
-re12_inv_1 A to Y                        ours       rise - fall  11.48    11.26    1.020  0.909 to 1.10
+re12_inv_1 A to Y                        ours       rise + fall  9.86     9.64     1.023  0.909 to 1.10
+re12_inv_1 A to Y                        ours       rise - fall  11.48    11.29    1.017  0.909 to 1.10
 sky130_fd_sc_hd__inv_1 A to Y            kit        rise + fall  6.77     5.42     1.248  0.741 to 1.35
 sky130_fd_sc_hd__inv_1 A to Y            kit        rise - fall  169.53   169.24   1.002  0.741 to 1.35
-re12_fa_1 CI to COUT                     ours       rise + fall  87.86    87.27    1.007  0.909 to 1.10
-re12_fa_1 CI to COUT                     ours       rise - fall  -21.60   -21.05   1.026  0.909 to 1.10
+re12_fa_1 CI to COUT                     ours       rise + fall  87.86    87.91    0.999  0.909 to 1.10
+re12_fa_1 CI to COUT                     ours       rise - fall  -21.60   -20.45   1.056  0.909 to 1.10
 sky130_fd_sc_hd__inv_1 A to Y            kit SPICE  rise + fall  3.81     5.42     0.703  printed only
 sky130_fd_sc_hd__inv_1 A to Y            kit SPICE  rise - fall  168.65   169.24   0.997  printed only
 sky130_fd_sc_hd__fa_1 CIN to COUT        kit        rise + fall  56.39    43.34    1.301  printed only
@@ -166,7 +166,7 @@ sky130_fd_sc_hd__fa_1 CIN to COUT + SUM  kit        rise + fall  56.39    86.58 
 cell                    corner  figure             ngspice  Liberty  ratio  band
 ======================  ======  =================  =======  =======  =====  =============
 re12_inv_1              tt      leakage (nW)       0.2804   0.2804   1.000  0.909 to 1.10
-re12_inv_1              tt      input (fF)         3.6847   3.6835   1.000  0.909 to 1.10
+re12_inv_1              tt      input (fF)         3.6847   3.6836   1.000  0.909 to 1.10
 sky130_fd_sc_hd__inv_1  tt      leakage (nW)       0.0047   0.0053   0.882  0.741 to 1.35
 sky130_fd_sc_hd__inv_1  tt      input (fF)         2.4231   2.3020   1.053  0.741 to 1.35
 re12_inv_1              ss      leakage (nW)       1.4365   1.4365   1.000  0.909 to 1.10
@@ -186,7 +186,7 @@ The kit's fa_1 burns 56.4 fJ per carry in cycle with A high and B low, which lie
 table alone (43.3 fJ) and its COUT and SUM tables added (86.6 fJ). Its file therefore holds neither
 the whole edge on one pin nor a clean split between the two. Against ngspice on both adders, ours
 burns 87.9 fJ against the kit's 56.4 fJ, a ratio of 1.56. That is the fairer figure for the adder,
-and the study's 2.01 (COUT alone) and 1.01 (COUT and SUM) bracket it.
+and the study's 2.03 (COUT alone) and 1.02 (COUT and SUM) bracket it.
 
 Tests
 -----

@@ -341,26 +341,26 @@ A slow input into a light load can give a delay of zero or less, because the out
 50% point before the input does. A ratio means nothing there, so such points are counted in their
 own column and left out of the median, least and greatest.
 
-The table below is the script's output on lib/ at commit 204200e, whose tables were characterised
+The table below is the script's output on lib/ at commit 9be7bae, whose tables were characterised
 on the netlists with wire resistance (our tables at tt and ss against the kit's tt_025C_1v80 and
 ss_100C_1v60).
 
 ========  ====  ======  ======  ============  ============  ======  =====  ========  ===============
 cell      edge  corner  points  interpolated  not positive  median  least  greatest  kit's own error
 ========  ====  ======  ======  ============  ============  ======  =====  ========  ===============
-inv_1     rise  tt      81      74            0             0.874   0.798  1.080     -10.8 to +1.3%
+inv_1     rise  tt      81      74            0             0.874   0.798  1.079     -10.8 to +1.3%
 inv_1     fall  tt      80      74            1             0.692   0.012  0.897     -15.4 to +0.5%
-clkbuf_8  rise  tt      49      42            0             0.698   0.661  0.744     -9.9 to +0.3%
+clkbuf_8  rise  tt      49      42            0             0.698   0.661  0.743     -9.9 to +0.3%
 clkbuf_8  fall  tt      49      42            0             0.685   0.514  0.838     -7.9 to +0.6%
-inv_1     rise  ss      81      80            0             0.764   0.682  0.920     -17.4 to +1.1%
+inv_1     rise  ss      81      80            0             0.765   0.682  0.920     -17.4 to +1.1%
 inv_1     fall  ss      81      80            0             0.576   0.410  0.742     -12.9 to +1.0%
 clkbuf_8  rise  ss      49      48            0             0.570   0.519  0.644     -12.8 to +0.6%
-clkbuf_8  fall  ss      49      48            0             0.570   0.436  0.711     -13.0 to +0.3%
+clkbuf_8  fall  ss      49      48            0             0.570   0.436  0.712     -13.0 to +0.3%
 ========  ====  ======  ======  ============  ============  ======  =====  ========  ===============
 
 Our cells are faster than the kit's by a median of 13 to 43%. With resistance in our tables, six
 points of re12_inv_1's rise at tt are slower than the kit's, all at input transitions up to
-0.053 ns and loads up to 2.2 fF. The largest is 1.080 at 0.01 ns and 0.5 fF, and the others lie
+0.053 ns and loads up to 2.2 fF. The largest is 1.079 at 0.01 ns and 0.5 fF, and the others lie
 between 1.002 and 1.048. At those loads the cell's own drain capacitance and wiring weigh most,
 though we have not traced which counts for more. The one point left out is re12_inv_1's fall at
 1.5 ns and 0.5 fF, where our delay is negative, because our inverter's nfet is the stronger device

@@ -95,7 +95,7 @@ re12_fa_1_ciouter is a study layout, not a library cell. It has the CI device on
 
 The Verilog models take their specify delays from the typical Liberty, and each model's first line names the table entry. The characteriser refuses a plan of more than 2,000 transients a corner and prints its count and ngspice seconds for each cell and corner. Each transient carries an input's fall and its rise in one side state, each on its own copy of the cell, so that every edge starts from the operating point, as signoff's arcs check starts. The central four take 610 a corner. Magic's resistance extraction needs the body nets named, so the template draws VPB on the n-well (64/5) and VNB on the p-well (64/59), as the kit's cells do. `python3 -m rerow.views.kit_ratio lib/re12__tt_025C_1v80.lib lib/re12__ss_100C_1v60.lib` sets our inverter and clock buffer tables beside the kit's, and doc/kit_comparison.rst holds its output.
 
-Our energy tables follow one convention, which the header comment of each Liberty file repeats: an `internal_power` entry is the energy drawn from the supplies for one output edge, less leakage, with the whole CV^2 of the load taken off the rising output edge. The kit's files take half of CV^2 from each edge, so only the sum of a rise and a fall compares with theirs, and doc/energy_leakage.rst sets those sums beside the kit's (`make energy`). Three points about the energy tables matter to a power tool. Where an input edge switches both outputs of re12_fa_1, the whole energy of that edge is given to each output pin, as signoff's arcs check counts it, so a tool that adds both pins counts such an edge twice. Each SUM table holds the mean over its two side states. signoff's arcs check passes it, though the mean is not within a factor of 1.35 of the costlier state alone. In the run of 204200e the check read 67.6 fJ for B's rise plus fall at tt (10 ps, 0.5 fF), where ngspice gave 99.2 fJ. Where a CI edge makes SUM rise while COUT falls, the CV^2 of SUM's load comes off that edge too, so the COUT fall table related to CI has it taken off.
+Our energy tables follow one convention, which the header comment of each Liberty file repeats: an `internal_power` entry is the energy drawn from the supplies for one output edge, less leakage, with the whole CV^2 of the load taken off the rising output edge. The kit's files take half of CV^2 from each edge, so only the sum of a rise and a fall compares with theirs, and doc/energy_leakage.rst sets those sums beside the kit's (`make energy`). Three points about the energy tables matter to a power tool. Where an input edge switches both outputs of re12_fa_1, the whole energy of that edge is given to each output pin, as signoff's arcs check counts it, so a tool that adds both pins counts such an edge twice. Each SUM table holds the mean over its two side states. signoff's arcs check passes it, though the mean is not within a factor of 1.35 of the costlier state alone. In a run of `bash tools/check` on the tree of 9be7bae the check read 67.7 fJ for B's rise plus fall at tt (10 ps, 0.5 fF), where ngspice gave 99.2 fJ. Where a CI edge makes SUM rise while COUT falls, the CV^2 of SUM's load comes off that edge too, so the COUT fall table related to CI has it taken off.
 
 ## Blocks
 
