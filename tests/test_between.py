@@ -296,13 +296,19 @@ def test_command_at_a_corner_without_liberty_fails(tmp_path, monkeypatch, capsys
     assert says in capsys.readouterr().err
 
 
-def test_bench_at_grid_points_gives_back_the_committed_liberty(tmp_path, monkeypatch, inverter):
-    """The bench's decks, fed through a signoff-style header, reproduce the Liberty where it was measured."""
-    netlist = ROOT / "build" / "extracted" / "re12_inv_1.spice"
+def extracted_and_header(folder, name, corner):
+    """The netlist signoff extracts for a cell, and a signoff-style header with the corner's models and temperature."""
+    netlist = ROOT / "build" / "extracted" / f"{name}.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} does not exist; `make library` writes it")
-    header = tmp_path / "header.spice"
-    header.write_text(f"* tt\n{model_section(model_library(), 'tt')}.temp 25\n")
+    header = Path(folder) / "header.spice"
+    header.write_text(f"* {corner['name']}\n{model_section(model_library(), corner['process'])}.temp {corner['temp']:g}\n")
+    return netlist, header
+
+
+def test_bench_at_grid_points_gives_back_the_committed_liberty(tmp_path, monkeypatch, inverter):
+    """The bench's decks, fed through a signoff-style header, reproduce the Liberty where it was measured."""
+    netlist, header = extracted_and_header(tmp_path, "re12_inv_1", TT)
     tables, index_1, index_2 = liberty_tables(ROOT / "lib" / "re12__tt_025C_1v80.lib", inverter, TT)
     points = [("grid", index_1[row], index_2[column]) for row, column in ((1, 1), (len(index_1) - 2, 2), (3, len(index_2) - 1))]
     events = between.simulate(inverter, TT, header, netlist, tmp_path / "work", points, 2)
@@ -333,11 +339,7 @@ def test_item_rows_match_the_cell_files():
 
 def test_bench_finds_the_five_by_five_tables_optimistic(tmp_path, inverter):
     """The tt tables as they were before the grids were mended, at their worst point and beside the committed ones."""
-    netlist = ROOT / "build" / "extracted" / "re12_inv_1.spice"
-    if not netlist.is_file():
-        pytest.fail(f"{netlist} does not exist; `make library` writes it")
-    header = tmp_path / "header.spice"
-    header.write_text(f"* tt\n{model_section(model_library(), 'tt')}.temp 25\n")
+    netlist, header = extracted_and_header(tmp_path, "re12_inv_1", TT)
     points = [("both", math.sqrt(0.282311 * 1.5), math.sqrt(0.0021779 * 0.0094868))]
     events = between.simulate(inverter, TT, header, netlist, tmp_path / "work", points, 1)
 
@@ -365,11 +367,7 @@ def test_bench_runs_every_edge_in_a_transient_of_its_own(tmp_path, monkeypatch, 
 
 def test_bench_finds_the_rise_after_a_fall_optimistic(tmp_path, adder):
     """The ss tables as the characteriser made them with each rise right after a fall on one copy, at their worst point, and the committed ones."""
-    netlist = ROOT / "build" / "extracted" / "re12_fa_1.spice"
-    if not netlist.is_file():
-        pytest.fail(f"{netlist} does not exist; `make library` writes it")
-    header = tmp_path / "header.spice"
-    header.write_text(f"* ss\n{model_section(model_library(), 'ss')}.temp 100\n")
+    netlist, header = extracted_and_header(tmp_path, "re12_fa_1", SS)
     old, index_1, index_2 = liberty_tables(CASES / "after_a_fall" / "re12__ss_100C_1v60.lib", adder, SS)
     points = [("both", math.sqrt(index_1[-2] * index_1[-1]), math.sqrt(index_2[0] * index_2[1]))]
     events = between.simulate(adder, SS, header, netlist, tmp_path / "work", points, 1)
