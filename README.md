@@ -51,26 +51,26 @@ Every stage runs even when an earlier one has failed, so one log shows them all.
 
 ### Stage times
 
-A clean clone of commit 204200e, run as `taskset -c 0,1 bash .ci/run` with an empty HOME (so on two cores), passed in 1689 s. Stage times have varied by up to a quarter from run to run on this machine. The architecture's budget for the whole run is 50 minutes on two cores, with 8 minutes for routing and streaming a block.
+A clean clone of commit 7d97f1f, run as `taskset -c 0,1 bash .ci/run` with an empty HOME (so on two cores), passed in 657 s. Stage times have varied by more than a factor of two from run to run on this machine: a clean clone of 204200e took 1689 s, and in this run block, block-add32 and block-timing took a third to a half of their time in that one. The architecture's budget for the whole run is 50 minutes on two cores, with 8 minutes for routing and streaming a block.
 
 | stage | wall time |
 |---|---|
-| setup (a fresh .venv) | 13 s |
-| library (extraction with resistance, and characterisation on two workers, 292 s of it) | 310 s |
-| topology | 2 s |
+| setup (a fresh .venv) | 9 s |
+| library (extraction with resistance, and characterisation on two workers, 139 s of it) | 148 s |
+| topology | 0 s |
 | rules | 1 s |
-| block (ORFS, add4) | 62 s |
-| block-add32 (ORFS, add32) | 78 s |
-| antenna | 3 s |
-| block-timing (ngspice on the path with resistance) | 155 s |
-| pytest | 126 s |
-| signoff-re8 | 27 s |
-| signoff-variants | 11 s |
-| signoff-add32 | 13 s |
-| variant-netlists (the variant, the kit's cells with resistance, and both with capacitance only) | 10 s |
-| signoff-re12 (arcs took 850 s and the benches 854 s, side by side) | 877 s |
+| block (ORFS, add4) | 24 s |
+| block-add32 (ORFS, add32) | 37 s |
+| antenna | 1 s |
+| block-timing (ngspice on the path with resistance) | 52 s |
+| pytest | 64 s |
+| signoff-re8 | 8 s |
+| signoff-variants | 4 s |
+| signoff-add32 | 4 s |
+| variant-netlists (the variant, the kit's cells with resistance, and both with capacitance only) | 3 s |
+| signoff-re12 (arcs took 291 s and the benches 293 s, side by side) | 302 s |
 
-The characteriser ran 610 transients a corner (re12_fa_1 480, re12_inv_1 81, re12_clkbuf_8 49, re12_tap none) in 14 ngspice runs, against a budget of 2,000 a corner. Its ngspice time added up to 319 s at tt and 264 s at ss, of which re12_fa_1 took 277 s and 224 s. The between-point benches ran 1,468 transients a corner, 1,140 of them for re12_fa_1, whose bench took 583 s at tt and 541 s at ss with two workers each, while the other benches and the arcs check shared the same two cores.
+The characteriser ran 610 transients a corner (re12_fa_1 480, re12_inv_1 81, re12_clkbuf_8 49, re12_tap none) in 14 ngspice runs, against a budget of 2,000 a corner. Its ngspice time added up to 141 s at tt and 137 s at ss, of which re12_fa_1 took 127 s and 124 s. The between-point benches ran 2,936 transients a corner, one edge each, 2,280 of them for re12_fa_1, whose bench took 220 s at tt and 221 s at ss with two workers each, while the other benches and the arcs check shared the same two cores.
 
 ## Cells
 
